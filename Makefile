@@ -1,0 +1,56 @@
+# AURIS residue stage
+
+PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export PDK_ROOT
+
+CORNER ?= tt
+SEED ?= 7
+SEEDS ?= 8
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
+
+.PHONY: netlists
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+SIM := signoff sim signoff/auris.toml
+RUNS := build/signoff/auris.sim
+CORNERS := tt ss_cold ss_hot ff_hot
+
+.PHONY: stage corners mc trim test signoff stimulus
+
+stimulus:
+	$(PYTHON) benches/stimulus.py
+
+# print D and the residue of every sample after the figures
+stage: netlists
+	$(SIM) stage --corner $(CORNER) --out $(RUNS).stage.$(CORNER)
+	cat $(RUNS).stage.$(CORNER)/spec/stage/$(CORNER)/stage_samples.txt
+
+corners: netlists
+	@for corner in $(CORNERS); do \
+	  $(MAKE) --no-print-directory stage CORNER=$$corner || exit 1; \
+	done
+
+mc: netlists
+	$(SIM) stage step array --corner tt --samples $(SEEDS) --out $(RUNS).mc
+
+trim: netlists
+	$(SIM) trim --corner $(CORNER) --samples 1 --seed $(SEED) --out $(RUNS).trim.$(CORNER)
+	cat $(RUNS).trim.$(CORNER)/spec/trim/*/command.log
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/auris.toml

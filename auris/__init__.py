@@ -1,0 +1,1 @@
+# AURIS measurement code

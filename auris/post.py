@@ -1,0 +1,119 @@
+# Stage testbench figures
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from . import measure, waveform
+
+STAGE_COLUMNS = ["vin", "vout", "vref", "v(dp)", "v(dm)", "v(ph1e)", "v(ph2e)", "v(vdd)"]
+POWER_COLUMNS = ["pvdd", "prefp", "prefn", "pvcm"]
+
+
+def run_folder(argument):
+    folder = argument or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasureError("no run folder given and SIGNOFF_DIR is not set")
+    return pathlib.Path(folder)
+
+
+def sampled_cycles(data, skip, count):
+    """Pin values of each measured cycle: vin at sampling, vout, vref and D at the read."""
+    time = data["time"]
+    supply = float(np.median(data["v(vdd)"]))
+    sample_at, read_at = measure.sampling_instants(
+        time, data["v(ph1e)"], data["v(ph2e)"], supply / 2, skip, count)
+    at_read = {name: np.interp(read_at, time, data[name]) for name in ("vout", "vref", "v(dp)", "v(dm)")}
+    return {
+        "sample_at": sample_at,
+        "read_at": read_at,
+        "vin": np.interp(sample_at, time, data["vin"]),
+        "vout": at_read["vout"],
+        "vref": at_read["vref"],
+        "decision": measure.decisions(at_read["v(dp)"], at_read["v(dm)"], supply),
+    }
+
+
+def write_table(path, cycles, errors_mv):
+    with open(path, "w") as table:
+        table.write("sample  vin_mv  D  residue_mv  error_mv\n")
+        for index, (vin, decision, vout, error) in enumerate(
+                zip(cycles["vin"], cycles["decision"], cycles["vout"], errors_mv)):
+            shown = "x" if np.isnan(decision) else f"{int(decision):+d}"
+            table.write(f"{index:6d}  {1e3 * vin:7.2f}  {shown:>2}  {1e3 * vout:9.3f}  {error:8.3f}\n")
+
+
+def residue_bench(folder, name, skip, count, with_power):
+    # read and sample the stage pins
+    columns = STAGE_COLUMNS + (POWER_COLUMNS if with_power else [])
+    data = waveform.read(folder / f"{name}.dat", columns)
+    cycles = sampled_cycles(data, skip, count)
+    figures = measure.residue_figures(cycles["vin"], cycles["vout"], cycles["decision"], cycles["vref"])
+    write_table(folder / f"{name}_samples.txt", cycles, figures["errors_mv"])
+
+    # average power over whole cycles
+    if with_power:
+        start, stop = cycles["sample_at"][0], cycles["sample_at"][-1]
+        supply = measure.average_power(data["time"], data["pvdd"], start, stop)
+        references = sum(abs(measure.average_power(data["time"], data[column], start, stop))
+                         for column in ("prefp", "prefn", "pvcm"))
+        figures["power_mw"] = 1e3 * (supply + references)
+    return figures
+
+
+def stage(folder):
+    figures = residue_bench(folder, "stage", 3, 36, with_power=True)
+    return {key: figures[key] for key in ("residue_error_mv", "code_errors", "offset_mv", "power_mw")}
+
+
+def ramp(folder):
+    figures = residue_bench(folder, "ramp", 3, 32, with_power=False)
+    return {"static_error_mv": figures["residue_error_mv"]}
+
+
+def step(folder):
+    # read the last residue of the clocked run and of the stretched run
+    values = []
+    for name in ("step_fast", "step_settled"):
+        data = waveform.read(folder / f"{name}.dat", STAGE_COLUMNS)
+        values.append(sampled_cycles(data, 3, 1)["vout"][0])
+    return {"settling_error_mv": measure.settling_error_mv(*values)}
+
+
+def startup(folder, count=15, tolerance=0.01):
+    # judge every cycle against the last one
+    data = waveform.read(folder / "startup.dat", STAGE_COLUMNS + ["vocm", "v(vcm)"])
+    cycles = sampled_cycles(data, 0, count)
+    vocm = np.interp(cycles["read_at"], data["time"], data["vocm"])
+    vcm = np.interp(cycles["read_at"], data["time"], data["v(vcm)"])
+    right = (np.abs(vocm - vcm) < tolerance) & (
+        np.abs(cycles["vout"] - cycles["vout"][-1]) < measure.RESIDUE_BUDGET)
+    right &= np.isfinite(cycles["decision"])
+    if not right[-3:].all():
+        raise measure.MeasureError("the stage has not started by the end of the run")
+    wrong = np.nonzero(~right)[0]
+    return {"startup_cycles": int(wrong[-1] + 2) if wrong.size else 1}
+
+
+BENCHES = {"stage": stage, "ramp": ramp, "step": step, "startup": startup}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Figures of a stage testbench run")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
+    options = parser.parse_args(arguments)
+    try:
+        figures = BENCHES[options.bench](run_folder(options.folder))
+    except (measure.MeasureError, waveform.WaveformError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,38 @@
+* Stage testbench fixture
+
+* references through 5 ohm
+vrefp refp_src 0 {vcm + vref/2}
+rrefp refp_src refp 5
+vrefn refn_src 0 {vcm - vref/2}
+rrefn refn_src refn 5
+vvcm vcm_src 0 {vcm}
+rvcm vcm_src vcm 5
+vrefpl refpl_src 0 {vcm + vref/2}
+rrefpl refpl_src refpl 5
+vrefnl refnl_src 0 {vcm - vref/2}
+rrefnl refnl_src refnl 5
+vvcml vcml_src 0 {vcm}
+rvcml vcml_src vcml 5
+
+* bias currents with 10 Mohm in parallel
+ibias vdd ibias {ibias}
+rbias vdd ibias 10meg
+ibiasl vddl ibiasl {ibias}
+rbiasl vddl ibiasl 10meg
+
+* input through 50 ohm per side
+rinp srcp vinp 50
+rinn srcn vinn 50
+
+* trim code and forced decision
+vtrim4 trim4 0 {vdd*(floor(trimcode/16) - 2*floor(trimcode/32))}
+vtrim3 trim3 0 {vdd*(floor(trimcode/8) - 2*floor(trimcode/16))}
+vtrim2 trim2 0 {vdd*(floor(trimcode/4) - 2*floor(trimcode/8))}
+vtrim1 trim1 0 {vdd*(floor(trimcode/2) - 2*floor(trimcode/4))}
+vtrim0 trim0 0 {vdd*(trimcode - 2*floor(trimcode/2))}
+vforce force_d0 0 {vdd*forced}
+
+* stage and the next stage's input network
+xdut vinp vinn voutp voutn refp refn vcm ibias ph1 ph1e ph2 force_d0
++ trim4 trim3 trim2 trim1 trim0 dp dm vdd 0 auris
+xload voutp voutn refpl refnl vcml ibiasl ph2 ph2e ph1 vddl 0 load_stage

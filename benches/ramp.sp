@@ -1,0 +1,32 @@
+* AURIS static error on a slow full-scale ramp
+
+.include ../spice/auris.spice
+.include ../spice/load_stage.spice
+.include fixture.spice
+.include clocks.spice
+.include input_ramp.spice
+.include trim_code.spice
+
+* supplies, the load stage on its own
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vdd}
+
+* A fifth of fclk, so that every sample settles fully.
+.param forced=0
+.param tsample={5/fclk}
+.param twarm={3*tsample}
+.param tstop={twarm + 32*tsample}
+
+.tran 0.1n {tstop} 0 1n
+
+.control
+save v(vinp) v(vinn) v(voutp) v(voutn) v(refp) v(refn) v(dp) v(dm) v(ph1e) v(ph2e) v(vdd)
+run
+let vin = v(vinp) - v(vinn)
+let vout = v(voutp) - v(voutn)
+let vref = v(refp) - v(refn)
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.dat vin vout vref v(dp) v(dm) v(ph1e) v(ph2e) v(vdd)
+.endc
+.end

@@ -1,0 +1,64 @@
+* AURIS residue stage
+
+.subckt auris vinp vinn voutp voutn refp refn vcm ibias ph1 ph1e ph2 force_d0
++ trim4 trim3 trim2 trim1 trim0 dp dm vdd vss
+
+* amplifier and its two common-mode loops
+* The summing node xp feeds the inverting input, so Cf from voutp closes a negative loop.
+xota xn xp v1p v1n voutp voutn cm1 cm2 vbn vbcn vbp vbcp vdd vss ota
+xcmfb_out voutp voutn vcm vbref cm2 s1 s1b s2 s2b vdd vss cmfb
+xcmfb_first v1p v1n v1ref vbref cm1 s1 s1b s2 s2b vdd vss cmfb
+xbias ibias vbn vbcn vbp vbcp vbref v1ref vcmi vdd vss bias
+
+* sampling network
+xarray xp xn tp tn bfp bfn bsp bsn bcp bcn
++ u0p u1p u2p u3p u4p u5p u6p u7p u8p u9p u10p u11p u12p u13p u14p u15p
++ u0n u1n u2n u3n u4n u5n u6n u7n u8n u9n u10n u11n u12n u13n u14n u15n vss cap_array
+xswitches vinp vinn voutp voutn v1p v1n refp refn vcm vcmi xp xn tp tn bfp bfn bsp bsn bcp bcn
++ u0p u1p u2p u3p u4p u5p u6p u7p u8p u9p u10p u11p u12p u13p u14p u15p
++ u0n u1n u2n u3n u4n u5n u6n u7n u8n u9n u10n u11n u12n u13n u14n u15n
++ s1 s1b s1e s2 s2b rp rpb rm rmb rz rzb
++ k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15
++ k0b k1b k2b k3b k4b k5b k6b k7b k8b k9b k10b k11b k12b k13b k14b k15b vdd vss switches
+
+* sub-ADC
+xcomp_high vinp vinn t5 t3 clkc qh qhb vdd vss comparator
+xcomp_low vinp vinn t3 t5 clkc ql qlb vdd vss comparator
+xladder refp refn t3 t5 vss ladder
+
+* phases, decision and trim decode
+xlogic ph1 ph1e ph2 force_d0 trim4 trim3 trim2 trim1 trim0 qh qhb ql qlb
++ s1 s1b s1e s2 s2b rp rpb rm rmb rz rzb
++ k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15
++ k0b k1b k2b k3b k4b k5b k6b k7b k8b k9b k10b k11b k12b k13b k14b k15b clkc dp dm vdd vss logic
+
+* reference decoupling
+xdecap refp refn vcm vss decap
+
+* estimated wire loads
+* Each value is a route length estimate at about 0.1 fF/um on Metal2 to Metal4, to be replaced
+* by the extracted array once it is drawn.
+cw_xp xp vss 8f
+cw_xn xn vss 8f
+cw_tp tp vss 2f
+cw_tn tn vss 2f
+cw_bsp bsp vss 6f
+cw_bsn bsn vss 6f
+cw_bfp bfp vss 6f
+cw_bfn bfn vss 6f
+cw_voutp voutp vss 20f
+cw_voutn voutn vss 20f
+cw_v1p v1p vss 5f
+cw_v1n v1n vss 5f
+cw_vinp vinp vss 15f
+cw_vinn vinn vss 15f
+cw_t3 t3 vss 10f
+cw_t5 t5 vss 10f
+cw_vcmi vcmi vss 10f
+cw_s1 s1 vss 15f
+cw_s1b s1b vss 15f
+cw_s1e s1e vss 10f
+cw_s2 s2 vss 15f
+cw_s2b s2b vss 15f
+cw_clkc clkc vss 8f
+.ends auris
