@@ -45,13 +45,16 @@ DECK = """* AURIS trim at code {code}
 .include {root}/benches/clocks.spice
 .include {root}/benches/input_trim.spice
 
+vvdd vdd 0 {{vdd}}
+vvddl vddl 0 {{vdd}}
+
 .param trimcode={code}
 .param forced=1
 .param tsample={{1/fclk}}
 .param twarm={{3*tsample}}
 .param tstop={{twarm + 2*tsample}}
 
-.tran 0.1n {{tstop}} 0 0.5n
+.tran 0.1n {{tstop}} 0 2n
 
 .control
 save v(vinp) v(vinn) v(voutp) v(voutn) v(refp) v(refn) v(dp) v(dm) v(ph1e) v(ph2e) v(vdd)

@@ -16,7 +16,7 @@ vvddl vddl 0 {vdd}
 .param twarm={3*tsample}
 .param tstop={twarm + 36*tsample}
 
-.tran 0.1n {tstop} 0 0.5n
+.tran 0.1n {tstop} 0 2n
 
 .control
 save v(vinp) v(vinn) v(voutp) v(voutn) v(refp) v(refn) v(dp) v(dm) v(ph1e) v(ph2e)

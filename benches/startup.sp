@@ -18,7 +18,7 @@ vsrcn srcn 0 {vcm - 0.15}
 .param tsample={1/fclk}
 .param tstop={16*tsample}
 
-.tran 0.1n {tstop} 0 0.5n
+.tran 0.1n {tstop} 0 2n
 
 .control
 save v(vinp) v(vinn) v(voutp) v(voutn) v(refp) v(refn) v(dp) v(dm) v(ph1e) v(ph2e) v(vdd) v(vcm)

@@ -24,7 +24,7 @@ set wr_singlescale
 set wr_vecnames
 
 * clocked at fclk
-tran 0.1n $&tfast 0 0.5n
+tran 0.1n $&tfast 0 2n
 let vin = v(vinp) - v(vinn)
 let vout = v(voutp) - v(voutn)
 let vref = v(refp) - v(refn)
@@ -33,7 +33,7 @@ wrdata step_fast.dat vin vout vref v(dp) v(dm) v(ph1e) v(ph2e) v(vdd)
 * measured cycle ten times longer, tracking included
 alterparam stretch=10
 reset
-tran 0.1n $&tsettled 0 1n
+tran 0.1n $&tsettled 0 2n
 let vin = v(vinp) - v(vinn)
 let vout = v(voutp) - v(voutn)
 let vref = v(refp) - v(refn)
