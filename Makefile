@@ -42,12 +42,15 @@ corners: netlists
 	  $(MAKE) --no-print-directory stage CORNER=$$corner || exit 1; \
 	done
 
+# trim on SEEDS draws, then the stage on the first draw
 mc: netlists
-	$(SIM) stage step array --corner tt --samples $(SEEDS) --out $(RUNS).mc
+	$(SIM) trim --corner tt --samples $(SEEDS) --out $(RUNS).mc
+	$(PYTHON) -m auris.seeded stage $(RUNS).mc/spec/trim/tt_sample_1 build/mc/stage_seed_1
+	cat build/mc/stage_seed_1/stage_samples.txt
 
 trim: netlists
-	$(SIM) trim --corner $(CORNER) --samples 1 --seed $(SEED) --out $(RUNS).trim.$(CORNER)
-	cat $(RUNS).trim.$(CORNER)/spec/trim/*/command.log
+	$(SIM) trim --corner $(CORNER) --samples 2 --seed $(SEED) --out $(RUNS).trim.$(CORNER)
+	grep -h "code\|gain" $(RUNS).trim.$(CORNER)/spec/trim/*/command.log
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -2,4 +2,4 @@
 
 * Held by the stage, step and ramp testbenches. Set from the production trim at tt on the
 * nominal circuit (make trim CORNER=tt), which prints the code.
-.param trimcode=16
+.param trimcode=17
