@@ -83,3 +83,66 @@ Operating point with every phase low
    phase low: summing and bridge nodes floating and the comparators evaluating. On several
    mismatch seeds no solution was found. ph1 and ph1e now start high, and the operating point
    is that of the sample phase.
+
+Switches and array
+------------------
+
+Flip and reset switches as plain gates at ss_cold
+   A plain transmission gate at mid-rail measures about 214 kohm um at 1.08 V and -40 C, so a
+   flip switch of 0.5 kohm would need about 430 um per device and put about 0.5 pF on each OTA
+   output. The flip switches and both reset switches now have a bootstrapped NMOS gate, like
+   the input switches, instead of the weak-inversion sizing that the plan assumed. Their
+   boosters draw a few fC from the OTA outputs when they turn on, which the hold phase settles
+   out.
+
+Booster latched on in hold
+   The pull-down on the boosted gate won against a 0.5 um release PMOS, so the gate stayed at
+   1.5 V. The pull-down is now a weak 0.3/1 um device and the release device is 1 um wide.
+
+Booster bottom plate below ground at the start of track
+   The bottom plate went to -0.2 V, which put 1.52 V across one device at ff_hot. An NMOS on
+   the on-phase now holds the bottom plate on the signal.
+
+Booster capacitors too small
+   With 100 fF and 60 fF, the flip and reset gates had only 0.80 to 0.85 V of drive at ss_cold
+   (flip 495 ohm, reset 1.43 kohm). The capacitors are now 250 fF and 150 fF, with a 3 um reset
+   NMOS.
+
+Operating point of the switch and array testbenches at ss_cold
+   Booster and bridge nodes float at DC. Both testbenches set ``rshunt=1e10``. A value of 1e9
+   was too strong, because the shunts on the 33 plates of each bridge node lowered the step by
+   0.6 %.
+
+Vectors lost in control loops
+   Vectors made in a loop vanish with the analysis plot, so the array testbench keeps its
+   results in the const plot. ``meas ... par()`` does not work in control mode, so the switch
+   testbench averages over windows instead.
+
+Open points
+-----------
+
+These were seen in scratch runs and are not fixed yet.
+
+Trim range under mismatch
+   With mismatch, four of the samples run at tt missed trim_down or trim_up (worst 1.38 %, per
+   sample down and up 1.59/1.38, 1.58/1.46, 1.50/1.50 and 1.47/1.52 %). The Cs/Cf mismatch of
+   the MIM model is about 0.087 % at one sigma, while centring leaves only 0.025 % of margin,
+   and 31 steps of at most 0.1 % cap the reach at 1.55 %. The largest step reached 0.0997 % in
+   those samples. The rows are judged on the nominal array in CI.
+
+Booster overstress at ff_hot
+   Inside the input booster, nodes reach 1.40 V with vdd at 1.32 V for about 54 ps at the rising
+   edge of ph1. The junctions of every device on a boosted node, and the main switch's gate to
+   substrate, see up to vin + vdd (about 2.2 V).
+
+Comparator threshold against input common mode
+   At ss_cold the threshold moves by about 0.8 mV for each mV between the input common mode and
+   the ladder common mode (-12.6 mV at an input common mode of vcm + 20 mV and +18.5 mV at
+   vcm - 20 mV, high threshold), against 5 mV in
+   the threshold budget. Larger tap capacitors did not help, because tap kickback adds a part
+   that depends on the input common mode. In the stage both common modes are vcm.
+
+A0 margin at tt
+   The OTA's DC gain is 75.9 dB against 75 dB in the plan, limited by the sink's output
+   conductance at its low Vds. The second-stage NMOS runs dense, with a Vdsat of 0.24 to 0.27 V,
+   so the gain falls at a 0.35 V output.
