@@ -100,19 +100,29 @@ def startup(folder, count=15, tolerance=0.01):
 BENCHES = {"stage": stage, "ramp": ramp, "step": step, "startup": startup}
 
 
-def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Figures of a stage testbench run")
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
-    options = parser.parse_args(arguments)
+def report(bench, folder):
+    """Print the figures of one run as name = value, or the reason there are none."""
     try:
-        figures = BENCHES[options.bench](run_folder(options.folder))
+        figures = BENCHES[bench](folder)
     except (measure.MeasureError, waveform.WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Figures of a stage testbench run")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
+    options = parser.parse_args(arguments)
+    try:
+        folder = run_folder(options.folder)
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return report(options.bench, folder)
 
 
 if __name__ == "__main__":

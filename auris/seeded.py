@@ -6,7 +6,7 @@ import shutil
 import subprocess
 import sys
 
-from . import measure, post, waveform
+from . import post
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE)
@@ -55,15 +55,7 @@ def main(arguments=None):
         print(f"error: ngspice failed, see {folder}/{options.bench}.log", file=sys.stderr)
         return 1
 
-    # print the figures
-    try:
-        figures = post.BENCHES[options.bench](folder)
-    except (measure.MeasureError, waveform.WaveformError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return post.report(options.bench, folder)
 
 
 if __name__ == "__main__":

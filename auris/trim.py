@@ -18,7 +18,7 @@ def search(gain_error, known=None):
     A higher code gives a larger sampling capacitor and so a higher gain. Each bit from the
     top is kept while the gain error stays negative, which leaves the largest code below
     the ideal gain, and the code above it is compared once at the end. Returns the chosen
-    code and every (code, error) that was measured, in order, after those already known.
+    code and every (code, error) that was measured, those already known first.
     """
     measured = dict(known or {})
 
@@ -57,6 +57,9 @@ vvddl vddl 0 {{vdd}}
 .tran 0.1n {{tstop}} 0 2n
 
 .control
+* The stage has floating summing, bridge and CMFB nodes, so gmin and source stepping often
+* fail. Go straight to a transient operating point with 1 ns steps.
+optran 0 0 0 1n 2u 0
 save v(vinp) v(vinn) v(voutp) v(voutn) v(refp) v(refn) v(dp) v(dm) v(ph1e) v(ph2e) v(vdd)
 run
 let vin = v(vinp) - v(vinn)
