@@ -28,8 +28,8 @@ bench, row or recorded run of this project that covers the fix, or says that non
        0.4 to 3.6 ns over the input range and a 1 MHz full-scale sine loses 6 to 10 mV.
      - serious
      - Bootstrapped NMOS gate in the input TG, at most 500 ohm and at most 100 ohm of variation.
-     - ``switch`` bench at tt and ss_cold (design aid, run outside CI). ``make sine`` is not
-       built yet.
+     - ``switch`` bench at every corner, run outside CI and recorded in
+       ``runs/switch_corners.txt``. ``make sine`` is not built yet.
    * - 3
      - With nominal at code 15.5, 0.1 fF of unmatched coupling between the summing-node route and
        one bottom-plate route pushes trim_up or trim_down below 1.5 %.
@@ -43,7 +43,9 @@ bench, row or recorded run of this project that covers the fix, or says that non
        that step by several percent.
      - serious
      - Equal units of about 20 fF, 15 thermometer segments of two units and one LSB unit.
-     - ``array`` bench; the ``make mc`` array runs at ss_cold and ff_hot are not recorded yet.
+     - ``array`` bench at every corner in CI. Four mismatch samples at tt are recorded in
+       ``runs/array_mismatch_tt.txt``, and all four miss the trim reach (a listed miss).
+       The runs at ss_cold and ff_hot on eight seeds are not built yet.
    * - 5
      - The capacitor corners scale MIM area but not wiring on the bridge node, and direct
        coupling from a trim net to a summing node bypasses the bridge.
@@ -69,7 +71,9 @@ bench, row or recorded run of this project that covers the fix, or says that non
        10 mV common-mode difference at ss_cold.
      - minor
      - Input pairs of about 0.5 um length and 0.2 V of overdrive.
-     - ``comparator`` bench at tt and ss_cold; the runs at vcm +-20 mV are recorded outside CI.
+     - ``comparator`` bench at tt and ss_cold in CI. The runs at vcm +-20 mV at ss_cold are
+       recorded in ``runs/comparator_common_mode_ss_cold.txt`` and miss the 5 mV budget (a
+       listed miss in the design notes).
    * - 9
      - code_errors compared the raw residue with the range, so a stage with offset counted errors
        at full scale.
