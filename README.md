@@ -58,7 +58,7 @@ point fix. The limits are the specification's.
 | code errors (samples) | 0 | 0 | 0 | 0 | 0 |
 | settling error, full-scale step (mV) | 0.9 | 0.007 | 0.008 | 0.023 | 0.021 |
 | settling error at 10 MS/s (mV) | 0.9 at tt (stretch) | 0.85 | | | |
-| static error, slow ramp, trim code 17 (mV) | 1.0 | 0.41 | RAMP_SS_COLD | 0.39 | RAMP_FF_HOT |
+| static error, slow ramp, trim code 17 (mV) | 1.0 | 0.41 | 0.41 | 0.39 | 0.52 |
 | phase margin, differential loop (deg) | 60 | 77.7 | 87.1 | 78.2 | 70.8 |
 | phase margin, worse CMFB loop (deg) | 50 | 105.6 | 94.1 | 102.1 | 107.3 |
 | OTA DC gain (dB) | | 75.9 | 77.0 | 72.8 | 74.1 |
