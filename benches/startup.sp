@@ -21,9 +21,6 @@ vsrcn srcn 0 {vcm - 0.15}
 .tran 0.1n {tstop} 0 2n
 
 .control
-* The stage has floating summing, bridge and CMFB nodes, so gmin and source stepping often
-* fail. Go straight to a transient operating point with 1 ns steps.
-optran 0 0 0 1n 2u 0
 save v(vinp) v(vinn) v(voutp) v(voutn) v(refp) v(refn) v(dp) v(dm) v(ph1e) v(ph2e) v(vdd) v(vcm)
 run
 let vin = v(vinp) - v(vinn)

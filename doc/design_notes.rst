@@ -91,7 +91,7 @@ Flip and reset switches as plain gates at ss_cold
    A plain transmission gate at mid-rail measures about 214 kohm um at 1.08 V and -40 C, so a
    flip switch of 0.5 kohm would need about 430 um per device and put about 0.5 pF on each OTA
    output. The flip switches and both reset switches now have a bootstrapped NMOS gate, like
-   the input switches, instead of the weak-inversion sizing that the plan assumed. Their
+   the input switches, instead of the weak-inversion sizing that the architecture assumed. Their
    boosters draw a few fC from the OTA outputs when they turn on, which the hold phase settles
    out.
 
@@ -143,6 +143,20 @@ Comparator threshold against input common mode
    that depends on the input common mode. In the stage both common modes are vcm.
 
 A0 margin at tt
-   The OTA's DC gain is 75.9 dB against 75 dB in the plan, limited by the sink's output
+   The OTA's DC gain is 75.9 dB against the 75 dB of its budget, limited by the sink's output
    conductance at its low Vds. The second-stage NMOS runs dense, with a Vdsat of 0.24 to 0.27 V,
    so the gain falls at a 0.35 V output.
+
+Common-mode start-up at ss_cold
+   The output common mode reaches vcm within 10 mV only after 9 cycles at ss_cold, and the
+   count depends on the charge that the CMFB control nodes hold at power-up. A CI run whose
+   start-up testbench took its operating point from ngspice's transient fallback counted 12
+   cycles, against 9 from the ordinary operating point at zero supply, which the testbench now
+   uses. The residue itself is right from the second cycle. The CMFB loop needs a faster pull-in
+   at ss_cold to gain margin on the 10-cycle limit.
+
+Settling at 10 MS/s depends on the start
+   The stretch figure at 10 MS/s came out between 0.0002 and 0.85 mV in runs that differed only
+   in the operating point, because three warm-up cycles of 100 ns leave the common-mode loops
+   still settling when the fast and stretched runs part. The figure is not trustworthy until the
+   testbench warms up for longer at that rate.

@@ -71,8 +71,8 @@ point fix. The limits are the specification's.
 | figure | limit | result |
 |---|---|---|
 | threshold error at 3 sigma, 20 samples (mV) | +-60 at tt and ss_cold | high -21.8 to +25.4, low -23.7 to +22.6 |
-| gain error after trim, eight mismatch seeds at tt (%) | +-0.1 | TRIM_RESULT |
-| gain error at code 16 before trim, same seeds (%) | reported | TRIM_UNTRIMMED |
+| gain error after trim, eight mismatch seeds at tt (%) | +-0.1 | -0.016 to +0.024 (codes 16 to 19) |
+| gain error at code 16 before trim, same seeds (%) | reported | -0.129 to -0.007 |
 | output offset, nominal and mismatch draw 1 at tt (mV) | reported | 0.0002 and -3.7 |
 
 The output offset on a mismatch draw, and the stage's residue on that draw (0.43 mV), are in
@@ -119,7 +119,7 @@ the tests and prints `signoff/pending`.
 | `make stage CORNER=tt` | the stage on a 32-sample ramp and full-scale steps at 5 MS/s |
 | `make corners` | the same at every corner |
 | `make mc SEEDS=8` | the trim bench on mismatch seeds at tt |
-| `make trim CORNER=tt SEED=7` | the production trim on one mismatch seed |
+| `make trim CORNER=tt SEED=7` | the production trim on two mismatch draws chosen by SEED (signoff sim runs at least two) |
 | `make test` | the pytest tests |
 | `make signoff` | `signoff run signoff/auris.toml` |
 
