@@ -47,17 +47,14 @@ corrected together.
 ## Results
 
 Every figure below comes from ngspice on the schematic netlists, with estimated wire loads and
-no extracted layout. The corner figures come from `signoff run signoff/auris.toml` (CI), with
-the ss_cold and ff_hot runs of the stage, step and ramp benches repeated by
-`signoff sim signoff/auris.toml stage step ramp --corner ss_cold,ff_hot` after the operating
-point fix. The limits are the specification's.
+no extracted layout, in one run of `.ci/run` (`signoff run signoff/auris.toml`) on a clean clone
+of this revision. The limits are the specification's.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| residue error, ramp and steps (mV) | 1.95 at tt | 0.41 | 0.41 | 0.39 | 0.52 |
+| residue error, ramp and steps (mV) | 1.95 at tt | 0.41 | 0.41 | 0.40 | 0.52 |
 | code errors (samples) | 0 | 0 | 0 | 0 | 0 |
-| settling error, full-scale step (mV) | 0.9 | 0.007 | 0.008 | 0.023 | 0.021 |
-| settling error at 10 MS/s (mV) | 0.9 at tt (stretch) | 0.85 | | | |
+| settling error, full-scale step (mV) | 0.9 | 0.013 | 0.008 | 0.030 | 0.021 |
 | static error, slow ramp, trim code 17 (mV) | 1.0 | 0.41 | 0.41 | 0.39 | 0.52 |
 | phase margin, differential loop (deg) | 60 | 77.7 | 87.1 | 78.2 | 70.8 |
 | phase margin, worse CMFB loop (deg) | 50 | 105.6 | 94.1 | 102.1 | 107.3 |
@@ -65,20 +62,24 @@ point fix. The limits are the specification's.
 | start-up (cycles) | 10 | 6 | 9 | 6 | 8 |
 | noise at 85 C, estimate from .noise plus kT/C (uV rms) | 250 | 205 | 208 | 208 | 212 |
 | trim step (%) | 0.1 | 0.0983 | 0.0983 | 0.0983 | 0.0984 |
-| trim reach down / up (%) | 1.5 | 1.523 / 1.525 | 1.523 / 1.521 | 1.525 / 1.521 | 1.521 / 1.528 |
-| power at 5 MS/s (mW) | 1.0 at tt | 0.52 | 0.46 | 0.44 | 0.59 |
+| trim reach down / up (%) | 1.5 | 1.523 / 1.525 | 1.525 / 1.521 | 1.525 / 1.521 | 1.521 / 1.528 |
+| power at 5 MS/s (mW) | 1.0 at tt | 0.53 | 0.46 | 0.45 | 0.59 |
+
+The stretch row, settling at 10 MS/s, printed 0.028 mV at tt, but earlier runs that differed
+only in the operating point gave up to 0.85 mV, so the figure is not trusted yet (see the
+design notes).
 
 | figure | limit | result |
 |---|---|---|
 | threshold error at 3 sigma, 20 samples (mV) | +-60 at tt and ss_cold | high -21.8 to +25.4, low -23.7 to +22.6 |
-| gain error after trim, eight mismatch seeds at tt (%) | +-0.1 | -0.016 to +0.024 (codes 16 to 19) |
-| gain error at code 16 before trim, same seeds (%) | reported | -0.129 to -0.007 |
-| output offset, nominal and mismatch draw 1 at tt (mV) | reported | 0.0002 and -3.7 |
+| gain error after trim, eight mismatch seeds at tt (%) | +-0.1 | -0.013 to +0.024 (codes 16 to 19) |
+| gain error at code 16 before trim, same seeds (%) | reported | -0.128 to -0.006 |
+| output offset, nominal and mismatch draw 1 at tt (mV) | reported | -0.0004 and -3.7 |
 
 The output offset on a mismatch draw, and the stage's residue on that draw (0.43 mV), are in
 `runs/stage_seed_1_tt.txt`. The typical trim code 17 comes from the production trim on the
-nominal circuit at tt (`runs/trim_tt_nominal.log`). The CI run takes about CI_TIME of wall time
-on 8 cores.
+nominal circuit at tt (`runs/trim_tt_nominal.log`). That CI run took 1708 s (about 28 minutes) of wall
+time on 8 cores, almost all of it in `signoff run`.
 
 ## Set-up
 
