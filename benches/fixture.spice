@@ -38,7 +38,7 @@ xdut vinp vinn voutp voutn refp refn vcm ibias ph1 ph1e ph2 force_d0
 xload voutp voutn refpl refnl vcml ibiasl ph2 ph2e ph1 vddl 0 load_stage
 
 * comparator latches held during the operating point
-* Each SR latch is bistable, and with some mismatch seeds the operating point found no
-* solution until the latches were given a state.
+* Each SR latch is bistable. On one mismatch draw the operating point converged only once
+* the latches were given a state.
 .ic v(xdut.qh)=0 v(xdut.qhb)={vdd} v(xdut.ql)={vdd} v(xdut.qlb)=0
 .ic v(xload.qh)=0 v(xload.qhb)={vdd} v(xload.ql)={vdd} v(xload.qlb)=0
