@@ -6,13 +6,13 @@ run it again (python3 xschem/cap_array.py > xschem/cap_array.sch).
 """
 
 UNIT = "3.6u"
-FINE = "2.95u"
+FINE = "3.0u"
 BRIDGE = "2.875u"
 CENTRE = "3.6u"
 
 PORTS = ["xp", "xn", "tp", "tn", "bfp", "bfn", "bsp", "bsn", "bcp", "bcn"]
-PORTS += ["u%dp" % unit for unit in range(16)]
-PORTS += ["u%dn" % unit for unit in range(16)]
+PORTS += ["u%dp" % unit for unit in range(31)]
+PORTS += ["u%dn" % unit for unit in range(31)]
 PORTS += ["vss"]
 
 
@@ -51,14 +51,12 @@ def main():
         # fixed part of the sampling capacitor
         for unit in range(19):
             sheet.cap("Cs%s_%d" % (side, unit), x, "bs" + side, UNIT)
-        sheet.cap("Cs%s_fine" % side, x, "bs" + side, FINE, "sets Cs = Cf at code 15.5")
+        sheet.cap("Cs%s_fine" % side, x, "bs" + side, FINE, "gain of 2 at code 15.5 at tt")
 
         # bridge and trim units
         sheet.cap("Cb%s" % side, x, t, BRIDGE, "about 13f, one unit moves Cs by 0.0984% of Cf")
-        sheet.cap("Cu%s_0" % side, t, "u0" + side, UNIT)
-        for segment in range(1, 16):
-            for half in ("a", "b"):
-                sheet.cap("Cu%s_%d%s" % (side, segment, half), t, "u%d%s" % (segment, side), UNIT)
+        for unit in range(31):
+            sheet.cap("Cu%s_%d" % (side, unit), t, "u%d%s" % (unit, side), UNIT)
         sheet.cap("Cc%s" % side, t, "bc" + side, CENTRE, "centring unit")
 
     out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
