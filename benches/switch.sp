@@ -81,21 +81,24 @@ vcentren bcn 0 pwl(0 {level + delta} {0.5*period - 3n} {level + delta}
 + {1.5*period - 2n} {vcm + delta} {2*period - 3n} {vcm + delta}
 + {2*period - 2n} {level + delta} {2.5*period - 3n} {level + delta}
 + {2.5*period - 2n} {vcm + vref/2 + delta})
-vparkn u1n 0 {vcm + delta}
+vparkn u1n 0 {delta}
 
-xlogic ph1 ph1e ph2 force_d0 trim4 trim3 trim2 trim1 trim0 qh qhb ql qlb
-+ s1 s1b s1e s2 s2b rp rpb rm rmb rz rzb
-+ k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15
-+ k0b k1b k2b k3b k4b k5b k6b k7b k8b k9b k10b k11b k12b k13b k14b k15b
-+ clkc dp dm vdd 0 logic
+xlogic ph1 ph1e ph2 force_d0 qh qhb ql qlb s1 s1b s1e s2 s2b rp rpb rm rmb rz rzb clkc dp dm vdd 0
++ logic
+xdecoder vdd 0 trim4 trim3 trim2 trim1 trim0 k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15
++ k16 k17 k18 k19 k20 k21 k22 k23 k24 k25 k26 k27 k28 k29 k30 k0b k1b k2b k3b k4b k5b k6b k7b k8b
++ k9b k10b k11b k12b k13b k14b k15b k16b k17b k18b k19b k20b k21b k22b k23b k24b k25b k26b k27b k28b
++ k29b k30b thermometer
 
 * unit 0 and the centring unit of side p sit on bsp, so they carry no current
-xswitches vinp vinn outp outn v1p v1n refp refn vcm vcmi xp xn tp tn bfp bfn bsp bsn bsp bcn
-+ bsp u1p u2p u3p u4p u5p u6p u7p u8p u9p u10p u11p u12p u13p u14p u15p
-+ u0n u1n u2n u3n u4n u5n u6n u7n u8n u9n u10n u11n u12n u13n u14n u15n
-+ s1 s1b s1e s2 s2b rp rpb rm rmb rz rzb
-+ k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15
-+ k0b k1b k2b k3b k4b k5b k6b k7b k8b k9b k10b k11b k12b k13b k14b k15b vdd 0 switches
+xswitches vdd 0 k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 k16 k17 k18 k19 k20 k21 k22
++ k23 k24 k25 k26 k27 k28 k29 k30 k0b k1b k2b k3b k4b k5b k6b k7b k8b k9b k10b k11b k12b k13b k14b
++ k15b k16b k17b k18b k19b k20b k21b k22b k23b k24b k25b k26b k27b k28b k29b k30b vinp vinn outp
++ outn v1p v1n refp refn vcm vcmi xp xn tp tn bfp bfn bsp bsn bsp bcn bsp u1p u2p u3p u4p u5p u6p
++ u7p u8p u9p u10p u11p u12p u13p u14p u15p u16p u17p u18p u19p u20p u21p u22p u23p u24p u25p u26p
++ u27p u28p u29p u30p u0n u1n u2n u3n u4n u5n u6n u7n u8n u9n u10n u11n u12n u13n u14n u15n u16n
++ u17n u18n u19n u20n u21n u22n u23n u24n u25n u26n u27n u28n u29n u30n s1 s1b s1e s2 s2b rp rpb rm
++ rmb rz rzb switches
 
 .control
 set num_threads=1
@@ -149,7 +152,7 @@ while run < 7
       let flip[run] = abs(mean(hold_0*v(bfp,outp)/i(vbfp))/mean(hold_0))
       let fixed[0] = abs(mean(track*v(xp,vcmi)/i(vsump))/mean(track))
       let fixed[1] = abs(mean(track*v(tp,vcmi)/i(vbridgep))/mean(track))
-      let fixed[2] = abs(mean(track*v(u1n,vcm)/i(vparkn))/mean(track))
+      let fixed[2] = abs(mean(track*v(u1n)/i(vparkn))/mean(track))
 
       * D = +1 in cycle 0, 0 in cycle 1, -1 in cycle 2
       let refp_p = abs(mean(hold_0*v(bsp,refp)/i(vbsp))/mean(hold_0))

@@ -11,26 +11,33 @@ xcmfb_first v1p v1n v1ref vbref cm1 s1 s1b s2 s2b vdd vss cmfb
 xbias ibias vbn vbcn vbp vbcp vbref v1ref vcmi vdd vss bias
 
 * sampling network
-xarray xp xn tp tn bfp bfn bsp bsn bcp bcn
-+ u0p u1p u2p u3p u4p u5p u6p u7p u8p u9p u10p u11p u12p u13p u14p u15p
-+ u0n u1n u2n u3n u4n u5n u6n u7n u8n u9n u10n u11n u12n u13n u14n u15n vss cap_array
-xswitches vinp vinn voutp voutn v1p v1n refp refn vcm vcmi xp xn tp tn bfp bfn bsp bsn bcp bcn
-+ u0p u1p u2p u3p u4p u5p u6p u7p u8p u9p u10p u11p u12p u13p u14p u15p
-+ u0n u1n u2n u3n u4n u5n u6n u7n u8n u9n u10n u11n u12n u13n u14n u15n
-+ s1 s1b s1e s2 s2b rp rpb rm rmb rz rzb
-+ k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15
-+ k0b k1b k2b k3b k4b k5b k6b k7b k8b k9b k10b k11b k12b k13b k14b k15b vdd vss switches
+xarray vss xp xn tp tn bfp bfn bsp bsn bcp bcn u0p u1p u2p u3p u4p u5p u6p u7p u8p u9p u10p u11p
++ u12p u13p u14p u15p u16p u17p u18p u19p u20p u21p u22p u23p u24p u25p u26p u27p u28p u29p u30p u0n
++ u1n u2n u3n u4n u5n u6n u7n u8n u9n u10n u11n u12n u13n u14n u15n u16n u17n u18n u19n u20n u21n
++ u22n u23n u24n u25n u26n u27n u28n u29n u30n cap_array
+xswitches vdd vss k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 k16 k17 k18 k19 k20 k21 k22
++ k23 k24 k25 k26 k27 k28 k29 k30 k0b k1b k2b k3b k4b k5b k6b k7b k8b k9b k10b k11b k12b k13b k14b
++ k15b k16b k17b k18b k19b k20b k21b k22b k23b k24b k25b k26b k27b k28b k29b k30b vinp vinn voutp
++ voutn v1p v1n refp refn vcm vcmi xp xn tp tn bfp bfn bsp bsn bcp bcn u0p u1p u2p u3p u4p u5p u6p
++ u7p u8p u9p u10p u11p u12p u13p u14p u15p u16p u17p u18p u19p u20p u21p u22p u23p u24p u25p u26p
++ u27p u28p u29p u30p u0n u1n u2n u3n u4n u5n u6n u7n u8n u9n u10n u11n u12n u13n u14n u15n u16n
++ u17n u18n u19n u20n u21n u22n u23n u24n u25n u26n u27n u28n u29n u30n s1 s1b s1e s2 s2b rp rpb rm
++ rmb rz rzb switches
 
 * sub-ADC
 xcomp_high vinp vinn t5 t3 clkc qh qhb vdd vss comparator
 xcomp_low vinp vinn t3 t5 clkc ql qlb vdd vss comparator
 xladder refp refn t3 t5 vss ladder
 
-* phases, decision and trim decode
-xlogic ph1 ph1e ph2 force_d0 trim4 trim3 trim2 trim1 trim0 qh qhb ql qlb
-+ s1 s1b s1e s2 s2b rp rpb rm rmb rz rzb
-+ k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15
-+ k0b k1b k2b k3b k4b k5b k6b k7b k8b k9b k10b k11b k12b k13b k14b k15b clkc dp dm vdd vss logic
+* phases and decision
+xlogic ph1 ph1e ph2 force_d0 qh qhb ql qlb s1 s1b s1e s2 s2b rp rpb rm rmb rz rzb clkc dp dm
++ vdd vss logic
+
+* trim code to 31 unit lines
+xdecoder vdd vss trim4 trim3 trim2 trim1 trim0 k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15
++ k16 k17 k18 k19 k20 k21 k22 k23 k24 k25 k26 k27 k28 k29 k30 k0b k1b k2b k3b k4b k5b k6b k7b k8b
++ k9b k10b k11b k12b k13b k14b k15b k16b k17b k18b k19b k20b k21b k22b k23b k24b k25b k26b k27b k28b
++ k29b k30b thermometer
 
 * reference decoupling
 xdecap refp refn vcm vss decap

@@ -10,10 +10,11 @@ FINE = "3.0u"
 BRIDGE = "2.875u"
 CENTRE = "3.6u"
 
-PORTS = ["xp", "xn", "tp", "tn", "bfp", "bfn", "bsp", "bsn", "bcp", "bcn"]
+# ngspice replaces a node named like a parameter (vss, vdd, vcm) far out on a long call line, so
+# the supply comes first
+PORTS = ["vss", "xp", "xn", "tp", "tn", "bfp", "bfn", "bsp", "bsn", "bcp", "bcn"]
 PORTS += ["u%dp" % unit for unit in range(31)]
 PORTS += ["u%dn" % unit for unit in range(31)]
-PORTS += ["vss"]
 
 
 class Sheet:
