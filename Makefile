@@ -8,6 +8,10 @@ CORNER ?= tt
 SEED ?= 7
 SEEDS ?= 8
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+JOBS ?= 8
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
@@ -27,7 +31,11 @@ SIM := signoff sim signoff/auris.toml
 RUNS := build/signoff/auris.sim
 CORNERS := tt ss_cold ss_hot ff_hot
 
-.PHONY: stage corners mc trim test signoff stimulus
+.PHONY: stage corners mc trim test signoff stimulus crossings
+
+# A0 times beta of the hold-phase loop, from the loop bench at each corner
+LOOP_GAIN_SS_COLD := 2620
+LOOP_GAIN_FF_HOT := 2620
 
 stimulus:
 	$(PYTHON) benches/stimulus.py
@@ -44,13 +52,32 @@ corners: netlists
 
 # trim on SEEDS draws, then the stage on the first draw
 mc: netlists
-	$(SIM) trim --corner tt --samples $(SEEDS) --out $(RUNS).mc
-	$(PYTHON) -m auris.seeded stage $(RUNS).mc/spec/trim/tt_sample_1 build/mc/stage_seed_1
-	cat build/mc/stage_seed_1/stage_samples.txt
+	{ echo "make mc SEEDS=$(SEEDS): the production trim at tt on $(SEEDS) mismatch draws, schematic"; \
+	  $(SIM) trim --corner tt --samples $(SEEDS) -j $(JOBS) --out $(RUNS).mc; } | tee runs/mc_trim_tt.txt
+	{ echo "make mc: the stage at tt on mismatch draw 1 of the trim runs, schematic"; \
+	  $(PYTHON) -m auris.seeded stage $(RUNS).mc/spec/trim/tt_sample_1 build/mc/stage_seed_1 && \
+	  cat build/mc/stage_seed_1/stage_samples.txt; } | tee runs/stage_seed_1_tt.txt
+	{ echo "make mc SEEDS=$(SEEDS): the step bench at tt and ss_hot on $(SEEDS) mismatch draws, schematic"; \
+	  signoff sim benches/mismatch.toml step --corner tt,ss_hot --samples $(SEEDS) -j $(JOBS) \
+	  --out $(RUNS).mc_step; } | tee runs/mc_step.txt
+	{ echo "make mc SEEDS=$(SEEDS): the array bench at ss_cold and ff_hot on $(SEEDS) mismatch draws, schematic"; \
+	  signoff sim benches/mismatch.toml array --corner ss_cold --samples $(SEEDS) -j $(JOBS) \
+	  --at loop_gain=$(LOOP_GAIN_SS_COLD) --out $(RUNS).mc_array_ss_cold && \
+	  signoff sim benches/mismatch.toml array --corner ff_hot --samples $(SEEDS) -j $(JOBS) \
+	  --at loop_gain=$(LOOP_GAIN_FF_HOT) --out $(RUNS).mc_array_ff_hot; } | tee runs/mc_array.txt
 
 trim: netlists
 	$(SIM) trim --corner $(CORNER) --samples 2 --seed $(SEED) --out $(RUNS).trim.$(CORNER)
 	grep -h "code\|gain" $(RUNS).trim.$(CORNER)/spec/trim/*/command.log
+
+# each block's shortest bench once at the crossings of the ranges
+CROSSINGS := ff_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs
+crossings: netlists
+	{ echo "make crossings: benches/crossings.toml with signoff sim at $(CROSSINGS), schematic"; \
+	  signoff sim benches/crossings.toml loop switch array startup stage --corner $(CROSSINGS) \
+	  -j $(JOBS) --out $(RUNS).crossings; \
+	  signoff sim benches/crossings.toml comparator --corner $(CROSSINGS) --samples 2 \
+	  -j $(JOBS) --out $(RUNS).crossings_comparator; } | tee runs/crossings.txt
 
 test:
 	$(PYTHON) -m pytest -q tests

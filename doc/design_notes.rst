@@ -118,6 +118,15 @@ Vectors lost in control loops
    results in the const plot. ``meas ... par()`` does not work in control mode, so the switch
    testbench averages over windows instead.
 
+Boosted switches dead after the thermometer trim
+   With 31 trim units the port list of ``switches`` grew to 157 nodes, and the switch testbench
+   showed 2 Mohm on the input switch at ss_cold while the stage missed its residue by 6 mV on
+   full-scale steps. ngspice had replaced the node ``vdd``, which is also a parameter, by the
+   text ``{vdd}`` on the long subcircuit call, because the node stood beyond about 370 characters
+   of the line, so the boosters ran from a floating supply. The supplies now come first on the
+   port lists of ``switches``, ``cap_array`` and ``thermometer``, and every node named like a
+   parameter stands early on a long call line.
+
 Open points
 -----------
 
