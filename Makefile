@@ -57,3 +57,24 @@ test:
 
 signoff: netlists
 	signoff run signoff/auris.toml
+
+# drawn array
+RULES :=
+PYTHON_EXE ?= python3
+ARRAY_GDS := build/layout/cap_array.gds
+
+.PHONY: layout lvs pex
+
+layout: $(ARRAY_GDS) $(RULES)
+
+$(ARRAY_GDS): layout/cap_array.py xschem/cap_array.py
+	$(PYTHON_EXE) layout/cap_array.py
+
+# match and extract once, then the report of coupling, asymmetry and bridge wiring
+lvs: netlists layout
+	signoff extract signoff/cap_array.toml cap_array
+	$(PYTHON) layout/report.py build/extracted/cap_array.spice
+
+# the stage takes this extraction through the extracted key of signoff/auris.toml
+pex: lvs
+	signoff validate signoff/auris.toml

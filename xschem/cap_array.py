@@ -7,8 +7,11 @@ run it again (python3 xschem/cap_array.py > xschem/cap_array.sch).
 
 UNIT = "3.6u"
 FINE = "3.0u"
-BRIDGE = "2.875u"
-CENTRE = "3.6u"
+# Sized on the extracted array (signoff/cap_array.toml, bench capacitance). BRIDGE sets the trim
+# step, about 0.098 % of Cf, and CENTRE alone sets the centre ratio Cc/Cf, 1.00076 at tt, which
+# moves by about 1.7e-4 for each um of CENTRE.
+BRIDGE = "2.845u"
+CENTRE = "2.35u"
 
 PORTS = ["xp", "xn", "tp", "tn", "bfp", "bfn", "bsp", "bsn", "bcp", "bcn"]
 PORTS += ["u%dp" % unit for unit in range(31)]
