@@ -88,7 +88,8 @@ def label(layer, name, x, y, side="p"):
     top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(name, db.Trans(nm(x), nm(y))))
 
 
-# plan the sites of both sides
+# Plan the sites of both sides. Cs and Cf alternate as a checkerboard, which on 10 x 4 sites is its
+# own image turned by 180 degrees, so the two share one centroid.
 sites = {}
 for side in ("p", "n"):
     for local in range(10):
