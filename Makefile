@@ -86,13 +86,14 @@ signoff: netlists
 	signoff run signoff/auris.toml
 
 # drawn array
-RULES :=
-PYTHON_EXE ?= python3
 ARRAY_GDS := build/layout/cap_array.gds
 
 .PHONY: layout lvs pex
 
-layout: $(ARRAY_GDS) $(RULES)
+# draw, then the own checks of LU.b and of the wide-line spacing
+layout: $(ARRAY_GDS)
+	$(PYTHON_EXE) layout/rules/latchup.py $(ARRAY_GDS) cap_array
+	$(PYTHON_EXE) layout/rules/wide_space.py $(ARRAY_GDS) cap_array
 
 $(ARRAY_GDS): layout/cap_array.py xschem/cap_array.py
 	$(PYTHON_EXE) layout/cap_array.py

@@ -27,8 +27,8 @@ vinp vinp_source 0 {vcm}
 rinp vinp_source vinp 50
 vinn vinn_source 0 {vcm}
 rinn vinn_source vinn 50
-voutp outp 0 {vcm} ac 1 90
-voutn outn 0 {vcm} ac 1 90
+voutp outp 0 {vcm} ac 1
+voutn outn 0 {vcm} ac 1
 vfirstp v1p 0 {vcm}
 vfirstn v1n 0 {vcm}
 
@@ -114,12 +114,26 @@ while code < 32
     let weight = weight / 2
   end
 
-  * Cs and Cf in one run, the outputs driven in quadrature
+  * Cf once from the outputs, since no trim switch touches its nets
+  if code = 0
+    alter @vrefp[acmag] = 0
+    alter @vrefn[acmag] = 0
+    ac lin 1 $&frequency $&frequency
+    let cf_p[0] = abs(imag(vsump#branch))/omega
+    let cf_n[0] = abs(imag(vsumn#branch))/omega
+    destroy
+    alter @voutp[acmag] = 0
+    alter @voutn[acmag] = 0
+    alter @vrefp[acmag] = 1
+    alter @vrefn[acmag] = 1
+  end
+  let cf_p[code] = cf_p[0]
+  let cf_n[code] = cf_n[0]
+
+  * Cs from a test voltage on the references
   ac lin 1 $&frequency $&frequency
   let cs_p[code] = abs(imag(vsump#branch))/omega
   let cs_n[code] = abs(imag(vsumn#branch))/omega
-  let cf_p[code] = abs(real(vsump#branch))/omega
-  let cf_n[code] = abs(real(vsumn#branch))/omega
   destroy
 
   let cs_now = 1e15*cs_p[code]

@@ -81,10 +81,10 @@ vu28n u28n 0 dc {vdd/2} ac 0
 vu29n u29n 0 dc {vdd/2} ac 0
 vu30n u30n 0 dc {vdd/2} ac 0
 
-xarray xp xn tp tn bfp bfn bsp bsn bcp bcn u0p u1p u2p u3p u4p u5p u6p u7p u8p u9p u10p u11p u12p
+xarray 0 xp xn tp tn bfp bfn bsp bsn bcp bcn u0p u1p u2p u3p u4p u5p u6p u7p u8p u9p u10p u11p u12p
 + u13p u14p u15p u16p u17p u18p u19p u20p u21p u22p u23p u24p u25p u26p u27p u28p u29p u30p u0n u1n
 + u2n u3n u4n u5n u6n u7n u8n u9n u10n u11n u12n u13n u14n u15n u16n u17n u18n u19n u20n u21n u22n
-+ u23n u24n u25n u26n u27n u28n u29n u30n 0 cap_array
++ u23n u24n u25n u26n u27n u28n u29n u30n cap_array
 
 .control
 set num_threads=1

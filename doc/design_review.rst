@@ -97,3 +97,86 @@ bench, row or recorded run of this project that covers the fix, or says that non
      - Phases are T/2 - 4 ns with the early phases 1.5 ns before, at both rates.
      - ``benches/clocks.spice`` derives every edge from fclk; the ``settling_10msps`` row runs
        the ``step`` bench at 10 MS/s.
+   * - 13
+     - The loop bench measured the phase margin on MIM stand-ins, without the flip-switch
+       resistance, the real switches or the next stage's input, and with the CMFB cells in their
+       sample-phase state.
+     - serious
+     - The loop and noise benches are built from the stage's own array, switches, logic and
+       decoder held in the hold phase, with ``load_stage`` as the load. Both CMFB phase states
+       are measured and the worse is printed.
+     - ``loop`` and ``noise`` rows at every corner in CI, on the extracted array.
+   * - 14
+     - CI took 1708 s with none of the drawn array, model, logic, flow or faults.
+     - serious
+     - Benches simulate less time without judging less, and the trim search runs in one
+       simulation a sample.
+     - CI wall time and its largest runs, recorded in the README.
+   * - 15
+     - Start-up at ss_cold took 9 of 10 cycles from a zero-supply operating point, 12 with other
+       charge on the CMFB nodes, and the clocks ran at full amplitude into an unpowered chip.
+     - serious
+     - The clocks follow the supply ramp, and the bench starts from both extreme charges of the
+       CMFB control nodes and prints the worse.
+     - ``startup`` row at every corner in CI.
+   * - 16
+     - The 10 MS/s figure moved from 0.0002 to 0.85 mV with the operating point alone.
+     - minor
+     - A warm-up long enough that two initial states agree within 0.05 mV.
+     - ``settling_10msps`` row, both runs recorded in ``runs/step_10msps_tt.txt``.
+   * - 17
+     - The trimmed gain error is a two-point difference, not the slope over a ramp.
+     - minor
+     - No change, since both points lie in the D = 0 region and the static row bounds the
+       curvature there.
+     - ``gain_trimmed`` row on eight seeds and the ``static`` row.
+   * - 18
+     - The boosted gates reached 1.40 V on a 1.32 V supply at ff_hot.
+     - minor
+     - The switch bench prints the largest gate-source and gate-drain voltage of every boosted
+       device, kept within 0.1 V of the supply.
+     - ``switch`` bench at ff_hot, recorded in ``runs/switch_corners.txt``.
+   * - 19
+     - All four array samples at tt missed 1.5 % of reach about Cs = Cf.
+     - minor
+     - The reach is taken about the part's own centre, and the correctable window of gain error
+       about gain 2 is reported.
+     - ``make mc`` array runs at ss_cold and ff_hot, recorded in ``runs/mc_array.txt``.
+   * - 20
+     - Segments of two units exchange three units at each carry, so about 3 % of array sides
+       have a step above 0.1 %.
+     - serious
+     - A plain thermometer of 31 single units, decoded by the ``thermometer`` cell.
+     - ``array`` and ``capacitance`` rows at every corner, and the largest step of every seed in
+       ``runs/mc_array.txt``.
+   * - 21
+     - No shield fits between a summing-node route and a trim unit's plate, and 53 aF over one
+       plate lifts that step to 0.112 %.
+     - serious
+     - The trim units, centring unit and Cb form their own block behind two rows of grounded
+       dummies, with no summing-node metal over a trim plate.
+     - ``trim_step_array`` row on the extracted array, the layout report, and the planted fault
+       ``tests/faults/summing_over_trim.patch``.
+   * - 22
+     - A capacitance bench with the bridge nodes at AC ground reads every trim step near zero.
+     - serious
+     - Bottom plates are driven one at a time with the bridge nodes floating on a high-value DC
+       path.
+     - ``capacitance`` bench, and the planted fault that it catches.
+   * - 23
+     - The drawn array put extraction ahead of every stage bench, and a layout fault repeated
+       DRC, LVS and extraction.
+     - serious
+     - The array is extracted once in the build, and the models configuration takes that
+       netlist through its ``extracted`` key.
+     - ``make lvs`` in ``.ci/run`` and the CI wall time.
+   * - 24
+     - Centring Cs = Cf at code 15.5 leaves the finite-gain correction on one side.
+     - minor
+     - The centre of the code range is placed at the gain-correct ratio at tt.
+     - ``capacitance`` bench (centre ratio at tt) and the production trim at tt.
+   * - 25
+     - The GBW target assumed 1.3 pF of load, without the next stage's switched-on trim units.
+     - minor
+     - Load budget of 1.6 pF, GBW target recomputed for both rates.
+     - ``step`` rows at 5 and 10 MS/s with ``load_stage``, which holds the trim units.

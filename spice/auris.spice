@@ -43,16 +43,8 @@ xdecoder vdd vss trim4 trim3 trim2 trim1 trim0 k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10
 xdecap refp refn vcm vss decap
 
 * estimated wire loads
-* Each value is a route length estimate at about 0.1 fF/um on Metal2 to Metal4, to be replaced
-* by the extracted array once it is drawn.
-cw_xp xp vss 8f
-cw_xn xn vss 8f
-cw_tp tp vss 2f
-cw_tn tn vss 2f
-cw_bsp bsp vss 6f
-cw_bsn bsn vss 6f
-cw_bfp bfp vss 6f
-cw_bfn bfn vss 6f
+* Each value is a route length estimate at about 0.1 fF/um on Metal2 to Metal4. The array nets
+* carry none, since the extracted array brings its own wiring.
 cw_voutp voutp vss 20f
 cw_voutn voutn vss 20f
 cw_v1p v1p vss 5f

@@ -35,8 +35,6 @@ xlogic ph1 ph1e ph2 vss qh qhb ql qlb s1 s1b s1e s2 s2b rp rpb rm rmb rz rzb clk
 + logic
 
 * estimated wire loads
-cw_xp xp vss 8f
-cw_xn xn vss 8f
 cw_vinp vinp vss 15f
 cw_vinn vinn vss 15f
 .ends load_stage
