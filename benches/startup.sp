@@ -3,10 +3,10 @@
 .include ../spice/auris.spice
 .include ../spice/load_stage.spice
 .include fixture.spice
-.include clocks.spice
+.include clocks_ramp.spice
 .include trim_code.spice
 
-* supplies ramped in one cycle with the clocks already running
+* supplies ramped in one cycle, the clocks following them
 vvdd vdd 0 pwl(0 0 {tsample} {vdd})
 vvddl vddl 0 pwl(0 0 {tsample} {vdd})
 
@@ -16,19 +16,42 @@ vsrcn srcn 0 {vcm - 0.15}
 
 .param forced=0
 .param tsample={1/fclk}
-.param tstop={16*tsample}
+.param tstop={12*tsample}
 
 .tran 0.1n {tstop} 0 2n
 
+* both CMFB control nodes held at one rail, then at the other, until the supply is up
+* An .ic at the high rail with no supply aborts on junction currents, so a bench switch holds
+* the nodes through 1 kohm during the ramp and opens at its end.
+.param control_high=0
+vhold hold 0 pwl(0 0 {tsample} {control_high*vdd})
+vrelease release 0 pwl(0 1 {tsample} 1 {tsample + 0.1n} 0)
+shold_first xdut.cm1 hold release 0 hold_switch
+shold_out xdut.cm2 hold release 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0.1 ron=1k roff=1e12
+
 .control
 save v(vinp) v(vinn) v(voutp) v(voutn) v(refp) v(refn) v(dp) v(dm) v(ph1e) v(ph2e) v(vdd) v(vcm)
+set wr_singlescale
+set wr_vecnames
+
+* control nodes discharged
 run
 let vin = v(vinp) - v(vinn)
 let vout = v(voutp) - v(voutn)
 let vocm = (v(voutp) + v(voutn))/2
 let vref = v(refp) - v(refn)
-set wr_singlescale
-set wr_vecnames
-wrdata startup.dat vin vout vocm vref v(dp) v(dm) v(ph1e) v(ph2e) v(vdd) v(vcm)
+wrdata startup_low.dat vin vout vocm vref v(dp) v(dm) v(ph1e) v(ph2e) v(vdd) v(vcm)
+destroy
+
+* control nodes charged to the supply
+alterparam control_high=1
+reset
+run
+let vin = v(vinp) - v(vinn)
+let vout = v(voutp) - v(voutn)
+let vocm = (v(voutp) + v(voutn))/2
+let vref = v(refp) - v(refn)
+wrdata startup_high.dat vin vout vocm vref v(dp) v(dm) v(ph1e) v(ph2e) v(vdd) v(vcm)
 .endc
 .end
