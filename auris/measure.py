@@ -17,12 +17,11 @@ def falling_edges(time, value, level):
     return time[index] + (level - value[index]) * (time[index + 1] - time[index]) / step
 
 
-def sampling_instants(time, early_first, early_second, level, skip, count):
-    """Sampling instant and read instant of each measured cycle.
+def cycle_pairs(time, early_first, early_second, level):
+    """Sampling instant and read instant of every complete cycle.
 
     A cycle's input is sampled at the fall of its first early phase, and its residue is read
-    at the next fall of the second early phase. The first `skip` cycles are passed over, and
-    exactly `count` cycles must follow them.
+    at the next fall of the second early phase. A sample with no read after it is left out.
     """
     samples = falling_edges(time, early_first, level)
     reads = falling_edges(time, early_second, level)
@@ -31,9 +30,19 @@ def sampling_instants(time, early_first, early_second, level, skip, count):
         later = reads[reads > instant]
         if later.size:
             pairs.append((instant, later[0]))
-    if len(pairs) < skip + count:
+    return np.array(pairs).reshape(-1, 2)
+
+
+def sampling_instants(time, early_first, early_second, level, skip, count):
+    """Sampling and read instants of the measured cycles.
+
+    The first `skip` cycles are passed over, and exactly `count` complete cycles must follow
+    them, so that a run cut short or clocked differently from its testbench is never measured.
+    """
+    pairs = cycle_pairs(time, early_first, early_second, level)
+    if len(pairs) != skip + count:
         raise MeasureError(f"{len(pairs)} complete cycles, expected {skip + count}")
-    pairs = np.array(pairs[skip:skip + count])
+    pairs = pairs[skip:]
     return pairs[:, 0], pairs[:, 1]
 
 

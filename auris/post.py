@@ -11,6 +11,11 @@ from . import measure, waveform
 STAGE_COLUMNS = ["vin", "vout", "vref", "v(dp)", "v(dm)", "v(ph1e)", "v(ph2e)", "v(vdd)"]
 POWER_COLUMNS = ["pvdd", "prefp", "prefn", "pvcm"]
 
+# warm-up cycles of the testbenches, and the cycles of the start-up testbench
+STAGE_WARM_UP = 2
+RAMP_WARM_UP = 2
+STARTUP_CYCLES = 12
+
 
 def run_folder(argument):
     folder = argument or os.environ.get("SIGNOFF_DIR")
@@ -19,10 +24,16 @@ def run_folder(argument):
     return pathlib.Path(folder)
 
 
-def sampled_cycles(data, skip, count):
-    """Pin values of each measured cycle: vin at sampling, vout, vref and D at the read."""
+def sampled_cycles(data, skip, count=None):
+    """Pin values of each measured cycle: vin at sampling, vout, vref and D at the read.
+
+    Without a count, every complete cycle after the first `skip` is measured.
+    """
     time = data["time"]
     supply = float(np.median(data["v(vdd)"]))
+    if count is None:
+        pairs = measure.cycle_pairs(time, data["v(ph1e)"], data["v(ph2e)"], supply / 2)
+        count = len(pairs) - skip
     sample_at, read_at = measure.sampling_instants(
         time, data["v(ph1e)"], data["v(ph2e)"], supply / 2, skip, count)
     at_read = {name: np.interp(read_at, time, data[name]) for name in ("vout", "vref", "v(dp)", "v(dm)")}
@@ -64,26 +75,35 @@ def residue_bench(folder, name, skip, count, with_power):
 
 
 def stage(folder):
-    figures = residue_bench(folder, "stage", 3, 36, with_power=True)
+    figures = residue_bench(folder, "stage", STAGE_WARM_UP, 36, with_power=True)
     return {key: figures[key] for key in ("residue_error_mv", "code_errors", "offset_mv", "power_mw")}
 
 
 def ramp(folder):
-    figures = residue_bench(folder, "ramp", 3, 32, with_power=False)
+    figures = residue_bench(folder, "ramp", RAMP_WARM_UP, 32, with_power=False)
     return {"static_error_mv": figures["residue_error_mv"]}
 
 
 def step(folder):
-    # read the last residue of the clocked run and of the stretched run
-    values = []
-    for name in ("step_fast", "step_settled"):
-        data = waveform.read(folder / f"{name}.dat", STAGE_COLUMNS)
-        values.append(sampled_cycles(data, 3, 1)["vout"][0])
-    return {"settling_error_mv": measure.settling_error_mv(*values)}
+    # the step at fclk, one cycle back at -vref, then the stretched step
+    data = waveform.read(folder / "step.dat", STAGE_COLUMNS)
+    cycles = sampled_cycles(data, 0)
+    if len(cycles["vin"]) < 4:
+        raise measure.MeasureError(f"{len(cycles['vin'])} complete cycles, expected at least 4")
+    length = cycles["read_at"] - cycles["sample_at"]
+    if not (length[-1] > 5 * length[0] and (length[:-1] < 2 * length[0]).all()):
+        raise measure.MeasureError("the last cycle, and only that one, must be stretched")
+    fast, settled = len(length) - 3, len(length) - 1
+    if abs(cycles["vin"][fast] - cycles["vin"][settled]) > 1e-3:
+        raise measure.MeasureError("the fast and the stretched cycle sampled different inputs")
+    quarter = cycles["vref"][fast] / 4
+    if not (cycles["vin"][fast] > quarter and cycles["vin"][fast - 1] < -quarter):
+        raise measure.MeasureError("the measured cycle is no step from D = -1 to D = +1")
+    return {"settling_error_mv": measure.settling_error_mv(cycles["vout"][fast], cycles["vout"][settled])}
 
 
-def startup(folder, count=15, tolerance=0.01):
-    # judge every cycle against the last one
+def startup(folder, count=STARTUP_CYCLES, tolerance=0.01, confirm=3):
+    # judge every cycle against the last one, and ask for a few right cycles at the end
     data = waveform.read(folder / "startup.dat", STAGE_COLUMNS + ["vocm", "v(vcm)"])
     cycles = sampled_cycles(data, 0, count)
     vocm = np.interp(cycles["read_at"], data["time"], data["vocm"])
@@ -91,8 +111,8 @@ def startup(folder, count=15, tolerance=0.01):
     right = (np.abs(vocm - vcm) < tolerance) & (
         np.abs(cycles["vout"] - cycles["vout"][-1]) < measure.RESIDUE_BUDGET)
     right &= np.isfinite(cycles["decision"])
-    if not right[-3:].all():
-        raise measure.MeasureError("the stage has not started by the end of the run")
+    if not right[-confirm:].all():
+        raise measure.MeasureError(f"the stage is not right in the last {confirm} of {count} cycles")
     wrong = np.nonzero(~right)[0]
     return {"startup_cycles": int(wrong[-1] + 2) if wrong.size else 1}
 

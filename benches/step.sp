@@ -11,35 +11,43 @@
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vdd}
 
+* step at fclk after the warm-up, one cycle back at -vref, then the same step with the
+* phases ten times longer for the settled value, tracking included
 .param forced=0
-.param stretch=1
+.param stretch=10
 .param tsample={1/fclk}
-.param twarm={3*tsample}
-.csparam tfast={twarm + tsample + 2n}
-.csparam tsettled={twarm + 10*tsample}
+
+* Four warm-up cycles bring the figure within 0.02 mV of its value after twenty at 10 MS/s.
+* coldstart=1 skips the operating point and starts every node at 0 V with the supplies on, to
+* show that the warm-up forgets where it started.
+.param warmcycles=4
+.param coldstart=0
+.csparam coldstart={coldstart}
+.param twarm={warmcycles*tsample}
+.param fastcycles={warmcycles + 2}
+.param tstretched={fastcycles*tsample}
+.param tstop={tstretched + 2*stretch*(tsample/2 - 4n) + 4n}
+.csparam tstop={tstop}
 
 .control
-* The stage has floating summing, bridge and CMFB nodes, so gmin and source stepping often
-* fail. Go straight to a transient operating point with 1 ns steps.
-optran 0 0 0 1n 2u 0
 save v(vinp) v(vinn) v(voutp) v(voutn) v(refp) v(refn) v(dp) v(dm) v(ph1e) v(ph2e) v(vdd)
+
+* The stage has floating summing, bridge and CMFB nodes, so gmin and source stepping often
+* fail. Go straight to a transient operating point with 1 ns steps. Its clocks stand still,
+* so 0.3 us is enough, and the common-mode loops settle in the clocked warm-up.
+if coldstart
+  tran 0.1n $&tstop 0 2n uic
+else
+  optran 0 0 0 1n 0.3u 0
+  tran 0.1n $&tstop 0 2n
+end
+
+* write the pins for the settling error
+let vin = v(vinp) - v(vinn)
+let vout = v(voutp) - v(voutn)
+let vref = v(refp) - v(refn)
 set wr_singlescale
 set wr_vecnames
-
-* clocked at fclk
-tran 0.1n $&tfast 0 2n
-let vin = v(vinp) - v(vinn)
-let vout = v(voutp) - v(voutn)
-let vref = v(refp) - v(refn)
-wrdata step_fast.dat vin vout vref v(dp) v(dm) v(ph1e) v(ph2e) v(vdd)
-
-* measured cycle ten times longer, tracking included
-alterparam stretch=10
-reset
-tran 0.1n $&tsettled 0 2n
-let vin = v(vinp) - v(vinn)
-let vout = v(voutp) - v(voutn)
-let vref = v(refp) - v(refn)
-wrdata step_settled.dat vin vout vref v(dp) v(dm) v(ph1e) v(ph2e) v(vdd)
+wrdata step.dat vin vout vref v(dp) v(dm) v(ph1e) v(ph2e) v(vdd)
 .endc
 .end

@@ -104,3 +104,11 @@ def test_average_power_over_a_window():
     assert measure.average_power(time, power, 2.5, 3.5) == pytest.approx(3.0)
     with pytest.raises(measure.MeasureError):
         measure.average_power(time, power, 1.0, 5.0)
+
+
+def test_sampling_refuses_more_cycles_than_its_testbench_runs():
+    time = np.linspace(0, 10, 1001)
+    first = np.where(time % 4 < 1, 1.0, 0.0)
+    second = np.where((time % 4 >= 2) & (time % 4 < 3), 1.0, 0.0)
+    with pytest.raises(measure.MeasureError, match="2 complete cycles, expected 1"):
+        measure.sampling_instants(time, first, second, 0.5, 0, 1)

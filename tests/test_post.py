@@ -1,6 +1,7 @@
 # Stage testbench figures
 import pathlib
 
+import numpy as np
 import pytest
 
 from auris import measure, post
@@ -24,3 +25,81 @@ def test_truncated_run_fails():
 def test_command_line_fails_on_a_missing_run(tmp_path, capsys):
     assert post.main(["stage", str(tmp_path)]) == 1
     assert "no such waveform" in capsys.readouterr().err
+
+
+SUPPLY = 1.2
+VREF = 0.5
+
+
+def write_cycles(path, cycles, vcm=0.6):
+    """Write a run of cycles, each (period, vin, vout, D, output common mode), as wrdata does."""
+    rows, start = [], 0.0
+    for period, vin, vout, decision, vocm in cycles:
+        time = start + np.arange(0, period, 0.5e-9)
+        within = time - start
+        hold = within >= period / 2
+        ph1e = np.where(within < 0.4725 * period, SUPPLY, 0.0)
+        ph2e = np.where(hold & (within < 0.9725 * period), SUPPLY, 0.0)
+        dp = np.where(hold & (decision == 1), SUPPLY, 0.0)
+        dm = np.where(hold & (decision == -1), SUPPLY, 0.0)
+        full = np.ones_like(time)
+        rows.append(np.column_stack([time, vin * full, np.where(hold, vout, 0.0), VREF * full,
+                                     dp, dm, ph1e, ph2e, SUPPLY * full,
+                                     np.where(hold, vocm, 0.6), vcm * full]))
+        start += period
+    header = "time vin vout vref v(dp) v(dm) v(ph1e) v(ph2e) v(vdd) vocm v(vcm)"
+    np.savetxt(path, np.vstack(rows), header=header, comments="")
+
+
+def step_cycles(fast, settled, warm=2, stretch=10, period=200e-9):
+    before = [(period, -0.5, -0.5, -1, 0.6)] * warm
+    return before + [(period, 0.5, fast, 1, 0.6), (period, -0.5, -0.5, -1, 0.6),
+                     (stretch * period, 0.5, settled, 1, 0.6)]
+
+
+def test_step_compares_the_fast_cycle_with_the_stretched_one(tmp_path):
+    write_cycles(tmp_path / "step.dat", step_cycles(0.4995, 0.5002))
+    assert post.step(tmp_path)["settling_error_mv"] == pytest.approx(0.7, abs=1e-6)
+
+
+def test_step_finds_the_cycles_after_a_longer_warm_up(tmp_path):
+    write_cycles(tmp_path / "step.dat", step_cycles(0.50003, 0.5, warm=8, period=100e-9))
+    assert post.step(tmp_path)["settling_error_mv"] == pytest.approx(0.03, abs=1e-6)
+
+
+def test_step_without_its_stretched_cycle_fails(tmp_path):
+    write_cycles(tmp_path / "step.dat", step_cycles(0.4995, 0.5, stretch=1))
+    with pytest.raises(measure.MeasureError, match="stretched"):
+        post.step(tmp_path)
+
+
+def test_step_with_another_input_fails(tmp_path):
+    cycles = step_cycles(0.4995, 0.5)
+    cycles[-3] = (200e-9, 0.1, 0.2, 0, 0.6)
+    write_cycles(tmp_path / "step.dat", cycles)
+    with pytest.raises(measure.MeasureError):
+        post.step(tmp_path)
+
+
+def startup_cycles(right_from, count=post.STARTUP_CYCLES):
+    # common mode 30 mV off and the residue 5 mV off until the cycle right_from (1-based)
+    return [(200e-9, 0.3, 0.1 + (5e-3 if cycle < right_from - 1 else 0.0), 1,
+             0.63 if cycle < right_from - 1 else 0.604) for cycle in range(count)]
+
+
+@pytest.mark.parametrize("right_from", [1, 6, 10])
+def test_startup_counts_the_first_right_cycle(tmp_path, right_from):
+    write_cycles(tmp_path / "startup.dat", startup_cycles(right_from))
+    assert post.startup(tmp_path)["startup_cycles"] == right_from
+
+
+def test_startup_that_never_settles_fails(tmp_path):
+    write_cycles(tmp_path / "startup.dat", startup_cycles(11))
+    with pytest.raises(measure.MeasureError, match="not right"):
+        post.startup(tmp_path)
+
+
+def test_startup_cut_short_fails(tmp_path):
+    write_cycles(tmp_path / "startup.dat", startup_cycles(3, count=post.STARTUP_CYCLES - 1))
+    with pytest.raises(measure.MeasureError, match="complete cycles"):
+        post.startup(tmp_path)
