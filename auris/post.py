@@ -102,19 +102,41 @@ def step(folder):
     return {"settling_error_mv": measure.settling_error_mv(cycles["vout"][fast], cycles["vout"][settled])}
 
 
-def startup(folder, count=STARTUP_CYCLES, tolerance=0.01, confirm=3):
+def startup_run(path, count=STARTUP_CYCLES, tolerance=0.01, confirm=3):
+    """Clock cycles from the supply ramp until the common mode and the residue are right.
+
+    Cycles are numbered from the start of the run, so a cycle whose clocks were still too low
+    to sample counts as a wrong one.
+    """
+    data = waveform.read(path, STAGE_COLUMNS + ["vocm", "v(vcm)"])
+    cycles = sampled_cycles(data, 0)
+    if len(cycles["sample_at"]) < 2:
+        raise measure.MeasureError(f"{path.name}: fewer than two complete cycles")
+    period = float(np.median(np.diff(cycles["sample_at"])))
+    numbers = np.floor(cycles["sample_at"] / period).astype(int) + 1
+    if numbers[-1] != count or len(np.unique(numbers)) != len(numbers):
+        raise measure.MeasureError(f"{path.name}: the cycles run to {numbers[-1]}, expected {count}")
+
     # judge every cycle against the last one, and ask for a few right cycles at the end
-    data = waveform.read(folder / "startup.dat", STAGE_COLUMNS + ["vocm", "v(vcm)"])
-    cycles = sampled_cycles(data, 0, count)
     vocm = np.interp(cycles["read_at"], data["time"], data["vocm"])
     vcm = np.interp(cycles["read_at"], data["time"], data["v(vcm)"])
     right = (np.abs(vocm - vcm) < tolerance) & (
         np.abs(cycles["vout"] - cycles["vout"][-1]) < measure.RESIDUE_BUDGET)
     right &= np.isfinite(cycles["decision"])
-    if not right[-confirm:].all():
-        raise measure.MeasureError(f"the stage is not right in the last {confirm} of {count} cycles")
-    wrong = np.nonzero(~right)[0]
-    return {"startup_cycles": int(wrong[-1] + 2) if wrong.size else 1}
+    judged = np.zeros(count, dtype=bool)
+    judged[numbers - 1] = right
+    if not judged[-confirm:].all():
+        raise measure.MeasureError(f"{path.name}: the stage is not right in the last {confirm} "
+                                   f"of {count} cycles")
+    wrong = np.nonzero(~judged)[0]
+    return int(wrong[-1] + 2) if wrong.size else 1
+
+
+def startup(folder):
+    # the worse of the two starting charges of the control nodes
+    low = startup_run(folder / "startup_low.dat")
+    high = startup_run(folder / "startup_high.dat")
+    return {"startup_cycles": max(low, high), "startup_cycles_low": low, "startup_cycles_high": high}
 
 
 BENCHES = {"stage": stage, "ramp": ramp, "step": step, "startup": startup}

@@ -4,7 +4,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from auris import measure, post
+from auris import measure, post, waveform
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -29,6 +29,7 @@ def test_command_line_fails_on_a_missing_run(tmp_path, capsys):
 
 SUPPLY = 1.2
 VREF = 0.5
+HEADER = "time vin vout vref v(dp) v(dm) v(ph1e) v(ph2e) v(vdd) vocm v(vcm)"
 
 
 def write_cycles(path, cycles, vcm=0.6):
@@ -47,8 +48,7 @@ def write_cycles(path, cycles, vcm=0.6):
                                      dp, dm, ph1e, ph2e, SUPPLY * full,
                                      np.where(hold, vocm, 0.6), vcm * full]))
         start += period
-    header = "time vin vout vref v(dp) v(dm) v(ph1e) v(ph2e) v(vdd) vocm v(vcm)"
-    np.savetxt(path, np.vstack(rows), header=header, comments="")
+    np.savetxt(path, np.vstack(rows), header=HEADER, comments="")
 
 
 def step_cycles(fast, settled, warm=2, stretch=10, period=200e-9):
@@ -87,19 +87,48 @@ def startup_cycles(right_from, count=post.STARTUP_CYCLES):
              0.63 if cycle < right_from - 1 else 0.604) for cycle in range(count)]
 
 
+def write_startup(folder, low, high, lost=0):
+    # both starting charges, the first `lost` cycles with clocks too low to sample
+    for name, cycles in (("startup_low.dat", low), ("startup_high.dat", high)):
+        write_cycles(folder / name, cycles)
+        if lost:
+            data = np.loadtxt(folder / name, skiprows=1)
+            data[data[:, 0] < lost * 200e-9, 6:8] = 0.2
+            np.savetxt(folder / name, data, header=HEADER, comments="")
+
+
 @pytest.mark.parametrize("right_from", [1, 6, 10])
 def test_startup_counts_the_first_right_cycle(tmp_path, right_from):
-    write_cycles(tmp_path / "startup.dat", startup_cycles(right_from))
+    write_startup(tmp_path, startup_cycles(right_from), startup_cycles(1))
     assert post.startup(tmp_path)["startup_cycles"] == right_from
 
 
+def test_startup_takes_the_worse_start_in_both_orders(tmp_path):
+    write_startup(tmp_path, startup_cycles(4), startup_cycles(7))
+    figures = post.startup(tmp_path)
+    assert (figures["startup_cycles"], figures["startup_cycles_low"]) == (7, 4)
+    write_startup(tmp_path, startup_cycles(7), startup_cycles(4))
+    assert post.startup(tmp_path)["startup_cycles"] == 7
+
+
+def test_startup_counts_a_cycle_too_early_to_sample(tmp_path):
+    write_startup(tmp_path, startup_cycles(1), startup_cycles(1), lost=1)
+    assert post.startup(tmp_path)["startup_cycles"] == 2
+
+
 def test_startup_that_never_settles_fails(tmp_path):
-    write_cycles(tmp_path / "startup.dat", startup_cycles(11))
+    write_startup(tmp_path, startup_cycles(1), startup_cycles(11))
     with pytest.raises(measure.MeasureError, match="not right"):
         post.startup(tmp_path)
 
 
 def test_startup_cut_short_fails(tmp_path):
-    write_cycles(tmp_path / "startup.dat", startup_cycles(3, count=post.STARTUP_CYCLES - 1))
-    with pytest.raises(measure.MeasureError, match="complete cycles"):
+    write_startup(tmp_path, startup_cycles(3, count=post.STARTUP_CYCLES - 1), startup_cycles(3))
+    with pytest.raises(measure.MeasureError, match="expected"):
+        post.startup(tmp_path)
+
+
+def test_startup_without_its_second_run_fails(tmp_path):
+    write_cycles(tmp_path / "startup_low.dat", startup_cycles(3))
+    with pytest.raises(waveform.WaveformError):
         post.startup(tmp_path)
