@@ -31,7 +31,7 @@ SIM := signoff sim signoff/auris.toml
 RUNS := build/signoff/auris.sim
 CORNERS := tt ss_cold ss_hot ff_hot
 
-.PHONY: stage corners mc trim test signoff stimulus crossings
+.PHONY: stage corners mc trim test signoff stimulus crossings sine
 
 # A0 times beta of the hold-phase loop, from the loop bench at each corner
 LOOP_GAIN_SS_COLD := 2620
@@ -58,12 +58,12 @@ mc: netlists
 	  $(PYTHON) -m auris.seeded stage $(RUNS).mc/spec/trim/tt_sample_1 build/mc/stage_seed_1 && \
 	  cat build/mc/stage_seed_1/stage_samples.txt; } | tee runs/stage_seed_1_tt.txt
 	{ echo "make mc SEEDS=$(SEEDS): the step bench at tt and ss_hot on $(SEEDS) mismatch draws, schematic"; \
-	  signoff sim benches/mismatch.toml step --corner tt,ss_hot --samples $(SEEDS) -j $(JOBS) \
+	  signoff sim benches/records.toml step --corner tt,ss_hot --samples $(SEEDS) -j $(JOBS) \
 	  --out $(RUNS).mc_step; } | tee runs/mc_step.txt
 	{ echo "make mc SEEDS=$(SEEDS): the array bench at ss_cold and ff_hot on $(SEEDS) mismatch draws, schematic"; \
-	  signoff sim benches/mismatch.toml array --corner ss_cold --samples $(SEEDS) -j $(JOBS) \
+	  signoff sim benches/records.toml array --corner ss_cold --samples $(SEEDS) -j $(JOBS) \
 	  --at loop_gain=$(LOOP_GAIN_SS_COLD) --out $(RUNS).mc_array_ss_cold && \
-	  signoff sim benches/mismatch.toml array --corner ff_hot --samples $(SEEDS) -j $(JOBS) \
+	  signoff sim benches/records.toml array --corner ff_hot --samples $(SEEDS) -j $(JOBS) \
 	  --at loop_gain=$(LOOP_GAIN_FF_HOT) --out $(RUNS).mc_array_ff_hot; } | tee runs/mc_array.txt
 
 trim: netlists
@@ -78,6 +78,12 @@ crossings: netlists
 	  -j $(JOBS) --out $(RUNS).crossings; \
 	  signoff sim benches/crossings.toml comparator --corner $(CROSSINGS) --samples 2 \
 	  -j $(JOBS) --out $(RUNS).crossings_comparator; } | tee runs/crossings.txt
+
+# full-scale sines near 1.1 and 2.3 MHz, where input tracking shows
+sine: netlists
+	{ echo "make sine: benches/records.toml with signoff sim at tt and ss_cold, extracted array"; \
+	  signoff sim benches/records.toml sine --corner tt,ss_cold -j $(JOBS) --out $(RUNS).sine; } \
+	  | tee runs/sine.txt
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -102,6 +102,17 @@ def step(folder):
     return {"settling_error_mv": measure.settling_error_mv(cycles["vout"][fast], cycles["vout"][settled])}
 
 
+def sine(folder):
+    # the worse of the two coherent sines, 7 and 15 periods in 32 samples
+    figures = {}
+    for periods in (7, 15):
+        result = residue_bench(folder, f"sine_{periods}", STAGE_WARM_UP, 32, with_power=False)
+        figures[f"sine_{periods}_error_mv"] = result["residue_error_mv"]
+        figures[f"sine_{periods}_code_errors"] = result["code_errors"]
+    figures["sine_error_mv"] = max(figures["sine_7_error_mv"], figures["sine_15_error_mv"])
+    return figures
+
+
 def startup_run(path, count=STARTUP_CYCLES, tolerance=0.01, confirm=3):
     """Clock cycles from the supply ramp until the common mode and the residue are right.
 
@@ -139,7 +150,7 @@ def startup(folder):
     return {"startup_cycles": max(low, high), "startup_cycles_low": low, "startup_cycles_high": high}
 
 
-BENCHES = {"stage": stage, "ramp": ramp, "step": step, "startup": startup}
+BENCHES = {"stage": stage, "ramp": ramp, "step": step, "startup": startup, "sine": sine}
 
 
 def report(bench, folder):

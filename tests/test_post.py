@@ -132,3 +132,31 @@ def test_startup_without_its_second_run_fails(tmp_path):
     write_cycles(tmp_path / "startup_low.dat", startup_cycles(3))
     with pytest.raises(waveform.WaveformError):
         post.startup(tmp_path)
+
+
+def sine_cycles(error_sample, error, periods):
+    # 2 warm-up cycles and 32 samples of a sine, one sample off by `error`
+    cycles = [(200e-9, 0.0, 0.0, 0, 0.6)] * post.STAGE_WARM_UP
+    for sample in range(32):
+        vin = 0.45 * np.sin(2 * np.pi * periods * sample / 32)
+        decision = 1 if vin > VREF / 4 else (-1 if vin < -VREF / 4 else 0)
+        vout = 2 * vin - decision * VREF + (error if sample == error_sample else 0.0)
+        cycles.append((200e-9, vin, vout, decision, 0.6))
+    return cycles
+
+
+@pytest.mark.parametrize("first, second", [(0.32e-3, 0.64e-3), (0.64e-3, 0.32e-3)])
+def test_sine_takes_the_worse_record_in_both_orders(tmp_path, first, second):
+    write_cycles(tmp_path / "sine_7.dat", sine_cycles(5, first, 7))
+    write_cycles(tmp_path / "sine_15.dat", sine_cycles(9, second, 15))
+    figures = post.sine(tmp_path)
+    worse = max(first, second)
+    assert figures["sine_error_mv"] == pytest.approx(1e3 * worse * 31 / 32, rel=1e-6)
+    assert figures["sine_7_error_mv"] == pytest.approx(1e3 * first * 31 / 32, rel=1e-6)
+    assert figures["sine_7_code_errors"] == 0
+
+
+def test_sine_without_its_second_record_fails(tmp_path):
+    write_cycles(tmp_path / "sine_7.dat", sine_cycles(5, 0.3e-3, 7))
+    with pytest.raises(waveform.WaveformError):
+        post.sine(tmp_path)
