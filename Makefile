@@ -41,46 +41,46 @@ stimulus:
 	$(PYTHON) benches/stimulus.py
 
 # print D and the residue of every sample after the figures
-stage: netlists
+stage: netlists lvs
 	$(SIM) stage --corner $(CORNER) --out $(RUNS).stage.$(CORNER)
 	cat $(RUNS).stage.$(CORNER)/spec/stage/$(CORNER)/stage_samples.txt
 
-corners: netlists
+corners: netlists lvs
 	@for corner in $(CORNERS); do \
 	  $(MAKE) --no-print-directory stage CORNER=$$corner || exit 1; \
 	done
 
 # trim on SEEDS draws, then the stage on the first draw
-mc: netlists
-	{ echo "make mc SEEDS=$(SEEDS): the production trim at tt on $(SEEDS) mismatch draws, schematic"; \
+mc: netlists lvs
+	{ echo "make mc SEEDS=$(SEEDS): the production trim at tt on $(SEEDS) mismatch draws, extracted array and schematic cells"; \
 	  $(SIM) trim --corner tt --samples $(SEEDS) -j $(JOBS) --out $(RUNS).mc; } | tee runs/mc_trim_tt.txt
-	{ echo "make mc: the stage at tt on mismatch draw 1 of the trim runs, schematic"; \
+	{ echo "make mc: the stage at tt on mismatch draw 1 of the trim runs, extracted array and schematic cells"; \
 	  $(PYTHON) -m auris.seeded stage $(RUNS).mc/spec/trim/tt_sample_1 build/mc/stage_seed_1 && \
 	  cat build/mc/stage_seed_1/stage_samples.txt; } | tee runs/stage_seed_1_tt.txt
-	{ echo "make mc SEEDS=$(SEEDS): the step bench at tt and ss_hot on $(SEEDS) mismatch draws, schematic"; \
+	{ echo "make mc SEEDS=$(SEEDS): the step bench at tt and ss_hot on $(SEEDS) mismatch draws, extracted array and schematic cells"; \
 	  signoff sim benches/records.toml step --corner tt,ss_hot --samples $(SEEDS) -j $(JOBS) \
 	  --out $(RUNS).mc_step; } | tee runs/mc_step.txt
-	{ echo "make mc SEEDS=$(SEEDS): the array bench at ss_cold and ff_hot on $(SEEDS) mismatch draws, schematic"; \
+	{ echo "make mc SEEDS=$(SEEDS): the array bench at ss_cold and ff_hot on $(SEEDS) mismatch draws, extracted array and schematic cells"; \
 	  signoff sim benches/records.toml array --corner ss_cold --samples $(SEEDS) -j $(JOBS) \
 	  --at loop_gain=$(LOOP_GAIN_SS_COLD) --out $(RUNS).mc_array_ss_cold && \
 	  signoff sim benches/records.toml array --corner ff_hot --samples $(SEEDS) -j $(JOBS) \
 	  --at loop_gain=$(LOOP_GAIN_FF_HOT) --out $(RUNS).mc_array_ff_hot; } | tee runs/mc_array.txt
 
-trim: netlists
+trim: netlists lvs
 	$(SIM) trim --corner $(CORNER) --samples 2 --seed $(SEED) --out $(RUNS).trim.$(CORNER)
 	grep -h "code\|gain" $(RUNS).trim.$(CORNER)/spec/trim/*/command.log
 
 # each block's shortest bench once at the crossings of the ranges
 CROSSINGS := ff_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs
-crossings: netlists
-	{ echo "make crossings: benches/crossings.toml with signoff sim at $(CROSSINGS), schematic"; \
+crossings: netlists lvs
+	{ echo "make crossings: benches/crossings.toml with signoff sim at $(CROSSINGS), extracted array and schematic cells"; \
 	  signoff sim benches/crossings.toml loop switch array startup stage --corner $(CROSSINGS) \
 	  -j $(JOBS) --out $(RUNS).crossings; \
 	  signoff sim benches/crossings.toml comparator --corner $(CROSSINGS) --samples 2 \
 	  -j $(JOBS) --out $(RUNS).crossings_comparator; } | tee runs/crossings.txt
 
 # full-scale sines near 1.1 and 2.3 MHz, where input tracking shows
-sine: netlists
+sine: netlists lvs
 	{ echo "make sine: benches/records.toml with signoff sim at tt and ss_cold, extracted array"; \
 	  signoff sim benches/records.toml sine --corner tt,ss_cold -j $(JOBS) --out $(RUNS).sine; } \
 	  | tee runs/sine.txt
@@ -88,7 +88,7 @@ sine: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists lvs
 	signoff run signoff/auris.toml
 
 # drawn array
