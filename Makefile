@@ -31,11 +31,12 @@ SIM := signoff sim signoff/auris.toml
 RUNS := build/signoff/auris.sim
 CORNERS := tt ss_cold ss_hot ff_hot
 
-.PHONY: stage corners mc trim test signoff stimulus crossings sine
+.PHONY: stage corners mc mc-trim mc-step mc-array trim test signoff stimulus crossings sine
 
-# A0 times beta of the hold-phase loop, from the loop bench at each corner
-LOOP_GAIN_SS_COLD := 2620
-LOOP_GAIN_FF_HOT := 2620
+# A0 times beta of the hold-phase loop: A0 of 77.0 and 74.1 dB from the loop bench at ss_cold
+# and ff_hot (the first CI run of the whole stage, on the schematic) and beta of 0.42
+LOOP_GAIN_SS_COLD := 2970
+LOOP_GAIN_FF_HOT := 2130
 
 stimulus:
 	$(PYTHON) benches/stimulus.py
@@ -51,15 +52,21 @@ corners: netlists lvs
 	done
 
 # trim on SEEDS draws, then the stage on the first draw
-mc: netlists lvs
+mc: mc-trim mc-step mc-array
+
+mc-trim: netlists lvs
 	{ echo "make mc SEEDS=$(SEEDS): the production trim at tt on $(SEEDS) mismatch draws, extracted array and schematic cells"; \
 	  $(SIM) trim --corner tt --samples $(SEEDS) -j $(JOBS) --out $(RUNS).mc; } | tee runs/mc_trim_tt.txt
 	{ echo "make mc: the stage at tt on mismatch draw 1 of the trim runs, extracted array and schematic cells"; \
 	  $(PYTHON) -m auris.seeded stage $(RUNS).mc/spec/trim/tt_sample_1 build/mc/stage_seed_1 && \
 	  cat build/mc/stage_seed_1/stage_samples.txt; } | tee runs/stage_seed_1_tt.txt
+
+mc-step: netlists lvs
 	{ echo "make mc SEEDS=$(SEEDS): the step bench at tt and ss_hot on $(SEEDS) mismatch draws, extracted array and schematic cells"; \
 	  signoff sim benches/records.toml step --corner tt,ss_hot --samples $(SEEDS) -j $(JOBS) \
 	  --out $(RUNS).mc_step; } | tee runs/mc_step.txt
+
+mc-array: netlists lvs
 	{ echo "make mc SEEDS=$(SEEDS): the array bench at ss_cold and ff_hot on $(SEEDS) mismatch draws, extracted array and schematic cells"; \
 	  signoff sim benches/records.toml array --corner ss_cold --samples $(SEEDS) -j $(JOBS) \
 	  --at loop_gain=$(LOOP_GAIN_SS_COLD) --out $(RUNS).mc_array_ss_cold && \
