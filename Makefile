@@ -66,12 +66,16 @@ mc-step: netlists lvs
 	  signoff sim benches/records.toml step --corner tt,ss_hot --samples $(SEEDS) -j $(JOBS) \
 	  --out $(RUNS).mc_step; } | tee runs/mc_step.txt
 
+ARRAY_FIGURES := trim_step_pct trim_down_pct trim_up_pct gain_window_low_pct gain_window_high_pct
 mc-array: netlists lvs
 	{ echo "make mc SEEDS=$(SEEDS): the array bench at ss_cold and ff_hot on $(SEEDS) mismatch draws, extracted array and schematic cells"; \
 	  signoff sim benches/records.toml array --corner ss_cold --samples $(SEEDS) -j $(JOBS) \
 	  --at loop_gain=$(LOOP_GAIN_SS_COLD) --out $(RUNS).mc_array_ss_cold && \
 	  signoff sim benches/records.toml array --corner ff_hot --samples $(SEEDS) -j $(JOBS) \
-	  --at loop_gain=$(LOOP_GAIN_FF_HOT) --out $(RUNS).mc_array_ff_hot; } | tee runs/mc_array.txt
+	  --at loop_gain=$(LOOP_GAIN_FF_HOT) --out $(RUNS).mc_array_ff_hot && \
+	  for corner in ss_cold ff_hot; do \
+	    $(PYTHON) -m auris.records $(RUNS).mc_array_$$corner/spec/array $(ARRAY_FIGURES) || exit 1; \
+	  done; } | tee runs/mc_array.txt
 
 trim: netlists lvs
 	$(SIM) trim --corner $(CORNER) --samples 2 --seed $(SEED) --out $(RUNS).trim.$(CORNER)
