@@ -16,8 +16,8 @@ vsrcn srcn 0 {vcm - 0.15}
 
 .param forced=0
 .param tsample={1/fclk}
-* The limit of ten cycles and two more, so that a count at the limit is still followed by
-* three right cycles. A later start leaves no value.
+* The limit of ten cycles and two more, so that a count at the limit is confirmed by three
+* right cycles. A later start leaves no value.
 .param tstop={12*tsample}
 
 .tran 0.1n {tstop} 0 2n
