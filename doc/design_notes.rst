@@ -127,17 +127,62 @@ Boosted switches dead after the thermometer trim
    port lists of ``switches``, ``cap_array`` and ``thermometer``, and every node named like a
    parameter stands early on a long call line.
 
+Common-mode start-up from either rail
+   With the clocks following the supply ramp, the stage started within 9 cycles at ss_cold when
+   the CMFB control nodes began at vss, but its output common mode was still 14 mV off after 12
+   cycles when they began at vdd. The 200 fF refresh capacitors shared charge with about 950 fF
+   on each control node (sense capacitors and the gates of the second-stage loads), and their
+   0.5 um switches did not finish a refresh within a phase. The refresh capacitors are now
+   600 fF with 2 um and 4 um switches, and the stage starts in 5 and 4 cycles at ss_cold.
+
+Trim range under mismatch
+   The reach of the trim about Cs = Cf missed 1.5 % on all four mismatch samples at tt (worst
+   1.38 %), since the Cs/Cf mismatch of about 0.09 % at one sigma exceeds the 0.025 % of
+   centring margin. The reach is now taken about the part's own centre, halfway between codes
+   15 and 16, and every one of eight draws at ss_cold and ff_hot holds it (``runs/mc_array.txt``).
+
+Trim search hung at its end
+   The production trim drives one ngspice process in pipe mode, and ``quit`` there waits for a
+   confirmation, so the process never ended. The search now sends ``set noaskquit`` first.
+
+Cf read in quadrature with Cs
+   Driving the outputs 90 degrees from the references, to read Cs and Cf in one AC run, let the
+   RC phase of the trim switches leak into the real part. Cf then grew by 0.08 fF over the code
+   range and the steps fell from 0.0978 to 0.0966 % of Cf at tt. Cf is now read once from the
+   outputs alone, since no trim switch touches its nets.
+
+Settling at 10 MS/s depended on the start
+   The stretch figure at 10 MS/s came out between 0.0002 and 0.85 mV in runs that differed only
+   in the operating point, because three warm-up cycles left the common-mode loops still
+   settling. Four warm-up cycles now bring two starts within 0.013 mV
+   (``runs/step_10msps_tt.txt``).
+
+Drawn array
+-----------
+
+Fringe from the summing-node strips onto the trim block
+   With one row of dummies between the blocks, extraction put 4.4 aF from the lowest
+   summing-node strip onto each unit of the top trim row and 5.7 aF onto the centring unit, which
+   bypasses the bridge. Two dummy rows now separate the blocks, and two dummy columns separate
+   Cb from the trim units, so the coupling extracts as 0 aF.
+
+Cs/Cf asymmetry from a joined TopMetal1 plate
+   A TopMetal1 plate joining the Cs and Cf units gave 159 aF of asymmetry, because the smaller
+   fine unit leaves wider gaps. Each unit now keeps its own TopMetal1 plate, the plates are
+   joined on TopMetal2 strips, and the asymmetry is 6.3 aF.
+
+Centring unit too small for its plate rules
+   At 2.35 um the centring unit got a single TopVia1 and a TopMetal1 plate that failed TM1.a and
+   TV2.c. Every trim top plate now has a 1.9 um TopMetal1 landing pad.
+
+Open bottom plate of Cb
+   The TopMetal2 of the via site that lifts Cb's bottom plate stopped short of its TopVia2, and
+   LVS found Cb open. The strip now covers the via.
+
 Open points
 -----------
 
 These were seen in scratch runs and are not fixed yet.
-
-Trim range under mismatch
-   With mismatch, four of the samples run at tt missed trim_down or trim_up (worst 1.38 %, per
-   sample down and up 1.59/1.38, 1.58/1.46, 1.50/1.50 and 1.47/1.52 %). The Cs/Cf mismatch of
-   the MIM model is about 0.087 % at one sigma, while centring leaves only 0.025 % of margin,
-   and 31 steps of at most 0.1 % cap the reach at 1.55 %. The largest step reached 0.0997 % in
-   those samples. The rows are judged on the nominal array in CI.
 
 Booster overstress at ff_hot
    Inside the input booster, nodes reach 1.40 V with vdd at 1.32 V for about 54 ps at the rising
@@ -156,16 +201,3 @@ A0 margin at tt
    conductance at its low Vds. The second-stage NMOS runs dense, with a Vdsat of 0.24 to 0.27 V,
    so the gain falls at a 0.35 V output.
 
-Common-mode start-up at ss_cold
-   The output common mode reaches vcm within 10 mV only after 9 cycles at ss_cold, and the
-   count depends on the charge that the CMFB control nodes hold at power-up. A CI run whose
-   start-up testbench took its operating point from ngspice's transient fallback counted 12
-   cycles, against 9 from the ordinary operating point at zero supply, which the testbench now
-   uses. The residue itself is right from the second cycle. The CMFB loop needs a faster pull-in
-   at ss_cold to gain margin on the 10-cycle limit.
-
-Settling at 10 MS/s depends on the start
-   The stretch figure at 10 MS/s came out between 0.0002 and 0.85 mV in runs that differed only
-   in the operating point, because three warm-up cycles of 100 ns leave the common-mode loops
-   still settling when the fast and stretched runs part. The figure is not trustworthy until the
-   testbench warms up for longer at that rate.
