@@ -2,4 +2,4 @@
 
 * Held by the stage, step and ramp testbenches. Set from the production search run on the
 * nominal circuit at tt (runs/trim_tt_nominal.log); make trim runs it on mismatch draws.
-.param trimcode=17
+.param trimcode=15

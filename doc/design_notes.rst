@@ -145,6 +145,13 @@ Trim search hung at its end
    The production trim drives one ngspice process in pipe mode, and ``quit`` there waits for a
    confirmation, so the process never ended. The search now sends ``set noaskquit`` first.
 
+Centre of the code range off the gain-correct ratio
+   Sized to Cc/Cf = 1 + 2/(A0 beta) = 1.00076 on the extracted array, the code range put gain 2
+   at code 15.9 in the production trim at tt (-0.045 % at code 15, +0.004 % at code 16), so the
+   finite-gain correction needs 0.04 % more ratio than that estimate. FINE is now 3.02 um, the
+   centre ratio 1.00121, and the trim gives -0.022 % at code 15 and +0.027 % at code 16, which
+   puts the centre within 0.005 % of the gain-correct ratio. The typical code is now 15.
+
 Cf read in quadrature with Cs
    Driving the outputs 90 degrees from the references, to read Cs and Cf in one AC run, let the
    RC phase of the trim switches leak into the real part. Cf then grew by 0.08 fF over the code

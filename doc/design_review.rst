@@ -29,37 +29,41 @@ bench, row or recorded run of this project that covers the fix, or says that non
      - serious
      - Bootstrapped NMOS gate in the input TG, at most 500 ohm and at most 100 ohm of variation.
      - ``switch`` bench at every corner, run outside CI and recorded in
-       ``runs/switch_corners.txt``. ``make sine`` is not built yet.
+       ``runs/switch_corners.txt``, and ``make sine`` at tt and ss_cold (``runs/sine.txt``).
    * - 3
      - With nominal at code 15.5, 0.1 fF of unmatched coupling between the summing-node route and
        one bottom-plate route pushes trim_up or trim_down below 1.5 %.
      - serious
      - Mean step 0.0984 %, a centring unit behind the bridge, nominal taken as Cf of the same
        run, mirrored Cs and Cf routes.
-     - ``array`` bench on the schematic at every corner in CI. The extracted array is not drawn
-       yet.
+     - ``array`` bench and ``capacitance`` row on the extracted array at every corner in CI.
+       The production trim at tt on the nominal circuit checks the centre
+       (``runs/trim_tt_nominal.log``).
    * - 4
      - A binary trim bank exchanges 31 units for one at its middle code, so MIM mismatch spreads
        that step by several percent.
      - serious
-     - Equal units of about 20 fF, 15 thermometer segments of two units and one LSB unit.
-     - ``array`` bench at every corner in CI. Four mismatch samples at tt are recorded in
-       ``runs/array_mismatch_tt.txt``, and all four miss the trim reach (a listed miss).
-       The runs at ss_cold and ff_hot on eight seeds are not built yet.
+     - Equal units of about 20 fF. The segments of two units first chosen were replaced by a
+       plain thermometer of 31 single units (finding 20).
+     - ``array`` bench at every corner in CI, and ``make mc`` on eight draws at ss_cold and
+       ff_hot (``runs/mc_array.txt``), where the largest step is 0.0995 %.
    * - 5
      - The capacitor corners scale MIM area but not wiring on the bridge node, and direct
        coupling from a trim net to a summing node bypasses the bridge.
      - serious
      - Large units, identical cells ringed by dummies, shielded trim nets, and a layout report of
        coupling, asymmetry and bridge wiring.
-     - Not covered yet: the array is not drawn.
+     - ``capacitance`` row on the extracted array at every corner and ``layout/report.py``.
+       The bridge wiring of 12.7 fF misses its 3 fF and is listed in ``signoff/pending``.
    * - 6
      - In ph1 the first stage runs open loop, so its offset rails the first-stage outputs and the
        hold phase starts far off.
      - serious
      - Reset TGs short the OTA outputs and the first-stage outputs while ph2 is low.
      - The reset TGs are in ``switches``. The ``trim`` bench runs the stage on eight mismatch
-       seeds in CI, and one ``stage`` run with a mismatch seed is recorded under ``runs/``.
+       seeds in CI, one ``stage`` run on a mismatch draw is recorded in
+       ``runs/stage_seed_1_tt.txt``, and the step bench on eight draws at tt and ss_hot in
+       ``runs/mc_step.txt``.
    * - 7
      - The load stage had no early phase and no comparators, which flattered the settling error.
      - minor

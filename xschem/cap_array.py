@@ -6,10 +6,10 @@ run it again (python3 xschem/cap_array.py > xschem/cap_array.sch).
 """
 
 UNIT = "3.6u"
-FINE = "3.0u"
-# Sized on the extracted array (signoff/cap_array.toml, bench capacitance). BRIDGE sets the trim
-# step, about 0.098 % of Cf, and CENTRE alone sets the centre ratio Cc/Cf, 1.00076 at tt, which
-# moves by about 1.7e-4 for each um of CENTRE.
+FINE = "3.02u"
+# Sized on the extracted array. BRIDGE sets the trim step, about 0.098 % of Cf. FINE places the
+# centre of the code range where the production trim at tt finds a gain of 2, and CENTRE moves
+# the centre ratio Cc/Cf by about 1.7e-4 for each um.
 BRIDGE = "2.845u"
 CENTRE = "2.35u"
 

@@ -16,12 +16,13 @@ corrected together.
 ## Block diagram
 
 ```
-            ph1 ph1e ph2 force_d0 trim4..0
-                      |
-                 +---------+  s1 s1e s2, rp rm rz, k0..k15
-                 |  logic  |------------------------------+
-                 +---------+                              |
-                   ^  qh ql   |dp dm                      v
+            ph1 ph1e ph2 force_d0        trim4..0
+                      |                      |
+                 +---------+          +-------------+  k0..k30, k0b..k30b
+                 |  logic  |          | thermometer |---------------------+
+                 +---------+          +-------------+                     |
+   s1 s1e s2, rp rm rz |  ^ qh ql  |dp dm                                 |
+                       |  |                                               v
  vinp,vinn --+-> comparator x2 <- t3,t5 <- ladder   +-----------+   +-------------+
              |                                      | switches  |<->|  cap_array  |
              +------------------------------------->| (boot TG) |   | Cs Cf trim  |
@@ -31,6 +32,10 @@ corrected together.
  ibias --> bias --vcmi, vbn.., vbref-->| cmfb |x2 --->|    ota     |--> voutp, voutn
                                        +------+  cm1,cm2 +--------+
 ```
+
+The trim decoder is a leaf cell of its own, `thermometer`, beside `logic`. The next stage's
+input network in the testbenches (`load_stage`) holds its trim lines at code 16 with no decoder,
+because a static decoder would only add devices to every time step.
 
 | port | direction | function |
 |---|---|---|
@@ -83,12 +88,13 @@ time on 8 cores, almost all of it in `signoff run`.
 
 ## Set-up
 
-You need the tools on this machine's image: ngspice, xschem, the IHP SG13G2 PDK under
-`$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure. Only a last line of
-`SIGNOFF PASS` from `signoff run signoff/auris.toml` is signed off. `SIGNOFF OPEN` means that
-every failure is listed in `signoff/pending`.
+You need the tools on this machine's image: ngspice, xschem, KLayout with its Python module
+(`$PYTHON_EXE`), Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the
+sign-off command that judges every figure. Only a last line of `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
-Run the stage at the typical corner (it prints D and the residue of every sample):
+Run the stage at the typical corner (it draws and extracts the array first, then prints D and
+the residue of every sample):
 
     make stage CORNER=tt
 
@@ -96,20 +102,22 @@ Run the tests:
 
     python3 -m pytest -q tests
 
-`bash .ci/run` installs the Python packages, builds the netlists, runs `signoff run` whole, runs
-the tests and prints `signoff/pending`.
+`bash .ci/run` installs the Python packages, builds the netlists, draws and extracts the array
+(`make layout lvs`), runs `signoff run` whole on `signoff/cap_array.toml` and
+`signoff/auris.toml`, runs the tests and prints `signoff/pending`.
 
 ## Layout of the project
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf cells as xschem schematics (`cap_array.sch` is typed out by `cap_array.py`) |
+| `xschem/` | leaf cells as xschem schematics (`cap_array.sch` and `thermometer.sch` are typed out by the scripts beside them) |
 | `spice/` | the stage `auris` and its load `load_stage`, hand-written SPICE above the leaves |
-| `benches/` | ngspice testbenches and their stimulus (`stimulus.py` types out the `input_*` and `clocks_step` files) |
-| `auris/` | measurement code: residue, offset, gain, settling, power, and the production trim |
-| `tests/` | pytest tests, with their own cases in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | design review, design notes |
+| `layout/` | `cap_array.py`, the KLayout script of the drawn array, `report.py` on its extraction, and `rules/` with the own checks of LU.b and the wide-line spacing |
+| `benches/` | ngspice testbenches and their stimulus (`stimulus.py` types out the `input_*` and `clocks_step` files), and the configurations of the recorded runs (`crossings.toml`, `records.toml`) |
+| `auris/` | measurement code: residue, offset, gain, settling, power, start-up, the production trim, and tables of recorded runs |
+| `tests/` | pytest tests, with their own cases in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations, the locked limits and the open items |
+| `doc/` | design review, design notes, the layout picture |
 | `runs/` | results of runs recorded outside CI |
 
 ## Make targets
@@ -117,13 +125,17 @@ the tests and prints `signoff/pending`.
 | target | what it does |
 |---|---|
 | `make netlists` | netlists every leaf with xschem into `build/xschem/` |
+| `make layout` | draws `build/layout/cap_array.gds` and runs the own checks of LU.b and the wide-line spacing on it |
+| `make lvs` | `signoff extract`, the LVS match and the extraction into `build/extracted/cap_array.spice`, then `layout/report.py` |
+| `make pex` | the same, then validates `signoff/auris.toml`, which takes that extraction through its `extracted` key |
 | `make stage CORNER=tt` | the stage on a 32-sample ramp and full-scale steps at 5 MS/s |
 | `make corners` | the same at every corner |
-| `make mc SEEDS=8` | the trim bench on mismatch seeds at tt |
+| `make mc SEEDS=8` | the trim at tt, the stage on one draw, the step bench at tt and ss_hot and the array bench at ss_cold and ff_hot, on mismatch draws (`mc-trim`, `mc-step`, `mc-array`) |
+| `make crossings` | loop, switch, array, start-up, stage and comparator benches at the crossings of the ranges |
+| `make sine` | the stage on coherent full-scale sines of 7 and 15 periods in 32 samples at tt and ss_cold |
 | `make trim CORNER=tt SEED=7` | the production trim on two mismatch draws chosen by SEED (signoff sim runs at least two) |
 | `make test` | the pytest tests |
 | `make signoff` | `signoff run signoff/auris.toml` |
 
 Not built yet, and listed in `signoff/pending`: the behavioural model, `auris_ctrl` with its
-flow, the drawn array (`make layout lvs pex`), `make sine`, `make datasheet` and the planted
-faults.
+flow, `make datasheet` and the planted faults of the model and the logic.
