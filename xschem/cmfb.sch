@@ -32,87 +32,87 @@ C {lab_pin.sym} 600 -480 0 0 {name=l7 lab=topn}
 C {lab_pin.sym} 600 -420 0 0 {name=l8 lab=botn}
 T {600 fF, six times the sense capacitor, so that start-up from either rail takes few cycles} 420 -520 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l9 lab=ph1}
 C {lab_pin.sym} 20 -230 0 0 {name=l10 lab=topp}
 C {lab_pin.sym} 20 -170 0 0 {name=l11 lab=ctl}
 C {lab_pin.sym} 20 -200 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l13 lab=ph1b}
 C {lab_pin.sym} 20 30 0 0 {name=l14 lab=topp}
 C {lab_pin.sym} 20 -30 0 0 {name=l15 lab=ctl}
 C {lab_pin.sym} 20 0 0 0 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -200 0 0 {name=l17 lab=ph1}
 C {lab_pin.sym} 220 -230 0 0 {name=l18 lab=botp}
 C {lab_pin.sym} 220 -170 0 0 {name=l19 lab=inp}
 C {lab_pin.sym} 220 -200 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l21 lab=ph1b}
 C {lab_pin.sym} 220 30 0 0 {name=l22 lab=botp}
 C {lab_pin.sym} 220 -30 0 0 {name=l23 lab=inp}
 C {lab_pin.sym} 220 0 0 0 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -200 0 0 {name=l25 lab=ph1}
 C {lab_pin.sym} 420 -230 0 0 {name=l26 lab=topn}
 C {lab_pin.sym} 420 -170 0 0 {name=l27 lab=ctl}
 C {lab_pin.sym} 420 -200 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l29 lab=ph1b}
 C {lab_pin.sym} 420 30 0 0 {name=l30 lab=topn}
 C {lab_pin.sym} 420 -30 0 0 {name=l31 lab=ctl}
 C {lab_pin.sym} 420 0 0 0 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -200 0 0 {name=l33 lab=ph1}
 C {lab_pin.sym} 620 -230 0 0 {name=l34 lab=botn}
 C {lab_pin.sym} 620 -170 0 0 {name=l35 lab=inn}
 C {lab_pin.sym} 620 -200 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M8 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l37 lab=ph1b}
 C {lab_pin.sym} 620 30 0 0 {name=l38 lab=botn}
 C {lab_pin.sym} 620 -30 0 0 {name=l39 lab=inn}
 C {lab_pin.sym} 620 0 0 0 {name=l40 lab=vdd}
 T {ph1, refresh capacitors across the sense capacitors} 0 80 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -200 0 0 {name=l41 lab=ph2}
 C {lab_pin.sym} 820 -230 0 0 {name=l42 lab=topp}
 C {lab_pin.sym} 820 -170 0 0 {name=l43 lab=vbref}
 C {lab_pin.sym} 820 -200 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l45 lab=ph2b}
 C {lab_pin.sym} 820 30 0 0 {name=l46 lab=topp}
 C {lab_pin.sym} 820 -30 0 0 {name=l47 lab=vbref}
 C {lab_pin.sym} 820 0 0 0 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -200 0 0 {name=l49 lab=ph2}
 C {lab_pin.sym} 1020 -230 0 0 {name=l50 lab=botp}
 C {lab_pin.sym} 1020 -170 0 0 {name=l51 lab=target}
 C {lab_pin.sym} 1020 -200 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M12 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 0 0 0 {name=l53 lab=ph2b}
 C {lab_pin.sym} 1020 30 0 0 {name=l54 lab=botp}
 C {lab_pin.sym} 1020 -30 0 0 {name=l55 lab=target}
 C {lab_pin.sym} 1020 0 0 0 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -200 0 0 {name=l57 lab=ph2}
 C {lab_pin.sym} 1220 -230 0 0 {name=l58 lab=topn}
 C {lab_pin.sym} 1220 -170 0 0 {name=l59 lab=vbref}
 C {lab_pin.sym} 1220 -200 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M14 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l61 lab=ph2b}
 C {lab_pin.sym} 1220 30 0 0 {name=l62 lab=topn}
 C {lab_pin.sym} 1220 -30 0 0 {name=l63 lab=vbref}
 C {lab_pin.sym} 1220 0 0 0 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -200 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -200 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 -200 0 0 {name=l65 lab=ph2}
 C {lab_pin.sym} 1420 -230 0 0 {name=l66 lab=botn}
 C {lab_pin.sym} 1420 -170 0 0 {name=l67 lab=target}
 C {lab_pin.sym} 1420 -200 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M16 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 0 0 0 {name=l69 lab=ph2b}
 C {lab_pin.sym} 1420 30 0 0 {name=l70 lab=botn}
 C {lab_pin.sym} 1420 -30 0 0 {name=l71 lab=target}
 C {lab_pin.sym} 1420 0 0 0 {name=l72 lab=vdd}
 T {ph2, refresh capacitors charged to target minus vbref} 800 80 0 0 0.2 0.2 {}
-T {2u and 4u TGs, so that 600 fF refreshes within one phase at ss_cold} 800 120 0 0 0.2 0.2 {}
+T {1u and 2u TGs refresh 600 fF within a phase at ss_cold, and inject little common mode} 800 120 0 0 0.2 0.2 {}
