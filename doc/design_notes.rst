@@ -133,7 +133,10 @@ Common-mode start-up from either rail
    cycles when they began at vdd. The 200 fF refresh capacitors shared charge with about 950 fF
    on each control node (sense capacitors and the gates of the second-stage loads), and their
    0.5 um switches did not finish a refresh within a phase. The refresh capacitors are now
-   600 fF with 2 um and 4 um switches, and the stage starts in 5 and 4 cycles at ss_cold.
+   600 fF. Switches of 2 um and 4 um started the stage in 5 and 4 cycles at ss_cold, but at ff
+   and -40 C they injected enough charge to hold the output common mode 11.6 mV from vcm, beyond
+   the 10 mV that the start-up testbench accepts. With 1 um and 2 um switches the stage starts
+   in 5 cycles at ss_cold and 7 at ff and -40 C, and the common mode settles within 5 mV.
 
 Trim range under mismatch
    The reach of the trim about Cs = Cf missed 1.5 % on all four mismatch samples at tt (worst
