@@ -103,6 +103,13 @@ xswitches vdd 0 k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 k16 k17 k1
 .control
 set num_threads=1
 save period_probe vinp vinn bsp bsn bfp bfn outp outn v1p v1n xp tp u0n bcn u1n refp refn vcm vcmi vbsp#branch vbsn#branch vbfp#branch vbfn#branch voutn#branch vfirstn#branch vsump#branch vbridgep#branch vtrimn#branch vcentren#branch vparkn#branch
+save vdd s1 s1b s2 s2b
+save xswitches.flip_n_bottom xswitches.flip_n_control xswitches.flip_n_gate xswitches.flip_n_top
+save xswitches.flip_p_bottom xswitches.flip_p_control xswitches.flip_p_gate xswitches.flip_p_top
+save xswitches.input_n_bottom xswitches.input_n_control xswitches.input_n_gate xswitches.input_n_top
+save xswitches.input_p_bottom xswitches.input_p_control xswitches.input_p_gate xswitches.input_p_top
+save xswitches.reset_first_bottom xswitches.reset_first_control xswitches.reset_first_gate xswitches.reset_first_top
+save xswitches.reset_out_bottom xswitches.reset_out_control xswitches.reset_out_gate xswitches.reset_out_top
 setplot const
 let levels = vector(7)
 let levels[0] = 0.35
@@ -121,6 +128,87 @@ let trim = vector(7)*0
 let centre = vector(7)*0
 let fixed = vector(10)*0
 let failures = 0
+
+* Every boosted device as name, gate, source and drain, with zero for vss. The stress is the
+* largest gate-source and gate-drain voltage over every run.
+let stress = vector(5)*0
+set worst_gs = none
+set worst_gd = none
+set devices = ( )
+
+* input p booster and its switches
+set devices = ( $devices input_p_discharge s1b zero xswitches.input_p_bottom )
+set devices = ( $devices input_p_charge xswitches.input_p_gate vdd xswitches.input_p_top )
+set devices = ( $devices input_p_follow xswitches.input_p_gate vinp xswitches.input_p_bottom )
+set devices = ( $devices input_p_assist s1 vinp xswitches.input_p_bottom )
+set devices = ( $devices input_p_lift xswitches.input_p_control xswitches.input_p_top xswitches.input_p_gate )
+set devices = ( $devices input_p_start s1 xswitches.input_p_bottom xswitches.input_p_control )
+set devices = ( $devices input_p_hold xswitches.input_p_gate xswitches.input_p_bottom xswitches.input_p_control )
+set devices = ( $devices input_p_release s1 vdd xswitches.input_p_control )
+set devices = ( $devices input_p_drop xswitches.input_p_control xswitches.input_p_bottom xswitches.input_p_gate )
+set devices = ( $devices sample_p_nmos xswitches.input_p_gate bsp vinp )
+set devices = ( $devices feedback_p_nmos xswitches.input_p_gate bfp vinp )
+
+* flip p booster and its switches
+set devices = ( $devices flip_p_discharge s2b zero xswitches.flip_p_bottom )
+set devices = ( $devices flip_p_charge xswitches.flip_p_gate vdd xswitches.flip_p_top )
+set devices = ( $devices flip_p_follow xswitches.flip_p_gate outp xswitches.flip_p_bottom )
+set devices = ( $devices flip_p_assist s2 outp xswitches.flip_p_bottom )
+set devices = ( $devices flip_p_lift xswitches.flip_p_control xswitches.flip_p_top xswitches.flip_p_gate )
+set devices = ( $devices flip_p_start s2 xswitches.flip_p_bottom xswitches.flip_p_control )
+set devices = ( $devices flip_p_hold xswitches.flip_p_gate xswitches.flip_p_bottom xswitches.flip_p_control )
+set devices = ( $devices flip_p_release s2 vdd xswitches.flip_p_control )
+set devices = ( $devices flip_p_drop xswitches.flip_p_control xswitches.flip_p_bottom xswitches.flip_p_gate )
+set devices = ( $devices flip_p_nmos xswitches.flip_p_gate outp bfp )
+
+* input n booster and its switches
+set devices = ( $devices input_n_discharge s1b zero xswitches.input_n_bottom )
+set devices = ( $devices input_n_charge xswitches.input_n_gate vdd xswitches.input_n_top )
+set devices = ( $devices input_n_follow xswitches.input_n_gate vinn xswitches.input_n_bottom )
+set devices = ( $devices input_n_assist s1 vinn xswitches.input_n_bottom )
+set devices = ( $devices input_n_lift xswitches.input_n_control xswitches.input_n_top xswitches.input_n_gate )
+set devices = ( $devices input_n_start s1 xswitches.input_n_bottom xswitches.input_n_control )
+set devices = ( $devices input_n_hold xswitches.input_n_gate xswitches.input_n_bottom xswitches.input_n_control )
+set devices = ( $devices input_n_release s1 vdd xswitches.input_n_control )
+set devices = ( $devices input_n_drop xswitches.input_n_control xswitches.input_n_bottom xswitches.input_n_gate )
+set devices = ( $devices sample_n_nmos xswitches.input_n_gate bsn vinn )
+set devices = ( $devices feedback_n_nmos xswitches.input_n_gate bfn vinn )
+
+* flip n booster and its switches
+set devices = ( $devices flip_n_discharge s2b zero xswitches.flip_n_bottom )
+set devices = ( $devices flip_n_charge xswitches.flip_n_gate vdd xswitches.flip_n_top )
+set devices = ( $devices flip_n_follow xswitches.flip_n_gate outn xswitches.flip_n_bottom )
+set devices = ( $devices flip_n_assist s2 outn xswitches.flip_n_bottom )
+set devices = ( $devices flip_n_lift xswitches.flip_n_control xswitches.flip_n_top xswitches.flip_n_gate )
+set devices = ( $devices flip_n_start s2 xswitches.flip_n_bottom xswitches.flip_n_control )
+set devices = ( $devices flip_n_hold xswitches.flip_n_gate xswitches.flip_n_bottom xswitches.flip_n_control )
+set devices = ( $devices flip_n_release s2 vdd xswitches.flip_n_control )
+set devices = ( $devices flip_n_drop xswitches.flip_n_control xswitches.flip_n_bottom xswitches.flip_n_gate )
+set devices = ( $devices flip_n_nmos xswitches.flip_n_gate outn bfn )
+
+* reset out booster and its switches
+set devices = ( $devices reset_out_discharge s2 zero xswitches.reset_out_bottom )
+set devices = ( $devices reset_out_charge xswitches.reset_out_gate vdd xswitches.reset_out_top )
+set devices = ( $devices reset_out_follow xswitches.reset_out_gate outp xswitches.reset_out_bottom )
+set devices = ( $devices reset_out_assist s2b outp xswitches.reset_out_bottom )
+set devices = ( $devices reset_out_lift xswitches.reset_out_control xswitches.reset_out_top xswitches.reset_out_gate )
+set devices = ( $devices reset_out_start s2b xswitches.reset_out_bottom xswitches.reset_out_control )
+set devices = ( $devices reset_out_hold xswitches.reset_out_gate xswitches.reset_out_bottom xswitches.reset_out_control )
+set devices = ( $devices reset_out_release s2b vdd xswitches.reset_out_control )
+set devices = ( $devices reset_out_drop xswitches.reset_out_control xswitches.reset_out_bottom xswitches.reset_out_gate )
+set devices = ( $devices reset_out_nmos xswitches.reset_out_gate outn outp )
+
+* reset first booster and its switches
+set devices = ( $devices reset_first_discharge s2 zero xswitches.reset_first_bottom )
+set devices = ( $devices reset_first_charge xswitches.reset_first_gate vdd xswitches.reset_first_top )
+set devices = ( $devices reset_first_follow xswitches.reset_first_gate v1p xswitches.reset_first_bottom )
+set devices = ( $devices reset_first_assist s2b v1p xswitches.reset_first_bottom )
+set devices = ( $devices reset_first_lift xswitches.reset_first_control xswitches.reset_first_top xswitches.reset_first_gate )
+set devices = ( $devices reset_first_start s2b xswitches.reset_first_bottom xswitches.reset_first_control )
+set devices = ( $devices reset_first_hold xswitches.reset_first_gate xswitches.reset_first_bottom xswitches.reset_first_control )
+set devices = ( $devices reset_first_release s2b vdd xswitches.reset_first_control )
+set devices = ( $devices reset_first_drop xswitches.reset_first_control xswitches.reset_first_bottom xswitches.reset_first_gate )
+set devices = ( $devices reset_first_nmos xswitches.reset_first_gate v1n v1p )
 
 let run = 0
 while run < 7
@@ -175,12 +263,45 @@ while run < 7
       end
       let shown = input_s[run]
       echo "switch: level $&value V, input $&shown ohm"
+
+      * largest gate-source and gate-drain voltage of each boosted device in this run
+      let stress[2] = maximum(v(vdd))
+      let zero = 0*time
+      let slot = 0
+      foreach word $devices
+        if slot = 0
+          set device = $word
+        end
+        if slot = 1
+          set gate = $word
+        end
+        if slot = 2
+          let peak = maximum(abs(v($gate) - v($word)))
+          if peak > stress[0]
+            let stress[0] = peak
+            let stress[3] = value
+            set worst_gs = $device
+          end
+        end
+        if slot = 3
+          let peak = maximum(abs(v($gate) - v($word)))
+          if peak > stress[1]
+            let stress[1] = peak
+            let stress[4] = value
+            set worst_gd = $device
+          end
+        end
+        let slot = (slot + 1) % 4
+      end
     end
   end
   destroy
   let run = run + 1
 end
 
+if stress[2] < 0.9 or stress[0] = 0 or stress[1] = 0
+  let failures = failures + 1
+end
 if failures > 0
   echo "switch: $&failures runs failed"
   quit 1
@@ -219,5 +340,17 @@ echo "vcmi_bridge_ron_ohm = $&vcmi_bridge_ron_ohm"
 echo "trim_ron_max_ohm = $&trim_ron_max_ohm"
 echo "centre_ron_max_ohm = $&centre_ron_max_ohm"
 echo "park_ron_ohm = $&park_ron_ohm"
+
+* booster stress against the supply
+let boost_vgs_max_v = stress[0]
+let boost_vgd_max_v = stress[1]
+let boost_supply_v = stress[2]
+let level_gs = stress[3]
+let level_gd = stress[4]
+echo "switch: largest gate-source voltage on $worst_gs, input level $&level_gs V"
+echo "switch: largest gate-drain voltage on $worst_gd, input level $&level_gd V"
+echo "boost_vgs_max_v = $&boost_vgs_max_v"
+echo "boost_vgd_max_v = $&boost_vgd_max_v"
+echo "boost_supply_v = $&boost_supply_v"
 .endc
 .end
