@@ -109,18 +109,25 @@ meas ac phase_u find tph at=ugf
 
 * open-loop gain is the amplifier's own output over its own input at 10 Hz
 let pm_diff = 180 + phase_u - turns
+
+* A margin lies within one turn, so 355 deg is a loop 5 deg past instability.
+if pm_diff > 180
+  let pm_diff = pm_diff - 360
+end
 let dc_gain = db({$plot_voltage}.gain[0])
 let ugf_mhz = ugf/1e6
 set dc_gain_db = $&dc_gain
+set diff_missing = 0
 if ugf > 0
   set pm_diff_deg = $&pm_diff
   set ugf_mhz = $&ugf_mhz
 else
-  set pm_diff_deg = -1
+  set diff_missing = 1
 end
 
 * each common-mode loop, same two steps
 set pm_cmfb_deg = 360
+set cmfb_missing = 0
 foreach loop 1 2
   echo "loop: common-mode loop $loop"
   alter vbreak$loop acmag = 1
@@ -144,6 +151,9 @@ foreach loop 1 2
   meas ac phase_u find tph at=ugf
   if ugf > 0
     let pm = 180 + phase_u - turns
+    if pm > 180
+      let pm = pm - 360
+    end
     echo "loop: common-mode loop $loop crosses at $&ugf Hz with $&pm deg"
     let worst = $pm_cmfb_deg
     if pm < worst
@@ -151,19 +161,19 @@ foreach loop 1 2
     end
   else
     echo "loop: common-mode loop $loop has no unity-gain crossing"
-    set pm_cmfb_deg = -1
+    set cmfb_missing = 1
   end
 end
 
 * figures
-if $pm_diff_deg < 0
+if $diff_missing > 0
   echo "loop: differential loop has no unity-gain crossing"
 else
   echo "pm_diff_deg = $pm_diff_deg"
   echo "ugf_mhz = $ugf_mhz"
 end
 echo "dc_gain_db = $dc_gain_db"
-if $pm_cmfb_deg < 0
+if $cmfb_missing > 0
   echo "loop: no common-mode phase margin"
 else
   echo "pm_cmfb_deg = $pm_cmfb_deg"

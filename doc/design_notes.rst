@@ -7,6 +7,11 @@ figures come from scratch runs at the corner named, on the schematic.
 OTA and common-mode loops
 -------------------------
 
+Phase margin of a loop past instability read as 355 deg
+   With the Miller capacitors planted on the wrong outputs, the loop testbench took the phase at
+   the unity-gain frequency as +175 deg and printed a margin of 355 deg, which met its row. A
+   margin now wraps into one turn, so that loop reads -4.6 deg at tt and fails.
+
 Floating nodes pulled by leakage in the loop testbench
    The summing nodes and both CMFB control nodes have no DC path. Through 1 Tohm the gmin
    conductance won, and through 1 Gohm gate and junction leakage still moved the common mode by
