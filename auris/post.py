@@ -102,15 +102,41 @@ def step(folder):
     return {"settling_error_mv": measure.settling_error_mv(cycles["vout"][fast], cycles["vout"][settled])}
 
 
+SINE_DELAYS = np.arange(-5e-9, 5e-9, 1e-12)
+
+
+def sine_record(folder, name):
+    """Worst residue error of a sine record once the stage's own constant delay is removed.
+
+    A delay common to every sample only shifts the sampled sine in time, so the input is read
+    at the sampling instant plus the delay that fits the residue best in the least-squares
+    sense. What remains is the error that depends on the signal, tracking that varies with the
+    input level included.
+    """
+    data = waveform.read(folder / f"{name}.dat", STAGE_COLUMNS)
+    cycles = sampled_cycles(data, STAGE_WARM_UP, 32)
+    best = None
+    for delay in SINE_DELAYS:
+        vin = np.interp(cycles["sample_at"] + delay, data["time"], data["vin"])
+        figures = measure.residue_figures(vin, cycles["vout"], cycles["decision"], cycles["vref"])
+        spread = float(np.nanmean(figures["errors_mv"] ** 2))
+        if best is None or spread < best[0]:
+            best = (spread, delay, figures, vin)
+    _, delay, figures, vin = best
+    write_table(folder / f"{name}_samples.txt", dict(cycles, vin=vin), figures["errors_mv"])
+    return delay, figures
+
+
 def sine(folder):
     # the worse of the two coherent sines, 7 and 15 periods in 32 samples
-    figures = {}
+    result = {}
     for periods in (7, 15):
-        result = residue_bench(folder, f"sine_{periods}", STAGE_WARM_UP, 32, with_power=False)
-        figures[f"sine_{periods}_error_mv"] = result["residue_error_mv"]
-        figures[f"sine_{periods}_code_errors"] = result["code_errors"]
-    figures["sine_error_mv"] = max(figures["sine_7_error_mv"], figures["sine_15_error_mv"])
-    return figures
+        delay, figures = sine_record(folder, f"sine_{periods}")
+        result[f"sine_{periods}_error_mv"] = figures["residue_error_mv"]
+        result[f"sine_{periods}_delay_ns"] = 1e9 * delay
+        result[f"sine_{periods}_code_errors"] = figures["code_errors"]
+    result["sine_error_mv"] = max(result["sine_7_error_mv"], result["sine_15_error_mv"])
+    return result
 
 
 def startup_run(path, count=STARTUP_CYCLES, tolerance=0.01, confirm=3):

@@ -134,29 +134,48 @@ def test_startup_without_its_second_run_fails(tmp_path):
         post.startup(tmp_path)
 
 
-def sine_cycles(error_sample, error, periods):
-    # 2 warm-up cycles and 32 samples of a sine, one sample off by `error`
-    cycles = [(200e-9, 0.0, 0.0, 0, 0.6)] * post.STAGE_WARM_UP
-    for sample in range(32):
-        vin = 0.45 * np.sin(2 * np.pi * periods * sample / 32)
-        decision = 1 if vin > VREF / 4 else (-1 if vin < -VREF / 4 else 0)
-        vout = 2 * vin - decision * VREF + (error if sample == error_sample else 0.0)
-        cycles.append((200e-9, vin, vout, decision, 0.6))
-    return cycles
+def write_sine(path, periods, delay, error_sample=None, error=0.0, period=200e-9):
+    # a full-scale sine sampled `delay` after the early phase falls, with one sample off
+    time = np.arange(0, (post.STAGE_WARM_UP + 32) * period, 0.25e-9)
+    within = time % period
+    cycle = (time // period).astype(int)
+    frequency = periods / (32 * period)
+    vin = 0.5 * np.sin(2 * np.pi * frequency * time)
+    sampled = 0.5 * np.sin(2 * np.pi * frequency * (cycle * period + 0.4725 * period + delay))
+    decision = np.where(sampled > VREF / 4, 1, np.where(sampled < -VREF / 4, -1, 0))
+    vout = 2 * sampled - decision * VREF
+    if error_sample is not None:
+        vout = vout + np.where(cycle == post.STAGE_WARM_UP + error_sample, error, 0.0)
+    hold = within >= period / 2
+    full = np.ones_like(time)
+    columns = [time, vin, np.where(hold, vout, 0.0), VREF * full,
+               np.where(hold & (decision == 1), SUPPLY, 0.0), np.where(hold & (decision == -1), SUPPLY, 0.0),
+               np.where(within < 0.4725 * period, SUPPLY, 0.0),
+               np.where(hold & (within < 0.9725 * period), SUPPLY, 0.0), SUPPLY * full]
+    np.savetxt(path, np.column_stack(columns), comments="",
+               header="time vin vout vref v(dp) v(dm) v(ph1e) v(ph2e) v(vdd)")
 
 
-@pytest.mark.parametrize("first, second", [(0.32e-3, 0.64e-3), (0.64e-3, 0.32e-3)])
-def test_sine_takes_the_worse_record_in_both_orders(tmp_path, first, second):
-    write_cycles(tmp_path / "sine_7.dat", sine_cycles(5, first, 7))
-    write_cycles(tmp_path / "sine_15.dat", sine_cycles(9, second, 15))
+def test_sine_removes_a_constant_delay(tmp_path):
+    write_sine(tmp_path / "sine_7.dat", 7, 1.2e-9)
+    write_sine(tmp_path / "sine_15.dat", 15, 1.2e-9)
     figures = post.sine(tmp_path)
-    worse = max(first, second)
-    assert figures["sine_error_mv"] == pytest.approx(1e3 * worse * 31 / 32, rel=1e-6)
-    assert figures["sine_7_error_mv"] == pytest.approx(1e3 * first * 31 / 32, rel=1e-6)
+    assert figures["sine_7_delay_ns"] == pytest.approx(1.2, abs=0.15)
+    assert figures["sine_15_delay_ns"] == pytest.approx(1.2, abs=0.15)
+    assert figures["sine_error_mv"] < 0.05
+
+
+@pytest.mark.parametrize("first, second", [(0.4e-3, 0.8e-3), (0.8e-3, 0.4e-3)])
+def test_sine_takes_the_worse_record_in_both_orders(tmp_path, first, second):
+    write_sine(tmp_path / "sine_7.dat", 7, 0.0, 5, first)
+    write_sine(tmp_path / "sine_15.dat", 15, 0.0, 9, second)
+    figures = post.sine(tmp_path)
+    assert figures["sine_error_mv"] == pytest.approx(1e3 * max(first, second) * 31 / 32, rel=0.1)
+    assert figures["sine_7_error_mv"] == pytest.approx(1e3 * first * 31 / 32, rel=0.1)
     assert figures["sine_7_code_errors"] == 0
 
 
 def test_sine_without_its_second_record_fails(tmp_path):
-    write_cycles(tmp_path / "sine_7.dat", sine_cycles(5, 0.3e-3, 7))
+    write_sine(tmp_path / "sine_7.dat", 7, 0.0)
     with pytest.raises(waveform.WaveformError):
         post.sine(tmp_path)
