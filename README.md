@@ -51,40 +51,75 @@ because a static decoder would only add devices to every time step.
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists, with estimated wire loads and
-no extracted layout, in one run of `.ci/run` (`signoff run signoff/auris.toml`) on a clean clone
-of this revision. The limits are the specification's.
+Every figure in the first two tables comes from one run of `.ci/run` on a clean clone of this
+revision, with an empty HOME, on 8 cores. ngspice simulated the schematic netlists of every cell
+except `cap_array`, which is the drawn array extracted by Magic (`make lvs`) and taken into the
+stage through the `extracted` key of `signoff/auris.toml`. signoff labels these rows "schematic",
+because the other cells have no layout. The limits are the specification's.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| residue error, ramp and steps (mV) | 1.95 at tt | 0.41 | 0.41 | 0.40 | 0.52 |
+| residue error, ramp and steps (mV) | 1.95 at tt | 0.33 | 0.24 | 0.39 | 0.50 |
 | code errors (samples) | 0 | 0 | 0 | 0 | 0 |
-| settling error, full-scale step (mV) | 0.9 | 0.013 | 0.008 | 0.030 | 0.021 |
-| static error, slow ramp, trim code 17 (mV) | 1.0 | 0.41 | 0.41 | 0.39 | 0.52 |
-| phase margin, differential loop (deg) | 60 | 77.7 | 87.1 | 78.2 | 70.8 |
-| phase margin, worse CMFB loop (deg) | 50 | 105.6 | 94.1 | 102.1 | 107.3 |
-| OTA DC gain (dB) | | 75.9 | 77.0 | 72.8 | 74.1 |
-| start-up (cycles) | 10 | 6 | 9 | 6 | 8 |
+| settling error, full-scale step (mV) | 0.9 | 0.0042 | 0.0051 | 0.0080 | 0.030 |
+| static error, ramp at fclk, trim code 15 (mV) | 1.0 | 0.33 | 0.24 | 0.39 | 0.50 |
+| phase margin, differential loop (deg) | 60 | 74.1 | 87.1 | 78.5 | 63.2 |
+| phase margin, worse CMFB loop (deg) | 50 | 106.6 | 86.9 | 101.8 | 108.5 |
+| start-up, worse of both CMFB starts (cycles) | 10 | 6 | 5 | 4 | 7 |
 | noise at 85 C, estimate from .noise plus kT/C (uV rms) | 250 | 205 | 208 | 208 | 212 |
-| trim step (%) | 0.1 | 0.0983 | 0.0983 | 0.0983 | 0.0984 |
-| trim reach down / up (%) | 1.5 | 1.523 / 1.525 | 1.525 / 1.521 | 1.525 / 1.521 | 1.521 / 1.528 |
-| power at 5 MS/s (mW) | 1.0 at tt | 0.53 | 0.46 | 0.45 | 0.59 |
+| trim step (%) | 0.1 | 0.0981 | 0.0981 | 0.0981 | 0.0982 |
+| trim reach down / up about the part's centre (%) | 1.5 | 1.518 / 1.518 | 1.517 / 1.517 | 1.518 / 1.517 | 1.518 / 1.518 |
+| power at 5 MS/s (mW) | 1.0 at tt | 0.53 | 0.45 | 0.44 | 0.59 |
 
-The stretch row, settling at 10 MS/s, printed 0.028 mV at tt, but earlier runs that differed
-only in the operating point gave up to 0.85 mV, so the figure is not trusted yet (see the
-design notes).
+The loop and noise figures still come from testbenches that close the loop on MIM stand-ins for
+the array, the switches and the next stage, not on the stage's own hold-phase network (listed in
+`signoff/pending`). The stretch row, settling at 10 MS/s at tt, is 0.030 mV.
 
 | figure | limit | result |
 |---|---|---|
 | threshold error at 3 sigma, 20 samples (mV) | +-60 at tt and ss_cold | high -21.8 to +25.4, low -23.7 to +22.6 |
-| gain error after trim, eight mismatch seeds at tt (%) | +-0.1 | -0.013 to +0.024 (codes 16 to 19) |
-| gain error at code 16 before trim, same seeds (%) | reported | -0.128 to -0.006 |
-| output offset, nominal and mismatch draw 1 at tt (mV) | reported | -0.0004 and -3.7 |
+| gain error after trim, eight mismatch seeds at tt (%) | +-0.1 | -0.022 to +0.024 |
+| gain error at code 16 before trim, same seeds (%) | reported | +0.010 to +0.073 |
+| output offset at tt, nominal (mV) | reported | 0.0002 |
 
-The output offset on a mismatch draw, and the stage's residue on that draw (0.43 mV), are in
-`runs/stage_seed_1_tt.txt`. The typical trim code 17 comes from the production trim on the
-nominal circuit at tt (`runs/trim_tt_nominal.log`). That CI run took 1708 s (about 28 minutes) of wall
-time on 8 cores, almost all of it in `signoff run`.
+The drawn array (`signoff/cap_array.toml`) has no DRC error, matches its schematic in LVS, and
+meets its trim-step row at every corner (0.0981 to 0.0983 % on the array alone), and its planted
+fault is caught. `layout/report.py`
+gives 0 aF from any trim net to a summing node (at most 2 aF) and 5.9 aF of Cs/Cf route
+asymmetry (at most 20 aF), but 12.7 fF of non-MIM capacitance on a bridge node against 3 fF
+(listed in `signoff/pending`). The own checks find no N+ area outside an NWell (LU.b) and a
+worst wide-line margin of 0.36 um on Metal5.
+
+![Layout of the capacitor array](doc/cap_array_layout.png)
+
+### Runs recorded outside CI
+
+Each file under `runs/` names the command that made it on its first lines.
+
+| run | result | file |
+|---|---|---|
+| production trim at tt, nominal | code 15 (-0.022 % at 15, +0.027 % at 16) | `runs/trim_tt_nominal.log` |
+| `make mc-trim`, eight draws at tt | trimmed -0.023 to +0.013 %, codes 14 to 16 | `runs/mc_trim_tt.txt` |
+| stage on draw 1 at tt | residue 0.31 mV, offset -3.75 mV | `runs/stage_seed_1_tt.txt` |
+| `make mc-step`, eight draws at tt and ss_hot | settling at most 0.020 mV | `runs/mc_step.txt` |
+| `make mc-array`, eight draws at ss_cold and ff_hot | largest step 0.0995 %, reach at least 1.508 %, correctable gain error at least -0.71 to +0.69 % | `runs/mc_array.txt` |
+| `make crossings` | every row met at ff -40 C, ff 1.08 V 85 C, ss with bcs and ff with wcs, start-up at most 7 cycles | `runs/crossings.txt` |
+| `make sine` at ss_cold | 3.5 mV at 15 periods and 2.5 mV at 7 periods after a 1.9 ns delay, a miss; tt gave no figure | `runs/sine.txt` |
+| step at 10 MS/s from two starts | 0.020 and 0.0068 mV | `runs/step_10msps_tt.txt` |
+| switch resistances and booster stress | gate-source and gate-drain at most 1.394 V on a 1.32 V supply at ff_hot | `runs/switch_corners.txt` |
+
+The mismatch trim and the first crossing runs were made before the CMFB refresh switches were
+halved (2 um and 4 um against 1 um and 2 um now), and `runs/crossings.txt` repeats only the
+start-up and switch benches after that change. The array draws were made with FINE at 3.0 um,
+before the centre moved by 0.045 %.
+
+### CI time
+
+That CI run took 1518 s of wall time on 8 cores, against the 20 minutes that this stage of the
+project aims at. The five largest runs were the stage at ss_cold (847 s), ss_hot (768 s), tt
+(751 s) and ff_hot (739 s) and the ramp at ss_cold (724 s), and all simulations added up to
+about 10600 CPU-seconds. Other simulations shared the machine during the first minutes of the
+run.
 
 ## Set-up
 
