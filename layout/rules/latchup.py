@@ -1,9 +1,11 @@
 # LU.b substrate tie distance
 import math
-import os
 import sys
 
 import klayout.db as db
+
+import gds
+from gds import region
 
 LIMIT_UM = 20.0
 CIRCLE_POINTS = 256
@@ -20,29 +22,11 @@ PWELL_BLOCK = (46, 21)
 
 
 def fail(message):
-    print(f"lu_b: {message}")
-    sys.exit(2)
+    gds.fail("lu_b", message)
 
 
 def load(path, cell_name):
-    if not os.path.isfile(path):
-        fail(f"no such file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        fail(f"cannot read {path}: {error}")
-    cell = layout.cell(cell_name)
-    if cell is None:
-        fail(f"no cell {cell_name} in {path}")
-    return layout, cell
-
-
-def region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
+    return gds.load("lu_b", path, cell_name)
 
 
 def grown(ties, distance):

@@ -1,8 +1,10 @@
 # Wide-line spacing on the metals
-import os
 import sys
 
 import klayout.db as db
+
+import gds
+from gds import region
 
 # Wide-line rules as (name, width above, parallel run above, minimum space) in um
 # SG13G2 Layout Rules, section 5.16 (M1.e, M1.f), section 5.17 (Mn.e, Mn.f) and section 5.25 (TM2.bR)
@@ -26,29 +28,11 @@ WINDOW_UM = 1.0
 
 
 def fail(message):
-    print(f"wide_space: {message}")
-    sys.exit(2)
+    gds.fail("wide_space", message)
 
 
 def load(path, cell_name):
-    if not os.path.isfile(path):
-        fail(f"no such file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        fail(f"cannot read {path}: {error}")
-    cell = layout.cell(cell_name)
-    if cell is None:
-        fail(f"no cell {cell_name} in {path}")
-    return layout, cell
-
-
-def region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
+    return gds.load("wide_space", path, cell_name)
 
 
 def closest_pair(metal, candidates, rule, dbu):
