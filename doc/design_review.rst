@@ -109,13 +109,15 @@ bench, row or recorded run of this project that covers the fix, or says that non
      - The loop and noise benches are built from the stage's own array, switches, logic and
        decoder held in the hold phase, with ``load_stage`` as the load. Both CMFB phase states
        are measured and the worse is printed.
-     - ``loop`` and ``noise`` rows at every corner in CI, on the extracted array.
+     - Not covered yet. The ``loop`` and ``noise`` benches still close the loop on MIM
+       stand-ins, and the rebuild on the stage's own cells is listed in ``signoff/pending``.
    * - 14
      - CI took 1708 s with none of the drawn array, model, logic, flow or faults.
      - serious
      - Benches simulate less time without judging less, and the trim search runs in one
        simulation a sample.
-     - CI wall time and its largest runs, recorded in the README.
+     - CI wall time and its largest runs, recorded in the README. The last clean-clone run took
+       1518 s, above the 20 minutes aimed at.
    * - 15
      - Start-up at ss_cold took 9 of 10 cycles from a zero-supply operating point, 12 with other
        charge on the CMFB nodes, and the clocks ran at full amplitude into an unpowered chip.
