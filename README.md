@@ -51,8 +51,10 @@ because a static decoder would only add devices to every time step.
 
 ## Results
 
-Every figure in the first two tables comes from one run of `.ci/run` on a clean clone of this
-revision, with an empty HOME, on 8 cores. ngspice simulated the schematic netlists of every cell
+Every figure in the first two tables comes from one run of `.ci/run` on a clean clone, with an
+empty HOME, on 8 cores, of the revision that wraps the loop bench's phase margin into one turn.
+The commits after it change only the sine figures, the layout reading of the rule checks and
+the documents. ngspice simulated the schematic netlists of every cell
 except `cap_array`, which is the drawn array extracted by Magic (`make lvs`) and taken into the
 stage through the `extracted` key of `signoff/auris.toml`. signoff labels these rows "schematic",
 because the other cells have no layout. The limits are the specification's.
