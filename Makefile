@@ -51,7 +51,7 @@ corners: netlists lvs
 	  $(MAKE) --no-print-directory stage CORNER=$$corner || exit 1; \
 	done
 
-# trim on SEEDS draws, then the stage on the first draw
+# recorded mismatch runs: the trim with the stage on its first draw, the step and the array
 mc: mc-trim mc-step mc-array
 
 mc-trim: netlists lvs
