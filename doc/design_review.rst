@@ -76,8 +76,8 @@ bench, row or recorded run of this project that covers the fix, or says that non
      - minor
      - Input pairs of about 0.5 um length and 0.2 V of overdrive.
      - ``comparator`` bench at tt and ss_cold in CI. The runs at vcm +-20 mV at ss_cold are
-       recorded in ``runs/comparator_common_mode_ss_cold.txt`` and miss the 5 mV budget (a
-       listed miss in the design notes).
+       recorded in ``runs/comparator_common_mode_ss_cold.txt`` and miss the 5 mV budget, which
+       is listed in ``signoff/pending``.
    * - 9
      - code_errors compared the raw residue with the range, so a stage with offset counted errors
        at full scale.
