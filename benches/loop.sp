@@ -1,183 +1,195 @@
-* AURIS OTA loop gain
+* AURIS loop gain in the hold phase
 
-* supply and bias
-vsupply vdd 0 {vdd}
-ibias_source vdd ibias {ibias}
-rbias_source vdd ibias 10meg
-xbias ibias vbn vbcn vbp vbcp vbref v1ref vcmi vdd 0 bias
-vcm_source vcm_raw 0 {vcm}
-rcm_source vcm_raw vcm 5
+.include hold_network.spice
 
-* phases held with the refresh capacitors across the sense capacitors
-vph1 ph1_raw 0 {vdd}
-rph1 ph1_raw ph1 100
-vph1b ph1b_raw 0 0
-rph1b ph1b_raw ph1b 100
-vph2 ph2_raw 0 0
-rph2 ph2_raw ph2 100
-vph2b ph2b_raw 0 {vdd}
-rph2b ph2b_raw ph2b 100
-
-* amplifier and both common-mode loops
-xota gatep gaten v1p v1n outp outn cm1 cm2 vbn vbcn vbp vbcp vdd 0 ota
-xcmfb1 v1p v1n v1ref vbref ctl1 ph1 ph1b ph2 ph2b vdd 0 cmfb
-xcmfb2 outp outn vcm vbref ctl2 ph1 ph1b ph2 ph2b vdd 0 cmfb
-
-* hold-phase network, Cf 400 fF, Cs 407 fF, 50 fF parasitic, next stage and wiring 950 fF
-xcfp sump outn cap_cmim w=16.3u l=16.3u m=1
-xcfn sumn outp cap_cmim w=16.3u l=16.3u m=1
-xcsp sump vcm cap_cmim w=16.42u l=16.42u m=1
-xcsn sumn vcm cap_cmim w=16.42u l=16.42u m=1
-xcpp sump 0 cap_cmim w=5.72u l=5.72u m=1
-xcpn sumn 0 cap_cmim w=5.72u l=5.72u m=1
-xclp outp 0 cap_cmim w=25.1u l=25.1u m=1
-xcln outn 0 cap_cmim w=25.1u l=25.1u m=1
-
-* loop breaks, a voltage and a current probe at each
-vbreakp gatep sump dc 0 ac 0
-vbreakn gaten sumn dc 0 ac 0
-ibreakp 0 gatep dc 0 ac 0
-ibreakn 0 gaten dc 0 ac 0
-vbreak1 cm1 ctl1 dc 0 ac 0
-ibreak1 0 cm1 dc 0 ac 0
-vbreak2 cm2 ctl2 dc 0 ac 0
-ibreak2 0 cm2 dc 0 ac 0
-
-* Summing nodes and control nodes have no DC path in operation. Each gets one through
-* 100 Mohm in series with a source equal to the voltage its capacitors hold, so the DC
-* point is the one the clocked circuit settles to. The path is open above about 10 kHz.
-rdcp outn holdp 100meg noisy=0
-vholdp holdp sump 0.3
-rdcn outp holdn 100meg noisy=0
-vholdn holdn sumn 0.3
-rdc1p v1p hold1 100meg noisy=0
-rdc1n v1n hold1 100meg noisy=0
-vhold1 hold1 ctl1 -0.2
-rdc2p outp hold2 100meg noisy=0
-rdc2n outn hold2 100meg noisy=0
-vhold2 hold2 ctl2 -0.1
+* Solve with KLU. The default solver fails the operating point at -40 C, and KLU cannot run
+* .noise, so only this testbench takes it.
+.option klu
 
 .control
-set num_threads=1
+setplot const
+let margins = vector(5)
+let crossings = vector(5)
+let measured = vector(5)
+let diff = vector(3)
 
-* set the held voltages from the bias levels
-echo "loop: operating point"
-op
-let hold_sum = v(vcm) - v(vcmi)
-let hold_first = v(v1ref) - v(vbref)
-let hold_out = v(vcm) - v(vbref)
-alter vholdp dc = $&hold_sum
-alter vholdn dc = $&hold_sum
-alter vhold1 dc = $&hold_first
-alter vhold2 dc = $&hold_out
-op
-echo "loop: outputs $&v(outp) $&v(outn), first stage $&v(v1p) $&v(v1n)"
-save gatep gaten sump sumn outp outn ctl1 ctl2 cm1 cm2 vbreakp#branch vbreakn#branch vbreak1#branch vbreak2#branch
+* Case 0 is the differential loop. Cases 1 and 2 are the first-stage and output common-mode
+* loops with the CMFB cells in their hold-phase state, cases 3 and 4 the same loops with the
+* cells in their sample-phase state, refresh capacitors across the sense capacitors.
+foreach case 0 1 2 3 4
+  if $case = 3
+    alter vcmfb1 dc = $&supply
+    alter vcmfb1b dc = 0
+    alter vcmfb2 dc = 0
+    alter vcmfb2b dc = $&supply
+  end
+  let loop = 2 - ($case % 2)
+  if $case = 0
+    let loop = 0
+  end
+  set loop = $&loop
 
-* differential loop by voltage injection
-echo "loop: differential loop"
-alter vbreakp acmag = 1
-alter vbreakn acmag = 1
-alter vbreakn acphase = 180
-ac dec 20 10 10g
-let tv = -(v(sump) - v(sumn))/(v(gatep) - v(gaten))
-let gain = (v(outp) - v(outn))/(v(gatep) - v(gaten))
-set plot_voltage = $curplot
-alter vbreakp acmag = 0
-alter vbreakn acmag = 0
-
-* then by current injection
-alter ibreakp acmag = 1
-alter ibreakn acmag = 1
-alter ibreakn acphase = 180
-ac dec 20 10 10g
-alter ibreakp acmag = 0
-alter ibreakn acmag = 0
-let ix = i(vbreakp) - i(vbreakn)
-let ti = ix/(2 - ix)
-let tv = {$plot_voltage}.tv
-
-* combine both injections, exact whatever the impedances at the break
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-let turns = 360*floor((tph[0] + 180)/360)
-let ugf = 0
-meas ac ugf when tdb=0 fall=1
-let phase_u = 0
-meas ac phase_u find tph at=ugf
-
-* open-loop gain is the amplifier's own output over its own input at 10 Hz
-let pm_diff = 180 + phase_u - turns
-
-* A margin lies within one turn, so 355 deg is a loop 5 deg past instability.
-if pm_diff > 180
-  let pm_diff = pm_diff - 360
-end
-let dc_gain = db({$plot_voltage}.gain[0])
-let ugf_mhz = ugf/1e6
-set dc_gain_db = $&dc_gain
-set diff_missing = 0
-if ugf > 0
-  set pm_diff_deg = $&pm_diff
-  set ugf_mhz = $&ugf_mhz
-else
-  set diff_missing = 1
-end
-
-* each common-mode loop, same two steps
-set pm_cmfb_deg = 360
-set cmfb_missing = 0
-foreach loop 1 2
-  echo "loop: common-mode loop $loop"
-  alter vbreak$loop acmag = 1
+  * inject a voltage
+  echo "loop: case $case, voltage injection"
+  if $case = 0
+    alter vbreakp acmag = 1
+    alter vbreakn acmag = 1
+    alter vbreakn acphase = 180
+  else
+    alter vbreak$loop acmag = 1
+  end
   ac dec 20 10 10g
-  alter vbreak$loop acmag = 0
-  let tv = -v(ctl$loop)/v(cm$loop)
+  if $case = 0
+    let tv = -(v(xp) - v(xn))/(v(gatep) - v(gaten))
+    let gain = (v(outp) - v(outn))/(v(gatep) - v(gaten))
+    alter vbreakp acmag = 0
+    alter vbreakn acmag = 0
+  else
+    let tv = -v(ctl$loop)/v(cm$loop)
+    alter vbreak$loop acmag = 0
+  end
   set plot_voltage = $curplot
-  alter ibreak$loop acmag = 1
+
+  * inject a current
+  echo "loop: case $case, current injection"
+  if $case = 0
+    alter ibreakp acmag = 1
+    alter ibreakn acmag = 1
+    alter ibreakn acphase = 180
+  else
+    alter ibreak$loop acmag = 1
+  end
   ac dec 20 10 10g
-  alter ibreak$loop acmag = 0
-  let ix = i(vbreak$loop)
-  let ti = ix/(1 - ix)
+  if $case = 0
+    let ix = i(vbreakp) - i(vbreakn)
+    let ti = ix/(2 - ix)
+    alter ibreakp acmag = 0
+    alter ibreakn acmag = 0
+  else
+    let ix = i(vbreak$loop)
+    let ti = ix/(1 - ix)
+    alter ibreak$loop acmag = 0
+  end
   let tv = {$plot_voltage}.tv
+
+  * combine both injections
   let t = (tv*ti - 1)/(tv + ti + 2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
-  let turns = 360*floor((tph[0] + 180)/360)
-  let ugf = 0
-  meas ac ugf when tdb=0 fall=1
-  let phase_u = 0
-  meas ac phase_u find tph at=ugf
-  if ugf > 0
-    let pm = 180 + phase_u - turns
-    if pm > 180
-      let pm = pm - 360
-    end
-    echo "loop: common-mode loop $loop crosses at $&ugf Hz with $&pm deg"
-    let worst = $pm_cmfb_deg
-    if pm < worst
-      set pm_cmfb_deg = $&pm
-    end
-  else
-    echo "loop: common-mode loop $loop has no unity-gain crossing"
-    set cmfb_missing = 1
+  let f = real(frequency)
+  let n = length(f)
+
+  * Refer the phase to 300 kHz, above the corners of the DC paths. Below them the loop runs
+  * through those paths, which tie the summing nodes to the outputs with a ratio of 1 instead
+  * of the capacitive one, and the first-stage common-mode loop reads 180 deg there.
+  let k = 0
+  while f[k] < 3e5
+    let k = k + 1
   end
+  let k_ref = k
+  let turns = 360*floor((tph[k_ref] + 180)/360)
+  let ph_ref = tph[k_ref] - turns
+  let db_ref = tdb[k_ref]
+  echo "loop: case $case at 300 kHz, $&db_ref dB and $&ph_ref deg"
+
+  * take the worst margin over every fall through 0 dB, interpolated on log frequency
+  * A margin lies within one turn, so 355 deg is a loop 5 deg past instability.
+  let falls = 0
+  let f_unity = 0
+  let margin = 1000
+  let k = k_ref + 1
+  while k < n
+    if tdb[k - 1] > 0 and tdb[k] <= 0
+      let x = tdb[k - 1]/(tdb[k - 1] - tdb[k])
+      let ph_unity = tph[k - 1] + x*(tph[k] - tph[k - 1])
+      let m = 180 + ph_unity - turns
+      while m > 180
+        let m = m - 360
+      end
+      while m <= -180
+        let m = m + 360
+      end
+      if falls = 0
+        let f_unity = f[k - 1]*(f[k]/f[k - 1])^x
+      end
+      if m < margin
+        let margin = m
+      end
+      let falls = falls + 1
+    end
+    let k = k + 1
+  end
+  let crossings[$case] = falls
+
+  * A negative loop lies between -170 and +10 deg at 300 kHz. One that leads further has
+  * positive feedback or a right-half-plane pole, where a Bode margin proves nothing, so its
+  * margin is printed as 0 at most.
+  if falls > 0 and db_ref > 0 and margin > -180 and margin <= 180
+    if ph_ref <= -170 or ph_ref >= 10
+      echo "loop: case $case is not a negative loop at 300 kHz, its margin would read $&margin deg"
+      if margin > 0
+        let margin = 0
+      end
+    end
+    let margins[$case] = margin
+    let measured[$case] = 1
+    echo "loop: case $case crosses at $&f_unity Hz with $&margin deg, $&falls falls"
+  else
+    echo "loop: case $case has no unity-gain crossing above 300 kHz, $&falls falls"
+  end
+
+  * keep the amplifier gain and feedback factor of the differential loop
+  if $case = 0
+    let diff[0] = f_unity
+    let diff[1] = db({$plot_voltage}.gain[0])
+    let k = 0
+    while f[k] < 1e6
+      let k = k + 1
+    end
+    let diff[2] = abs(t[k])/abs({$plot_voltage}.gain[k])
+  end
+  destroy all
 end
 
-* figures
-if $diff_missing > 0
-  echo "loop: differential loop has no unity-gain crossing"
-else
-  echo "pm_diff_deg = $pm_diff_deg"
-  echo "ugf_mhz = $ugf_mhz"
+* check every figure
+let bad = 0
+let ugf = diff[0]
+let dc_gain = diff[1]
+let beta = diff[2]
+if measured[0] < 1
+  echo "loop: differential loop not measured"
+  let bad = 1
 end
-echo "dc_gain_db = $dc_gain_db"
-if $cmfb_missing > 0
-  echo "loop: no common-mode phase margin"
-else
-  echo "pm_cmfb_deg = $pm_cmfb_deg"
+if not (ugf > 1e6 and ugf < 1e9 and dc_gain > 20 and dc_gain < 140 and beta > 0.1 and beta < 1)
+  echo "loop: gain, unity-gain frequency or feedback factor out of range"
+  let bad = 1
 end
+if minimum(measured[1,4]) < 1
+  echo "loop: a common-mode loop not measured"
+  let bad = 1
+end
+if bad > 0
+  print margins crossings measured diff
+  quit 1
+end
+
+* print the figures
+let pm_diff = margins[0]
+let pm_cmfb = minimum(margins[1,4])
+let ugf_mhz = ugf/1e6
+let pm_first_hold = margins[1]
+let pm_out_hold = margins[2]
+let pm_first_sample = margins[3]
+let pm_out_sample = margins[4]
+echo "pm_diff_deg = $&pm_diff"
+echo "ugf_mhz = $&ugf_mhz"
+echo "dc_gain_db = $&dc_gain"
+echo "feedback_factor = $&beta"
+echo "pm_first_hold_deg = $&pm_first_hold"
+echo "pm_out_hold_deg = $&pm_out_hold"
+echo "pm_first_sample_deg = $&pm_first_sample"
+echo "pm_out_sample_deg = $&pm_out_sample"
+echo "pm_cmfb_deg = $&pm_cmfb"
 .endc
 
 .end

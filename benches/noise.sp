@@ -1,107 +1,124 @@
 * AURIS input-referred noise estimate
 
-* This is an estimate. ngspice has no periodic noise analysis, so the hold phase is
-* frozen with its switches closed, its output noise is taken from .noise and referred
-* to the input through the stage gain of 2, and the sampled kT/C of the track phase
-* is added from the capacitor values.
+* This is an estimate, since ngspice has no periodic noise analysis. The network is frozen in
+* the hold phase, its output noise comes from .noise and is referred to the input through the
+* stage gain of 2. The kT/C sampled in the track phase is added from the summing-node and input
+* capacitances, measured with the network frozen in the sample phase.
 
-* supply and bias
-vsupply vdd 0 {vdd}
-ibias_source vdd ibias {ibias}
-rbias_source vdd ibias 10meg
-xbias ibias vbn vbcn vbp vbcp vbref v1ref vcmi vdd 0 bias
-vcm_source vcm_raw 0 {vcm}
-rcm_source vcm_raw vcm 5
+.include hold_network.spice
 
-* phases held in hold
-vph1 ph1_raw 0 0
-rph1 ph1_raw ph1 100
-vph1b ph1b_raw 0 {vdd}
-rph1b ph1b_raw ph1b 100
-vph2 ph2_raw 0 {vdd}
-rph2 ph2_raw ph2 100
-vph2b ph2b_raw 0 0
-rph2b ph2b_raw ph2b 100
+* reference rppd with the geometry of the OTA's Rz, on 1 pF
+vcheck check_in 0 dc 0 ac 1
+xcheck check_in check_out 0 rppd w=1e-6 l=9e-6 m=1 b=0
+ccheck check_out 0 1p
 
-* amplifier and both common-mode loops
-xota sump sumn v1p v1n outp outn ctl1 ctl2 vbn vbcn vbp vbcp vdd 0 ota
-xcmfb1 v1p v1n v1ref vbref ctl1 ph1 ph1b ph2 ph2b vdd 0 cmfb
-xcmfb2 outp outn vcm vbref ctl2 ph1 ph1b ph2 ph2b vdd 0 cmfb
-
-* Cf flipped to the output through a 0.5 kohm TG
-xcfp sump flipn cap_cmim w=16.3u l=16.3u m=1
-xcfn sumn flipp cap_cmim w=16.3u l=16.3u m=1
-xflippn flipp ph2 outp 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-xflippp flipp ph2b outp vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1
-xflipnn flipn ph2 outn 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-xflipnp flipn ph2b outn vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1
-
-* Cs to the middle reference (D = 0) through a 1 kohm TG
-xcsp sump refp cap_cmim w=16.42u l=16.42u m=1
-xcsn sumn refn cap_cmim w=16.42u l=16.42u m=1
-xrefpn refp ph2 vcm 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xrefpp refp ph2b vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1
-xrefnn refn ph2 vcm 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xrefnp refn ph2b vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1
-
-* summing-node parasitic, next stage and wiring
-xcpp sump 0 cap_cmim w=5.72u l=5.72u m=1
-xcpn sumn 0 cap_cmim w=5.72u l=5.72u m=1
-xclp outp 0 cap_cmim w=25.1u l=25.1u m=1
-xcln outn 0 cap_cmim w=25.1u l=25.1u m=1
-
-* Summing nodes and control nodes get their DC through 100 Mohm and a source equal to
-* the voltage their capacitors hold. These resistors are noiseless, because their real
-* counterparts are the clocked resets whose noise is the kT/C term below.
-rdcp flipn holdp 100meg noisy=0
-vholdp holdp sump 0.3
-rdcn flipp holdn 100meg noisy=0
-vholdn holdn sumn 0.3
-rdc1p v1p hold1 100meg noisy=0
-rdc1n v1n hold1 100meg noisy=0
-vhold1 hold1 ctl1 -0.2
-rdc2p outp hold2 100meg noisy=0
-rdc2n outn hold2 100meg noisy=0
-vhold2 hold2 ctl2 -0.1
+* probe source for .noise to refer to
+vprobe probe 0 dc 0 ac 1
+rprobe probe 0 1k noisy=0
 
 * kT of this run, scaled by 1e21
-bkt kt 0 v = 1.380649e-2*(temper + 273.15)
-
-* a probe source for .noise to refer to
-vprobe probe 0 dc 0 ac 1
-rprobe probe 0 1k
+* kT is the gain from ktref to kt, so that the AC run reads it without an operating point of its
+* own.
+vktref ktref 0 dc 1 ac 1
+bkt kt 0 v = 1.380649e-2*(temper + 273.15)*v(ktref)
 
 .control
-set num_threads=1
+setplot const
+let results = vector(8)
+let omega = 2*pi*1e5
 
-* set the held voltages from the bias levels
-echo "noise: operating point"
-op
-let hold_sum = v(vcm) - v(vcmi)
-let hold_first = v(v1ref) - v(vbref)
-let hold_out = v(vcm) - v(vbref)
-alter vholdp dc = $&hold_sum
-alter vholdn dc = $&hold_sum
-alter vhold1 dc = $&hold_first
-alter vhold2 dc = $&hold_out
-op
-let kt = v(kt)*1e-21
-set kt = $&kt
-echo "noise: outputs $&v(outp) $&v(outn), summing nodes $&v(sump) $&v(sumn)"
-
-* hold-phase noise at the output, 1 kHz to 10 GHz
+* run .noise of the hold-phase network, 1 kHz to 10 GHz
+* The summary keeps each device's integrated output noise, so the OTA's two Rz can be read.
+echo "noise: estimate from .noise of the hold phase plus the sampled kT/C"
 echo "noise: hold-phase network"
-noise v(outp,outn) vprobe dec 20 1k 10g
-let hold_uv = 1e6*onoise_total/2
+save all
+noise v(outp,outn) vprobe dec 20 1k 10g 1
+let results[0] = onoise_total
+let results[6] = "onoise_total_n.xota.xrzp.nr1_body thermal noise"
+let results[7] = "onoise_total_n.xota.xrzn.nr1_body thermal noise"
+destroy all
 
-* sampled kT/C, differential, with Cs 407 fF, Cf 400 fF and 50 fF on the summing node
-let kt = $kt
-let ktc_uv = 1e6*sqrt(2*kt*857e-15/(807e-15)^2)
+* The integrated noise of an RC is kT/C whatever R is, so this shows that the rppd model
+* makes its thermal noise at this corner and temperature.
+echo "noise: reference rppd"
+noise v(check_out) vcheck dec 10 1k 100g
+let results[1] = onoise_total
+destroy all
+
+* freeze the network in the sample phase and drive a current into the summing nodes
+* Their admittance gives Csum, and the charge through the Cs and Cf bottom plates, which the
+* input holds at AC ground, gives Cin. At 100 kHz the switches' resistance plays no part.
+echo "noise: sampled capacitances"
+alter vph1 dc = $&supply
+alter vph1e dc = $&supply
+alter vph2 dc = 0
+alter vph2e dc = 0
+alter vcmfb1 dc = $&supply
+alter vcmfb1b dc = 0
+alter vcmfb2 dc = 0
+alter vcmfb2b dc = $&supply
+alter ibreakp acmag = 1
+alter ibreakn acmag = 1
+alter ibreakn acphase = 180
+save kt xp xn bsp bsn bfp bfn vplate_sp#branch vplate_sn#branch vplate_fp#branch vplate_fn#branch
+ac lin 1 1e5 1e5
+let c_sum = imag(2/(v(xp) - v(xn)))/omega
+let c_in_p = imag(i(vplate_sp)/(v(bsp) - v(xp)) + i(vplate_fp)/(v(bfp) - v(xp)))/omega
+let c_in_n = imag(i(vplate_sn)/(v(bsn) - v(xn)) + i(vplate_fn)/(v(bfn) - v(xn)))/omega
+let results[2] = real(v(kt))*1e-21
+let results[3] = c_sum
+let results[4] = (c_in_p + c_in_n)/2
+let results[5] = abs(v(bsp)/v(xp))
+destroy all
+
+* combine the two parts
+let hold_uv = 1e6*results[0]/2
+let rz_uv = 1e6*sqrt(results[6]^2 + results[7]^2)/2
+let kt = results[2]
+let rppd_ratio = results[1]/sqrt(kt/1e-12)
+let c_sum = results[3]
+let c_in = results[4]
+let ktc_uv = 1e6*sqrt(2*kt*c_sum)/c_in
 let noise_uv = sqrt(hold_uv^2 + ktc_uv^2)
-echo "noise: hold phase $&hold_uv uV, kT/C $&ktc_uv uV"
-if noise_uv > 0
-  echo "noise_uv = $&noise_uv"
+let c_sum_ff = 1e15*c_sum
+let c_in_ff = 1e15*c_in
+echo "noise: hold phase $&hold_uv uV, of which the OTA's Rz $&rz_uv uV"
+echo "noise: kT/C $&ktc_uv uV, Csum $&c_sum_ff fF, Cin $&c_in_ff fF"
+
+* check every figure
+let bad = 0
+if not (hold_uv > 1 and hold_uv < 1e4)
+  echo "noise: no hold-phase noise"
+  let bad = 1
 end
+if not (rz_uv > 0.01 and rz_uv < hold_uv)
+  echo "noise: the OTA's rppd resistors make no noise in the network"
+  let bad = 1
+end
+if not (abs(rppd_ratio - 1) < 0.05)
+  echo "noise: the rppd reference gives $&rppd_ratio of kT/C"
+  let bad = 1
+end
+if not (c_sum > 0.5e-12 and c_sum < 2e-12 and c_in > 0.5e-12 and c_in < c_sum)
+  echo "noise: sampled capacitances out of range"
+  let bad = 1
+end
+if not (results[5] < 0.05)
+  echo "noise: the input does not hold the bottom plates in the sample phase"
+  let bad = 1
+end
+if bad > 0
+  quit 1
+end
+
+* print the figures
+echo "noise_hold_uv = $&hold_uv"
+echo "noise_rz_uv = $&rz_uv"
+echo "noise_ktc_uv = $&ktc_uv"
+echo "sampled_c_sum_ff = $&c_sum_ff"
+echo "sampled_c_in_ff = $&c_in_ff"
+echo "rppd_noise_ratio = $&rppd_ratio"
+echo "noise_uv = $&noise_uv"
 .endc
 
 .end
