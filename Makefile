@@ -33,10 +33,10 @@ CORNERS := tt ss_cold ss_hot ff_hot
 
 .PHONY: stage corners mc mc-trim mc-step mc-array trim test signoff stimulus crossings sine
 
-# A0 times beta of the hold-phase loop: A0 of 77.0 and 74.1 dB from the loop bench at ss_cold
-# and ff_hot (the first CI run of the whole stage, on the schematic) and beta of 0.42
-LOOP_GAIN_SS_COLD := 2970
-LOOP_GAIN_FF_HOT := 2130
+# A0 times beta of the hold-phase loop, from the loop bench on the extracted array: A0 of
+# 77.1 dB with beta 0.384 at ss_cold, 74.2 dB with beta 0.365 at ff_hot
+LOOP_GAIN_SS_COLD := 2750
+LOOP_GAIN_FF_HOT := 1860
 
 stimulus:
 	$(PYTHON) benches/stimulus.py

@@ -18,6 +18,41 @@ Floating nodes pulled by leakage in the loop testbench
    about 40 mV. The loop testbench now sets each such node through 100 Mohm in series with a
    source that holds the voltage the capacitors hold in operation.
 
+Miller fault stopped the loop testbench with no figure
+   The first hold-phase loop testbench treated a loop that leads at 300 kHz as a failed
+   measurement and quit, so a Miller capacitor on the wrong output gave no figure. The testbench
+   now takes the worst margin over every fall through 0 dB, wraps it into one turn, and prints at
+   most 0 deg for a loop that is not negative at 300 kHz. The fault reads -19.9 deg at tt.
+
+Loop phase reversed below 10 kHz
+   In the hold-phase network the 10 Mohm DC paths of the summing and control nodes take over the
+   loop at low frequency with a ratio of 1, and the first-stage common-mode loop reads 180 deg
+   there. The phase is referred to 300 kHz, above the corners of every DC path.
+
+Summing nodes pulled off by a global rshunt
+   A global rshunt in the loop testbench loaded the MIM model's internal nodes and pulled the
+   summing nodes 0.1 V off vcmi. The floating nodes now get their own noiseless 10 Mohm paths to
+   the voltages they hold in the clocked circuit.
+
+Load-stage ladder at ff_hot
+   The rppd ladder of the load stage returned NaN in Newton when the taps swung far off, and the
+   hold-phase operating point failed at ss_hot and ff_hot. The taps are pinned through 1 kohm to
+   their levels, which only set the load stage's thresholds. At -40 C the default solver still
+   failed, so the loop testbench takes KLU, which the noise testbench cannot use.
+
+Wire loads counted twice on the extracted array
+   The first hold-phase network kept the estimated wire loads of the array nets on top of the
+   extracted array. They were removed, as in the stage netlist.
+
+Checks that passed on NaN
+   A check written as ``if x > limit`` lets a NaN through. The loop and noise testbenches write
+   every check as ``if not (x < limit)``.
+
+rppd noise total in the noise summary
+   For the kit's rppd, ngspice's per-device total in the noise summary reads the input-referred
+   value (2.2 mV against 64 uV on a 1 pF reference). The noise testbench reads the body thermal
+   noise part instead, and checks an rppd on 1 pF against kT/C (0.998).
+
 Start-up deadlock in the bias
    vbcn was derived from vbp while the vbp leg's cascode needed vbcn, so the mirror had a
    zero-current state. The NMOS mirror legs are now cascoded from a stacked input diode.

@@ -109,8 +109,9 @@ bench, row or recorded run of this project that covers the fix, or says that non
      - The loop and noise benches are built from the stage's own array, switches, logic and
        decoder held in the hold phase, with ``load_stage`` as the load. Both CMFB phase states
        are measured and the worse is printed.
-     - Not covered yet. The ``loop`` and ``noise`` benches still close the loop on MIM
-       stand-ins, and the rebuild on the stage's own cells is listed in ``signoff/pending``.
+     - ``loop`` and ``noise`` rows at every corner in CI, on ``benches/hold_network.spice`` with
+       the extracted array. The planted fault ``tests/faults/miller_to_wrong_output.patch``
+       fails ``pm_diff``.
    * - 14
      - CI took 1708 s with none of the drawn array, model, logic, flow or faults.
      - serious
