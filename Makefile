@@ -30,6 +30,8 @@ build/xschem/%.spice: xschem/%.sch
 SIM := signoff sim signoff/auris.toml
 RUNS := build/signoff/auris.sim
 CORNERS := tt ss_cold ss_hot ff_hot
+comma := ,
+space := $(subst ,, )
 
 .PHONY: stage corners mc mc-trim mc-step mc-array trim test signoff stimulus crossings sine
 
@@ -46,9 +48,12 @@ stage: netlists lvs
 	$(SIM) stage --corner $(CORNER) --out $(RUNS).stage.$(CORNER)
 	cat $(RUNS).stage.$(CORNER)/spec/stage/$(CORNER)/stage_samples.txt
 
+# every corner in one call, so the array is matched and extracted once
 corners: netlists lvs
+	$(SIM) stage --corner $(subst $(space),$(comma),$(CORNERS)) -j $(JOBS) --out $(RUNS).corners
 	@for corner in $(CORNERS); do \
-	  $(MAKE) --no-print-directory stage CORNER=$$corner || exit 1; \
+	  echo "stage at $$corner"; \
+	  cat $(RUNS).corners/spec/stage/$$corner/stage_samples.txt || exit 1; \
 	done
 
 # recorded mismatch runs: the trim with the stage on its first draw, the step and the array

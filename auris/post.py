@@ -11,9 +11,12 @@ from . import measure, waveform
 STAGE_COLUMNS = ["vin", "vout", "vref", "v(dp)", "v(dm)", "v(ph1e)", "v(ph2e)", "v(vdd)"]
 POWER_COLUMNS = ["pvdd", "prefp", "prefn", "pvcm"]
 
-# warm-up cycles of the testbenches, and the cycles of the start-up testbench
+# warm-up cycles and measured samples of the testbenches, and the limit of the start-up
+# testbench
 STAGE_WARM_UP = 2
+STAGE_SAMPLES = 32
 RAMP_WARM_UP = 2
+RAMP_SAMPLES = 8
 STARTUP_CYCLES = 12
 
 
@@ -75,12 +78,12 @@ def residue_bench(folder, name, skip, count, with_power):
 
 
 def stage(folder):
-    figures = residue_bench(folder, "stage", STAGE_WARM_UP, 36, with_power=True)
+    figures = residue_bench(folder, "stage", STAGE_WARM_UP, STAGE_SAMPLES, with_power=True)
     return {key: figures[key] for key in ("residue_error_mv", "code_errors", "offset_mv", "power_mw")}
 
 
 def ramp(folder):
-    figures = residue_bench(folder, "ramp", RAMP_WARM_UP, 32, with_power=False)
+    figures = residue_bench(folder, "ramp", RAMP_WARM_UP, RAMP_SAMPLES, with_power=False)
     return {"static_error_mv": figures["residue_error_mv"]}
 
 
@@ -139,11 +142,12 @@ def sine(folder):
     return result
 
 
-def startup_run(path, count=STARTUP_CYCLES, tolerance=0.01, confirm=3):
+def startup_run(path, limit=STARTUP_CYCLES, tolerance=0.01, confirm=3):
     """Clock cycles from the supply ramp until the common mode and the residue are right.
 
     Cycles are numbered from the start of the run, so a cycle whose clocks were still too low
-    to sample counts as a wrong one.
+    to sample counts as a wrong one. The testbench stops once its last `confirm` cycles are
+    right, or at `limit` cycles. A stage still wrong at the limit counts limit + 1 cycles.
     """
     data = waveform.read(path, STAGE_COLUMNS + ["vocm", "v(vcm)"])
     cycles = sampled_cycles(data, 0)
@@ -151,8 +155,9 @@ def startup_run(path, count=STARTUP_CYCLES, tolerance=0.01, confirm=3):
         raise measure.MeasureError(f"{path.name}: fewer than two complete cycles")
     period = float(np.median(np.diff(cycles["sample_at"])))
     numbers = np.floor(cycles["sample_at"] / period).astype(int) + 1
-    if numbers[-1] != count or len(np.unique(numbers)) != len(numbers):
-        raise measure.MeasureError(f"{path.name}: the cycles run to {numbers[-1]}, expected {count}")
+    last = int(numbers[-1])
+    if last > limit or len(np.unique(numbers)) != len(numbers):
+        raise measure.MeasureError(f"{path.name}: the cycles run to {last}, at most {limit} expected")
 
     # judge every cycle against the last one, and ask for a few right cycles at the end
     vocm = np.interp(cycles["read_at"], data["time"], data["vocm"])
@@ -160,11 +165,15 @@ def startup_run(path, count=STARTUP_CYCLES, tolerance=0.01, confirm=3):
     right = (np.abs(vocm - vcm) < tolerance) & (
         np.abs(cycles["vout"] - cycles["vout"][-1]) < measure.RESIDUE_BUDGET)
     right &= np.isfinite(cycles["decision"])
-    judged = np.zeros(count, dtype=bool)
+    judged = np.zeros(last, dtype=bool)
     judged[numbers - 1] = right
     if not judged[-confirm:].all():
-        raise measure.MeasureError(f"{path.name}: the stage is not right in the last {confirm} "
-                                   f"of {count} cycles")
+        if last == limit:
+            print(f"{path.name}: not right in the last {confirm} of {limit} cycles, "
+                  f"counted as {limit + 1}", file=sys.stderr)
+            return limit + 1
+        raise measure.MeasureError(f"{path.name}: stopped at cycle {last} of {limit} before "
+                                   f"{confirm} right cycles")
     wrong = np.nonzero(~judged)[0]
     return int(wrong[-1] + 2) if wrong.size else 1
 

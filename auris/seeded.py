@@ -9,7 +9,7 @@ import sys
 from . import post
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE)
+INCLUDE = re.compile(r"^(\s*)\.include\s+(\S+)", re.IGNORECASE)
 
 
 def deck_text(bench, header, netlist):
@@ -20,7 +20,7 @@ def deck_text(bench, header, netlist):
     for line in lines[1:]:
         match = INCLUDE.match(line)
         if match:
-            line = f".include {(source.parent / match.group(1)).resolve()}"
+            line = f"{match.group(1)}.include {(source.parent / match.group(2)).resolve()}"
         body.append(line)
     return "\n".join([lines[0] + " on a mismatch draw", f".include {header}",
                       f".include {netlist}"] + body) + "\n"

@@ -14,10 +14,12 @@ MIDDLE_CODE = 16
 TRIM_SOURCES = ["vtrim4", "vtrim3", "vtrim2", "vtrim1", "vtrim0"]
 
 # The operating point is settled once. After a 0.3 us optran the gain error still moves by
-# 0.001 % between the pairs at cycle 2 and cycle 4 and by about 0.0002 % after that, so the first
-# code waits four cycles. Every code is measured on the next two cycles, +vref/8 first.
+# 0.001 % between the pairs at cycle 2 and cycle 4 and by about 0.0002 % after that. Only the
+# untrimmed code 16 is measured on cycles 2 and 3, and every later code, the trimmed one among
+# them, from cycle 4 on, so two warm-up cycles are enough. Every code is measured on two
+# cycles, +vref/8 first.
 OPTRAN = "0.3u"
-WARM_UP = 4
+WARM_UP = 2
 
 # The code changes a few ns after ph2 falls, while the outputs are shorted and before ph1
 # rises, so the trim switches settle in the sample phase that follows.

@@ -32,6 +32,10 @@ vtrim1 trim1 0 {vdd*(floor(trimcode/2) - 2*floor(trimcode/4))}
 vtrim0 trim0 0 {vdd*(trimcode - 2*floor(trimcode/2))}
 vforce force_d0 0 {vdd*forced}
 
+* pins written by pins.spice
+.save v(vinp) v(vinn) v(voutp) v(voutn) v(refp) v(refn) v(dp) v(dm) v(ph1e) v(ph2e) v(vdd) v(vcm)
++ v(refp_src) v(refn_src) v(vcm_src) i(vvdd) i(vrefp) i(vrefn) i(vvcm)
+
 * stage and the next stage's input network
 xdut vinp vinn voutp voutn refp refn vcm ibias ph1 ph1e ph2 force_d0
 + trim4 trim3 trim2 trim1 trim0 dp dm vdd 0 auris

@@ -14,13 +14,14 @@ vvddl vddl 0 pwl(0 0 {tsample} {vdd})
 vsrcp srcp 0 {vcm + 0.15}
 vsrcn srcn 0 {vcm - 0.15}
 
+* The limit of ten cycles and two more, so that a count at the limit is confirmed by three
+* right cycles. A run stops once its last three cycles are right.
 .param forced=0
 .param tsample={1/fclk}
-* The limit of ten cycles and two more, so that a count at the limit is confirmed by three
-* right cycles. A later start leaves no value.
-.param tstop={12*tsample}
-
-.tran 0.1n {tstop} 0 2n
+.param cycles=12
+.csparam tsample={tsample}
+.csparam cycles={cycles}
+.csparam supply={vdd}
 
 * both CMFB control nodes held at one rail, then at the other, until the supply is up
 * An .ic at the high rail with no supply aborts on junction currents, so a bench switch holds
@@ -33,27 +34,63 @@ shold_out xdut.cm2 hold release 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=1k roff=1e12
 
 .control
-save v(vinp) v(vinn) v(voutp) v(voutn) v(refp) v(refn) v(dp) v(dm) v(ph1e) v(ph2e) v(vdd) v(vcm)
-set wr_singlescale
-set wr_vecnames
+* Each cycle pauses 2 ns before ph2e falls, where the breakpoint of that fall bounds the last
+* step, and is judged there as the script does: output common mode within 10 mV of vcm, D
+* defined, and the residue within the 1.95 mV budget of the latest cycle.
+let charged = 0
+foreach start low high
 
-* control nodes discharged
-run
-let vin = v(vinp) - v(vinn)
-let vout = v(voutp) - v(voutn)
-let vocm = (v(voutp) + v(voutn))/2
-let vref = v(refp) - v(refn)
-wrdata startup_low.dat vin vout vocm vref v(dp) v(dm) v(ph1e) v(ph2e) v(vdd) v(vcm)
-destroy
+  * control nodes discharged, then charged to the supply
+  alterparam control_high=$&charged
+  reset
+  let cycle = 1
+  let older = 0
+  let old = 0
+  let rightolder = 0
+  let rightold = 0
+  let tstop = cycles*tsample
+  let pause = tsample - 7.5n
+  delete all
+  stop when time > $&pause
+  tran 0.1n $&tstop 0 2n
 
-* control nodes charged to the supply
-alterparam control_high=1
-reset
-run
-let vin = v(vinp) - v(vinn)
-let vout = v(voutp) - v(voutn)
-let vocm = (v(voutp) + v(voutn))/2
-let vref = v(refp) - v(refn)
-wrdata startup_high.dat vin vout vocm vref v(dp) v(dm) v(ph1e) v(ph2e) v(vdd) v(vcm)
+  * judge each cycle and stop after three right ones
+  while cycle <= cycles
+    let last = length(time) - 1
+    let now = v(voutp)[last] - v(voutn)[last]
+    let common = (v(voutp)[last] + v(voutn)[last])/2 - v(vcm)[last]
+    let plus = v(dp)[last]/supply
+    let minus = v(dm)[last]/supply
+    let defined = ((plus lt 0.2) or (plus gt 0.8)) and ((minus lt 0.2) or (minus gt 0.8))
+    let defined = defined and ((plus lt 0.2) or (minus lt 0.2))
+    let right = (abs(common) lt 10e-3) and defined
+    let settled = (abs(old - now) lt 1.95e-3) and (abs(older - now) lt 1.95e-3)
+    if right and rightold and rightolder and settled
+      break
+    end
+    if cycle >= cycles
+      break
+    end
+    let rightolder = rightold
+    let rightold = right
+    let older = old
+    let old = now
+    let cycle = cycle + 1
+    let pause = cycle*tsample - 7.5n
+    delete all
+    stop when time > $&pause
+    resume
+  end
+
+  * run past the read of the last cycle and write it
+  let pause = cycle*tsample - 2n
+  delete all
+  stop when time > $&pause
+  resume
+  set pins = startup_{$start}.dat
+  .include pins.spice
+  destroy
+  let charged = 1
+end
 .endc
 .end

@@ -17,10 +17,10 @@ vvddl vddl 0 {vdd}
 .param stretch=10
 .param tsample={1/fclk}
 
-* Four warm-up cycles bring the figure within 0.02 mV of its value after twenty at 10 MS/s.
-* coldstart=1 skips the operating point and starts every node at 0 V with the supplies on, to
-* show that the warm-up forgets where it started.
-.param warmcycles=4
+* Two warm-up cycles are enough. At 10 MS/s and tt they gave 0.017 mV, against 0.005 mV after
+* twenty, and 0.012 mV from a cold start. coldstart=1 skips the operating point and starts
+* every node at 0 V with the supplies on, to show that the warm-up forgets where it started.
+.param warmcycles=2
 .param coldstart=0
 .csparam coldstart={coldstart}
 .param twarm={warmcycles*tsample}
@@ -30,8 +30,6 @@ vvddl vddl 0 {vdd}
 .csparam tstop={tstop}
 
 .control
-save v(vinp) v(vinn) v(voutp) v(voutn) v(refp) v(refn) v(dp) v(dm) v(ph1e) v(ph2e) v(vdd)
-
 * The stage has floating summing, bridge and CMFB nodes, so gmin and source stepping often
 * fail. Go straight to a transient operating point with 1 ns steps. Its clocks stand still,
 * so 0.3 us is enough, and the common-mode loops settle in the clocked warm-up.
@@ -42,12 +40,7 @@ else
   tran 0.1n $&tstop 0 2n
 end
 
-* write the pins for the settling error
-let vin = v(vinp) - v(vinn)
-let vout = v(voutp) - v(voutn)
-let vref = v(refp) - v(refn)
-set wr_singlescale
-set wr_vecnames
-wrdata step.dat vin vout vref v(dp) v(dm) v(ph1e) v(ph2e) v(vdd)
+set pins = step.dat
+.include pins.spice
 .endc
 .end

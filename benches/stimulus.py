@@ -6,7 +6,16 @@ import pathlib
 
 HERE = pathlib.Path(__file__).resolve().parent
 RAMP = [-1 + 2 * k / 31 for k in range(32)]
-STEP = [-1.0, 1.0, -1.0, 1.0]
+
+# The static error of the ramp peaks at the ends of the three D regions, so the ramp testbench
+# keeps both ends of the range (0, 31), both sides of each threshold at +-vref/4 (11 and 12,
+# 19 and 20) and one sample inside each outer region (5, 26). The kept samples hold the
+# ramp's D regions in its 3:2:3 proportion, so the offset, their mean error, stays close.
+RAMP_KEPT = [0, 5, 11, 12, 19, 20, 26, 31]
+
+# The stage steps from the warm-up's -vref to +vref, back to -vref, and then runs up the rest
+# of the ramp, so that the two ends of the ramp are the two full-scale steps.
+STAGE = [RAMP[-1], RAMP[0]] + RAMP[1:-1]
 
 
 def level(value, sign):
@@ -87,8 +96,10 @@ def write(name, title, levels, before=None):
 
 
 if __name__ == "__main__":
-    write("input_stage.spice", "Stage input, full-scale ramp then full-scale steps", RAMP + STEP)
-    write("input_ramp.spice", "Ramp input, full scale", RAMP)
+    write("input_stage.spice", "Stage input, full-scale steps up and down, then the ramp", STAGE,
+          before=-1.0)
+    write("input_ramp.spice", "Ramp input, eight samples of the full-scale ramp",
+          [RAMP[index] for index in RAMP_KEPT])
     write_alternating("input_trim.spice", "Trim input, +vref/8 and -vref/8 on alternate cycles", 0.125)
     write("input_step.spice", "Step input, full scale from -vref to +vref, back, and again",
           [1.0, -1.0, 1.0], before=-1.0)

@@ -51,6 +51,56 @@ def write_cycles(path, cycles, vcm=0.6):
     np.savetxt(path, np.vstack(rows), header=HEADER, comments="")
 
 
+def ramp_cycles(warm, errors, offset=1e-3):
+    """A full-scale ramp with one error per sample, after `warm` cycles at its first level."""
+    levels = np.linspace(-0.5, 0.5, len(errors))
+    cycles = []
+    for vin, error in zip([levels[0]] * warm + list(levels), [0.0] * warm + list(errors)):
+        decision = 1 if vin > VREF / 4 else (-1 if vin < -VREF / 4 else 0)
+        cycles.append((200e-9, vin, 2 * vin - decision * VREF + offset + error, decision, 0.6))
+    return cycles
+
+
+def add_power(path, supply_w=0.5e-3, refp_w=0.01e-3, refn_w=-0.02e-3):
+    data = np.loadtxt(path, skiprows=1)
+    full = np.ones((len(data), 1))
+    data = np.hstack([data, supply_w * full, refp_w * full, refn_w * full, 0 * full])
+    np.savetxt(path, data, header=HEADER + " pvdd prefp prefn pvcm", comments="")
+
+
+RAMP_ERRORS = [0.4e-3, 0.1e-3, 0.0, -0.2e-3, 0.2e-3, 0.0, -0.1e-3, -0.4e-3]
+
+
+@pytest.mark.parametrize("errors", [RAMP_ERRORS, RAMP_ERRORS[::-1]])
+def test_ramp_takes_the_worst_of_its_samples_in_either_order(tmp_path, errors):
+    write_cycles(tmp_path / "ramp.dat", ramp_cycles(post.RAMP_WARM_UP, errors))
+    assert post.ramp(tmp_path)["static_error_mv"] == pytest.approx(0.4, abs=1e-6)
+
+
+def test_ramp_with_the_full_ramp_fails(tmp_path):
+    write_cycles(tmp_path / "ramp.dat", ramp_cycles(post.RAMP_WARM_UP, [0.0] * 32))
+    with pytest.raises(measure.MeasureError, match="expected"):
+        post.ramp(tmp_path)
+
+
+def test_stage_gives_residue_offset_and_power(tmp_path):
+    errors = [0.0] * post.STAGE_SAMPLES
+    errors[0], errors[9] = -0.7e-3, 0.3e-3
+    write_cycles(tmp_path / "stage.dat", ramp_cycles(post.STAGE_WARM_UP, errors, offset=-2e-3))
+    add_power(tmp_path / "stage.dat")
+    figures = post.stage(tmp_path)
+    assert figures["residue_error_mv"] == pytest.approx(0.7 - 0.4 / 32, abs=1e-6)
+    assert figures["offset_mv"] == pytest.approx(-2.0 - 0.4 / 32, abs=1e-6)
+    assert figures["code_errors"] == 0
+    assert figures["power_mw"] == pytest.approx(0.53, rel=1e-3)
+
+
+def test_stage_without_its_power_fails(tmp_path):
+    write_cycles(tmp_path / "stage.dat", ramp_cycles(post.STAGE_WARM_UP, [0.0] * post.STAGE_SAMPLES))
+    with pytest.raises(waveform.WaveformError, match="missing"):
+        post.stage(tmp_path)
+
+
 def step_cycles(fast, settled, warm=2, stretch=10, period=200e-9):
     before = [(period, -0.5, -0.5, -1, 0.6)] * warm
     return before + [(period, 0.5, fast, 1, 0.6), (period, -0.5, -0.5, -1, 0.6),
@@ -116,15 +166,28 @@ def test_startup_counts_a_cycle_too_early_to_sample(tmp_path):
     assert post.startup(tmp_path)["startup_cycles"] == 2
 
 
-def test_startup_that_never_settles_fails(tmp_path):
+def test_startup_stopped_after_three_right_cycles_counts(tmp_path):
+    write_startup(tmp_path, startup_cycles(4, count=6), startup_cycles(7, count=9))
+    figures = post.startup(tmp_path)
+    assert (figures["startup_cycles_low"], figures["startup_cycles_high"]) == (4, 7)
+
+
+def test_startup_that_never_settles_counts_above_the_limit(tmp_path):
     write_startup(tmp_path, startup_cycles(1), startup_cycles(11))
-    with pytest.raises(measure.MeasureError, match="not right"):
+    figures = post.startup(tmp_path)
+    assert figures["startup_cycles"] == post.STARTUP_CYCLES + 1
+    assert figures["startup_cycles_low"] == 1
+
+
+def test_startup_stopped_before_three_right_cycles_fails(tmp_path):
+    write_startup(tmp_path, startup_cycles(3), startup_cycles(8, count=9))
+    with pytest.raises(measure.MeasureError, match="stopped at cycle 9"):
         post.startup(tmp_path)
 
 
-def test_startup_cut_short_fails(tmp_path):
-    write_startup(tmp_path, startup_cycles(3, count=post.STARTUP_CYCLES - 1), startup_cycles(3))
-    with pytest.raises(measure.MeasureError, match="expected"):
+def test_startup_beyond_its_limit_fails(tmp_path):
+    write_startup(tmp_path, startup_cycles(3, count=post.STARTUP_CYCLES + 1), startup_cycles(3))
+    with pytest.raises(measure.MeasureError, match="at most"):
         post.startup(tmp_path)
 
 

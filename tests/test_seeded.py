@@ -1,15 +1,19 @@
 # Testbench on a mismatch draw
 import pathlib
 
+import pytest
+
 from auris import seeded
 
 
-def test_deck_takes_the_draw_and_absolute_includes():
-    lines = seeded.deck_text("stage", "/draw/header.spice", "/draw/cells.spice").splitlines()
+@pytest.mark.parametrize("bench", ["stage", "startup"])
+def test_deck_takes_the_draw_and_absolute_includes(bench):
+    lines = seeded.deck_text(bench, "/draw/header.spice", "/draw/cells.spice").splitlines()
     assert lines[0].endswith("on a mismatch draw")
     assert lines[1:3] == [".include /draw/header.spice", ".include /draw/cells.spice"]
-    included = [line.split()[1] for line in lines[3:] if line.startswith(".include")]
-    assert included and all(pathlib.Path(path).is_file() for path in included)
+    included = [line.split()[1] for line in lines[3:] if line.strip().startswith(".include")]
+    assert any(path.endswith("benches/pins.spice") for path in included)
+    assert all(pathlib.Path(path).is_file() for path in included)
 
 
 def test_missing_draw_fails(tmp_path, capsys):

@@ -73,6 +73,14 @@ because the other cells have no layout. The limits are the specification's.
 | trim reach down / up about the part's centre (%) | 1.5 | 1.518 / 1.518 | 1.517 / 1.517 | 1.518 / 1.517 | 1.518 / 1.518 |
 | power at 5 MS/s (mW) | 1.0 at tt | 0.53 | 0.45 | 0.44 | 0.59 |
 
+The stage testbench holds -Vref for one warm-up cycle, steps to +Vref and back to -Vref, and
+then runs up the rest of the 32-sample ramp, so the two ends of the ramp are its full-scale
+steps. The ramp testbench keeps eight of those samples (0, 5, 11, 12, 19, 20, 26 and 31 of the
+ramp from -Vref). They hold both ends of the range and both sides of each threshold at
++-Vref/4, where the static error peaks, and one sample inside each outer D region. The
+start-up testbench stops each of its two runs once three cycles in a row are right, and a
+stage that is still wrong after 12 cycles counts 13.
+
 The loop and noise figures still come from testbenches that close the loop on MIM stand-ins for
 the array, the switches and the next stage, not on the stage's own hold-phase network (listed in
 `signoff/pending`). The stretch row, settling at 10 MS/s at tt, is 0.030 mV.
@@ -165,8 +173,8 @@ Run the tests:
 | `make layout` | draws `build/layout/cap_array.gds` and runs the own checks of LU.b and the wide-line spacing on it |
 | `make lvs` | `signoff extract`, the LVS match and the extraction into `build/extracted/cap_array.spice`, then `layout/report.py` |
 | `make pex` | the same, then validates `signoff/auris.toml`, which takes that extraction through its `extracted` key |
-| `make stage CORNER=tt` | the stage on a 32-sample ramp and full-scale steps at 5 MS/s |
-| `make corners` | the same at every corner |
+| `make stage CORNER=tt` | the stage on full-scale steps up and down and a 32-sample ramp at 5 MS/s |
+| `make corners` | the same at every corner, in one `signoff sim` call after one extraction |
 | `make mc SEEDS=8` | the trim at tt, the stage on one draw, the step bench at tt and ss_hot and the array bench at ss_cold and ff_hot, on mismatch draws (`mc-trim`, `mc-step`, `mc-array`) |
 | `make crossings` | loop, switch, array, start-up, stage and comparator benches at the crossings of the ranges |
 | `make sine` | the stage on coherent full-scale sines of 7 and 15 periods in 32 samples at tt and ss_cold |
