@@ -104,8 +104,13 @@ def step(folder):
 
 SINE_DELAYS = np.arange(-5e-9, 5e-9, 1e-12)
 
+# cycles of the sine testbench: warm-up, 32 samples at 7 periods, a gap, 32 samples at 15 periods
+SINE_WARM_UP = 16
+SINE_GAP = 2
+SINE_RECORDS = {7: SINE_WARM_UP, 15: SINE_WARM_UP + 32 + SINE_GAP}
 
-def sine_record(folder, name):
+
+def sine_record(data, cycles, table):
     """Worst residue error of a sine record once the stage's own constant delay is removed.
 
     A delay common to every sample only shifts the sampled sine in time, so the input is read
@@ -113,25 +118,38 @@ def sine_record(folder, name):
     sense. What remains is the error that depends on the signal, tracking that varies with the
     input level included.
     """
-    data = waveform.read(folder / f"{name}.dat", STAGE_COLUMNS)
-    cycles = sampled_cycles(data, STAGE_WARM_UP, 32)
-    best = None
-    for delay in SINE_DELAYS:
-        vin = np.interp(cycles["sample_at"] + delay, data["time"], data["vin"])
-        figures = measure.residue_figures(vin, cycles["vout"], cycles["decision"], cycles["vref"])
-        spread = float(np.nanmean(figures["errors_mv"] ** 2))
-        if best is None or spread < best[0]:
-            best = (spread, delay, figures, vin)
-    _, delay, figures, vin = best
-    write_table(folder / f"{name}_samples.txt", dict(cycles, vin=vin), figures["errors_mv"])
-    return delay, figures
+    defined = np.isfinite(cycles["decision"])
+    if not defined.any():
+        raise measure.MeasureError(f"{table.name}: no sample has a defined decision")
+
+    # input at every trial delay, one row each
+    instants = cycles["sample_at"][np.newaxis, :] + SINE_DELAYS[:, np.newaxis]
+    trial = np.interp(instants, data["time"], data["vin"])
+
+    # least-squares spread of the defined samples, offset removed
+    ideal = 2 * trial - np.where(defined, cycles["decision"], 0) * cycles["vref"]
+    error = (cycles["vout"] - ideal)[:, defined]
+    spread = np.mean((error - error.mean(axis=1, keepdims=True)) ** 2, axis=1)
+
+    # figures at the best delay
+    best = int(np.argmin(spread))
+    vin = trial[best]
+    figures = measure.residue_figures(vin, cycles["vout"], cycles["decision"], cycles["vref"])
+    write_table(table, dict(cycles, vin=vin), figures["errors_mv"])
+    return SINE_DELAYS[best], figures
 
 
 def sine(folder):
-    # the worse of the two coherent sines, 7 and 15 periods in 32 samples
+    # both coherent sines of one run, and the worse of them
+    data = waveform.read(folder / "sine.dat", STAGE_COLUMNS)
+    cycles = sampled_cycles(data, 0)
+    expected = SINE_WARM_UP + 32 + SINE_GAP + 32
+    if len(cycles["sample_at"]) != expected:
+        raise measure.MeasureError(f"sine: {len(cycles['sample_at'])} complete cycles, expected {expected}")
     result = {}
-    for periods in (7, 15):
-        delay, figures = sine_record(folder, f"sine_{periods}")
+    for periods, start in SINE_RECORDS.items():
+        record = {name: values[start:start + 32] for name, values in cycles.items()}
+        delay, figures = sine_record(data, record, folder / f"sine_{periods}_samples.txt")
         result[f"sine_{periods}_error_mv"] = figures["residue_error_mv"]
         result[f"sine_{periods}_delay_ns"] = 1e9 * delay
         result[f"sine_{periods}_code_errors"] = figures["code_errors"]

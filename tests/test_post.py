@@ -134,22 +134,33 @@ def test_startup_without_its_second_run_fails(tmp_path):
         post.startup(tmp_path)
 
 
-def write_sine(path, periods, delay, error_sample=None, error=0.0, period=200e-9):
-    # a full-scale sine sampled `delay` after the early phase falls, with one sample off
-    time = np.arange(0, (post.STAGE_WARM_UP + 32) * period, 0.25e-9)
+def write_sine(path, delay, errors=None, undefined=(), cycles=None, period=200e-9):
+    """Write a sine run as the testbench does: 7 periods, then 15 from the gap on.
+
+    Each sample is taken `delay` after the early phase falls. errors maps (periods, sample) to
+    a residue error, and undefined lists the (periods, sample) whose dp and dm are both high.
+    """
+    count = cycles or post.SINE_WARM_UP + 32 + post.SINE_GAP + 32
+    time = np.arange(0, count * period, 0.25e-9)
     within = time % period
     cycle = (time // period).astype(int)
-    frequency = periods / (32 * period)
-    vin = 0.5 * np.sin(2 * np.pi * frequency * time)
-    sampled = 0.5 * np.sin(2 * np.pi * frequency * (cycle * period + 0.4725 * period + delay))
+    change = post.SINE_RECORDS[15] - post.SINE_GAP
+    periods = np.where(cycle < change, 7, 15)
+    omega = 2 * np.pi * periods / (32 * period)
+    vin = 0.5 * np.sin(omega * time)
+    sampled = 0.5 * np.sin(omega * (cycle * period + 0.4725 * period + delay))
     decision = np.where(sampled > VREF / 4, 1, np.where(sampled < -VREF / 4, -1, 0))
     vout = 2 * sampled - decision * VREF
-    if error_sample is not None:
-        vout = vout + np.where(cycle == post.STAGE_WARM_UP + error_sample, error, 0.0)
+    both = np.zeros_like(time, dtype=bool)
+    for (record, sample), error in (errors or {}).items():
+        vout = vout + np.where(cycle == post.SINE_RECORDS[record] + sample, error, 0.0)
+    for record, sample in undefined:
+        both |= cycle == post.SINE_RECORDS[record] + sample
     hold = within >= period / 2
     full = np.ones_like(time)
     columns = [time, vin, np.where(hold, vout, 0.0), VREF * full,
-               np.where(hold & (decision == 1), SUPPLY, 0.0), np.where(hold & (decision == -1), SUPPLY, 0.0),
+               np.where(hold & ((decision == 1) | both), SUPPLY, 0.0),
+               np.where(hold & ((decision == -1) | both), SUPPLY, 0.0),
                np.where(within < 0.4725 * period, SUPPLY, 0.0),
                np.where(hold & (within < 0.9725 * period), SUPPLY, 0.0), SUPPLY * full]
     np.savetxt(path, np.column_stack(columns), comments="",
@@ -157,25 +168,40 @@ def write_sine(path, periods, delay, error_sample=None, error=0.0, period=200e-9
 
 
 def test_sine_removes_a_constant_delay(tmp_path):
-    write_sine(tmp_path / "sine_7.dat", 7, 1.2e-9)
-    write_sine(tmp_path / "sine_15.dat", 15, 1.2e-9)
+    write_sine(tmp_path / "sine.dat", 1.2e-9)
     figures = post.sine(tmp_path)
     assert figures["sine_7_delay_ns"] == pytest.approx(1.2, abs=0.15)
     assert figures["sine_15_delay_ns"] == pytest.approx(1.2, abs=0.15)
+    assert figures["sine_error_mv"] < 0.05
+    assert (tmp_path / "sine_15_samples.txt").read_text().count("\n") == 33
+
+
+def test_sine_fits_a_lagging_delay_without_an_undefined_decision(tmp_path):
+    # the held input lags the pins, and a sample with dp and dm both high stays out of the fit
+    write_sine(tmp_path / "sine.dat", -1.9e-9, undefined=[(7, 3)])
+    figures = post.sine(tmp_path)
+    assert figures["sine_7_delay_ns"] == pytest.approx(-1.9, abs=0.15)
+    assert figures["sine_15_delay_ns"] == pytest.approx(-1.9, abs=0.15)
+    assert figures["sine_7_code_errors"] == 1
+    assert figures["sine_15_code_errors"] == 0
     assert figures["sine_error_mv"] < 0.05
 
 
 @pytest.mark.parametrize("first, second", [(0.4e-3, 0.8e-3), (0.8e-3, 0.4e-3)])
 def test_sine_takes_the_worse_record_in_both_orders(tmp_path, first, second):
-    write_sine(tmp_path / "sine_7.dat", 7, 0.0, 5, first)
-    write_sine(tmp_path / "sine_15.dat", 15, 0.0, 9, second)
+    write_sine(tmp_path / "sine.dat", 0.0, {(7, 5): first, (15, 9): second})
     figures = post.sine(tmp_path)
     assert figures["sine_error_mv"] == pytest.approx(1e3 * max(first, second) * 31 / 32, rel=0.1)
     assert figures["sine_7_error_mv"] == pytest.approx(1e3 * first * 31 / 32, rel=0.1)
+    assert figures["sine_15_error_mv"] == pytest.approx(1e3 * second * 31 / 32, rel=0.1)
     assert figures["sine_7_code_errors"] == 0
 
 
-def test_sine_without_its_second_record_fails(tmp_path):
-    write_sine(tmp_path / "sine_7.dat", 7, 0.0)
-    with pytest.raises(waveform.WaveformError):
+def test_sine_run_cut_short_fails(tmp_path):
+    write_sine(tmp_path / "sine.dat", 0.0, cycles=post.SINE_WARM_UP + 32 + post.SINE_GAP + 31)
+    with pytest.raises(measure.MeasureError):
         post.sine(tmp_path)
+
+
+def test_sine_without_its_run_fails(tmp_path):
+    assert post.main(["sine", str(tmp_path)]) == 1
