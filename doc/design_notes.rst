@@ -214,6 +214,14 @@ Booster overstress at ff_hot
    is 1.394 V, within 0.1 V of the supply, and the switch resistances at ss_cold fell slightly
    (``runs/switch_corners.txt``).
 
+Sine records started before vcmi had settled
+   The sine testbench started its records two cycles after a 0.3 us operating point. vcmi, set
+   by an rppd and the decoupling MIM in the bias block, was still 65 mV low and recovered over
+   about 3 us at ss_cold. It sets the gate-source voltage of the summing switches, which give
+   most of the 1.9 ns input delay, so the delay drifted by 0.4 ns through the record and the
+   error reached 3.5 mV. The testbench now takes a 4 us operating point and 16 warm-up cycles
+   ahead of one transient for both sines, and gives 0.72 mV at ss_cold (``runs/sine.txt``).
+
 Drawn array
 -----------
 
@@ -247,6 +255,17 @@ Comparator threshold against input common mode
    vcm - 20 mV, high threshold), against 5 mV in
    the threshold budget. Larger tap capacitors did not help, because tap kickback adds a part
    that depends on the input common mode. In the stage both common modes are vcm.
+
+Time step at a ph1e fall with a 2 ns TMAX
+   The 7-period sine at tt stopped with "timestep too small" at the start of the ph1e fall of
+   cycle 10, with trouble at refn while that reference switch was off. A TMAX of 1 ns, trtol=1,
+   a 10 ps print step or rshunt=1e10 each ran through it. The sine testbench takes a TMAX of
+   1 ns. The deeper cause was not found.
+
+Trim switches at ss_cold
+   The static trim TGs are 181 kohm at ss_cold (``runs/switch_corners.txt``), which puts a lag of
+   about 3.6 ns on each 20 fF trim unit against 1.9 ns on Cs. Their share of the tracking error
+   is small at the sine figures above, and no budget is set for them.
 
 A0 margin at tt
    The OTA's DC gain is 75.9 dB against the 75 dB of its budget, limited by the sink's output
