@@ -24,8 +24,10 @@ vvddl vddl 0 {vdd}
 
 .control
 * The stage has floating summing, bridge and CMFB nodes, so gmin and source stepping often
-* fail. Go straight to a transient operating point with 1 ns steps. Its clocks stand still,
-* so 0.3 us is enough, and the common-mode loops settle in the clocked warm-up.
+* fail. Go straight to a transient operating point with 1 ns steps and the clocks still.
+* After 0.3 us vcmi is still up to 65 mV low at ss_cold and settles through the record, but
+* with the input held at each sampling instant a 4 us operating point moved the residue,
+* static, settling and power figures at ss_cold by less than 0.006 mV and 0.2 uW.
 optran 0 0 0 1n 0.3u 0
 run
 set pins = ramp.dat

@@ -31,8 +31,9 @@ vvddl vddl 0 {vdd}
 
 .control
 * The stage has floating summing, bridge and CMFB nodes, so gmin and source stepping often
-* fail. Go straight to a transient operating point with 1 ns steps. Its clocks stand still,
-* so 0.3 us is enough, and the common-mode loops settle in the clocked warm-up.
+* fail. Go straight to a transient operating point with 1 ns steps and the clocks still.
+* vcmi is still settling after 0.3 us at ss_cold, and a 4 us operating point moved the
+* settling error there by 0.005 mV.
 if coldstart
   tran 0.1n $&tstop 0 2n uic
 else
