@@ -104,24 +104,25 @@ worst wide-line margin of 0.36 um on Metal5.
 
 ### Runs recorded outside CI
 
-Each file under `runs/` names the command that made it on its first lines.
+Each file under `runs/` names the command that made it on its first lines. Every run below was
+made on the circuit of this revision, with the extracted array and schematic cells.
 
 | run | result | file |
 |---|---|---|
-| production trim at tt, nominal | code 15 (-0.022 % at 15, +0.027 % at 16) | `runs/trim_tt_nominal.log` |
-| `make mc-trim`, eight draws at tt | trimmed -0.023 to +0.013 %, codes 14 to 16 | `runs/mc_trim_tt.txt` |
-| stage on draw 1 at tt | residue 0.31 mV, offset -3.75 mV | `runs/stage_seed_1_tt.txt` |
-| `make mc-step`, eight draws at tt and ss_hot | settling at most 0.020 mV | `runs/mc_step.txt` |
-| `make mc-array`, eight draws at ss_cold and ff_hot | largest step 0.0995 %, reach at least 1.508 %, correctable gain error at least -0.71 to +0.69 % | `runs/mc_array.txt` |
-| `make crossings` | every row met at ff -40 C, ff 1.08 V 85 C, ss with bcs and ff with wcs, start-up at most 7 cycles | `runs/crossings.txt` |
-| `make sine` at ss_cold | 3.5 mV at 15 periods and 2.5 mV at 7 periods after a 1.9 ns delay, a miss; tt gave no figure | `runs/sine.txt` |
-| step at 10 MS/s from two starts | 0.020 and 0.0068 mV | `runs/step_10msps_tt.txt` |
+| production trim at tt, nominal | code 15 (-0.023 % at 15, +0.024 % at 16) | `runs/trim_tt_nominal.log` |
+| `make mc-trim`, eight draws at tt | trimmed -0.023 to +0.024 %, codes 15 and 16 | `runs/mc_trim_tt.txt` |
+| stage on draw 1 at tt | residue 0.31 mV, offset -3.76 mV | `runs/stage_seed_1_tt.txt` |
+| `make mc-step`, eight draws at tt and ss_hot | settling at most 0.041 mV | `runs/mc_step.txt` |
+| `make mc-array`, eight draws at ss_cold and ff_hot | largest step 0.0994 %, reach at least 1.511 %, correctable gain error at least -0.70 to +0.71 % | `runs/mc_array.txt` |
+| `make crossings` | every row met at ff -40 C, ff 1.08 V 85 C, ss with bcs and ff with wcs, phase margins at least 69.2 and 80.6 deg, start-up at most 7 cycles | `runs/crossings.txt` |
+| `make sine` at tt and ss_cold | 0.39 and 0.72 mV against the 1.95 mV residue budget, after a fitted delay of 0.76 and 1.98 ns | `runs/sine.txt` |
+| step at 10 MS/s from two starts | 0.017 and 0.012 mV | `runs/step_10msps_tt.txt` |
 | switch resistances and booster stress | gate-source and gate-drain at most 1.394 V on a 1.32 V supply at ff_hot | `runs/switch_corners.txt` |
+| bridge-node wiring of four layouts | 11.6 to 14.7 fF against 3 fF | `runs/bridge_wiring.txt` |
+| comparator at vcm +-20 mV, ss_cold | the high threshold moves by -12.6 and +18.5 mV, against 5 mV | `runs/comparator_common_mode_ss_cold.txt` |
 
-The mismatch trim and the first crossing runs were made before the CMFB refresh switches were
-halved (2 um and 4 um against 1 um and 2 um now), and `runs/crossings.txt` repeats only the
-start-up and switch benches after that change. The array draws were made with FINE at 3.0 um,
-before the centre moved by 0.045 %.
+The 10 MS/s stretch row is judged at tt only. `make mc-step` also runs the nominal step at
+10 MS/s and ss_hot, which leaves 3.7 mV, because 42 ns of hold are too short at that corner.
 
 ### CI time
 
