@@ -118,7 +118,7 @@ bench, row or recorded run of this project that covers the fix, or says that non
      - Benches simulate less time without judging less, and the trim search runs in one
        simulation a sample.
      - CI wall time and its largest runs, recorded in the README. The last clean-clone run took
-       1518 s, above the 20 minutes aimed at.
+       1020 s, within the 20 minutes aimed at.
    * - 15
      - Start-up at ss_cold took 9 of 10 cycles from a zero-supply operating point, 12 with other
        charge on the CMFB nodes, and the clocks ran at full amplitude into an unpowered chip.

@@ -52,28 +52,28 @@ because a static decoder would only add devices to every time step.
 ## Results
 
 Every figure in the first two tables comes from one run of `.ci/run` on a clean clone, with an
-empty HOME, on 8 cores, of the revision that wraps the loop bench's phase margin into one turn.
-The commits after it change only the sine figures, the layout reading of the rule checks and
-the documents. ngspice simulated the schematic netlists of every cell
-except `cap_array`, which is the drawn array extracted by Magic (`make lvs`) and taken into the
-stage through the `extracted` key of `signoff/auris.toml`. signoff labels these rows "schematic",
-because the other cells have no layout. The limits are the specification's.
+empty HOME, on 8 cores, of the revision that records the trim, mismatch, crossing and 10 MS/s
+runs again. The commits after it change only the documents. ngspice simulated the schematic
+netlists of every cell except `cap_array`, which is the drawn array extracted by Magic
+(`make lvs`) and taken into the stage through the `extracted` key of `signoff/auris.toml`.
+signoff labels these rows "schematic", because the other cells have no layout. The limits are
+the specification's.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| residue error, ramp and steps (mV) | 1.95 at tt | 0.33 | 0.24 | 0.39 | 0.50 |
+| residue error, steps and 32-sample ramp (mV) | 1.95 at tt | 0.33 | 0.23 | 0.38 | 0.49 |
 | code errors (samples) | 0 | 0 | 0 | 0 | 0 |
-| settling error, full-scale step (mV) | 0.9 | 0.0042 | 0.0051 | 0.0080 | 0.030 |
-| static error, ramp at fclk, trim code 15 (mV) | 1.0 | 0.33 | 0.24 | 0.39 | 0.50 |
-| phase margin, differential loop (deg) | 60 | 74.1 | 87.1 | 78.5 | 63.2 |
-| phase margin, worse CMFB loop (deg) | 50 | 106.6 | 86.9 | 101.8 | 108.5 |
+| settling error, full-scale step (mV) | 0.9 | 0.013 | 0.013 | 0.019 | 0.013 |
+| static error, eight ramp samples at fclk, trim code 15 (mV) | 1.0 | 0.33 | 0.24 | 0.39 | 0.50 |
+| phase margin, differential loop (deg) | 60 | 75.3 | 85.0 | 74.4 | 69.2 |
+| phase margin, worse CMFB loop (deg) | 50 | 105.2 | 87.5 | 102.3 | 104.6 |
 | start-up, worse of both CMFB starts (cycles) | 10 | 6 | 5 | 4 | 7 |
-| noise at 85 C, estimate from .noise plus kT/C (uV rms) | 250 | 205 | 208 | 208 | 212 |
+| noise at 85 C, estimate from .noise plus kT/C (uV rms) | 250 | 216 | 212 | 212 | 226 |
 | trim step (%) | 0.1 | 0.0981 | 0.0981 | 0.0981 | 0.0982 |
 | trim reach down / up about the part's centre (%) | 1.5 | 1.518 / 1.518 | 1.517 / 1.517 | 1.518 / 1.517 | 1.518 / 1.518 |
 | power at 5 MS/s (mW) | 1.0 at tt | 0.53 | 0.45 | 0.44 | 0.59 |
 
-The stage testbench holds -Vref for one warm-up cycle, steps to +Vref and back to -Vref, and
+The stage testbench holds -Vref for two warm-up cycles, steps to +Vref and back to -Vref, and
 then runs up the rest of the 32-sample ramp, so the two ends of the ramp are its full-scale
 steps. The ramp testbench keeps eight of those samples (0, 5, 11, 12, 19, 20, 26 and 31 of the
 ramp from -Vref). They hold both ends of the range and both sides of each threshold at
@@ -81,16 +81,18 @@ ramp from -Vref). They hold both ends of the range and both sides of each thresh
 start-up testbench stops each of its two runs once three cycles in a row are right, and a
 stage that is still wrong after 12 cycles counts 13.
 
-The loop and noise figures still come from testbenches that close the loop on MIM stand-ins for
-the array, the switches and the next stage, not on the stage's own hold-phase network (listed in
-`signoff/pending`). The stretch row, settling at 10 MS/s at tt, is 0.030 mV.
+The loop and noise testbenches hold the stage's own array, switches, logic and decoder in the
+hold phase, with the OTA, both CMFB cells, the bias and `load_stage` as the load
+(`benches/hold_network.spice`). The loop testbench measures each CMFB loop with the cells in
+both phase states and prints the worse, and the differential loop's feedback factor is 0.365
+to 0.389. The stretch row, settling at 10 MS/s at tt, is 0.017 mV.
 
 | figure | limit | result |
 |---|---|---|
 | threshold error at 3 sigma, 20 samples (mV) | +-60 at tt and ss_cold | high -21.8 to +25.4, low -23.7 to +22.6 |
-| gain error after trim, eight mismatch seeds at tt (%) | +-0.1 | -0.022 to +0.024 |
-| gain error at code 16 before trim, same seeds (%) | reported | +0.010 to +0.073 |
-| output offset at tt, nominal (mV) | reported | 0.0002 |
+| gain error after trim, eight mismatch seeds at tt (%) | +-0.1 | -0.023 to +0.024 |
+| gain error at code 16 before trim, same seeds (%) | reported | +0.010 to +0.072 |
+| output offset at tt, nominal (mV) | reported | -0.0005 |
 
 The drawn array (`signoff/cap_array.toml`) has no DRC error, matches its schematic in LVS, and
 meets its trim-step row at every corner (0.0981 to 0.0983 % on the array alone), and its planted
@@ -104,8 +106,10 @@ worst wide-line margin of 0.36 um on Metal5.
 
 ### Runs recorded outside CI
 
-Each file under `runs/` names the command that made it on its first lines. Every run below was
-made on the circuit of this revision, with the extracted array and schematic cells.
+Each file under `runs/` names the command that made it on its first lines. The trim, mismatch,
+crossing, sine and 10 MS/s runs were made on the circuit of this revision, with the extracted
+array and schematic cells. The switch and comparator records are older, and their cells have
+not changed since.
 
 | run | result | file |
 |---|---|---|
@@ -126,11 +130,11 @@ The 10 MS/s stretch row is judged at tt only. `make mc-step` also runs the nomin
 
 ### CI time
 
-That CI run took 1518 s of wall time on 8 cores, against the 20 minutes that this stage of the
-project aims at. The five largest runs were the stage at ss_cold (847 s), ss_hot (768 s), tt
-(751 s) and ff_hot (739 s) and the ramp at ss_cold (724 s), and all simulations added up to
-about 10600 CPU-seconds. Other simulations shared the machine during the first minutes of the
-run.
+That CI run took 1020 s of wall time on 8 cores, within the 20 minutes aimed at before the
+model, the logic and its flow land. The sign-off of the stage took 927 s for its rows and 60 s
+for its planted fault, and all simulations added up to about 7000 CPU-seconds. The five
+largest runs were the stage at ss_cold (609 s), tt (546 s), ss_hot (540 s) and ff_hot (525 s)
+and the start-up at ss_cold (267 s).
 
 ## Set-up
 
