@@ -34,6 +34,7 @@ comma := ,
 space := $(subst ,, )
 
 .PHONY: stage corners mc mc-trim mc-step mc-array trim test signoff stimulus crossings sine
+.PHONY: model model-trim linearity spectrum
 
 # A0 times beta of the hold-phase loop, from the loop bench on the extracted array: A0 of
 # 77.1 dB with beta 0.384 at ss_cold, 74.2 dB with beta 0.365 at ff_hot
@@ -100,6 +101,35 @@ sine: netlists lvs
 	{ echo "make sine: benches/records.toml with signoff sim at tt and ss_cold, extracted array"; \
 	  signoff sim benches/records.toml sine --corner tt,ss_cold -j $(JOBS) --out $(RUNS).sine; } \
 	  | tee runs/sine.txt
+
+# the model from the block runs at tt, against the transistors, and its parameters recorded
+MODEL_RUN := $(RUNS).model
+MODEL_PARAMETERS := $(MODEL_RUN)/spec/model/tt/auris_model.params
+model: netlists lvs
+	{ echo "make model: signoff sim signoff/auris.toml model --corner tt, extracted array and schematic cells"; \
+	  $(SIM) model --corner tt --out $(MODEL_RUN) && \
+	  cat $(MODEL_RUN)/spec/model/tt/model_samples.txt; } | tee runs/model_tt.txt
+	{ echo "make model: the model parameters from the block runs at tt ($(MODEL_PARAMETERS))"; \
+	  cat $(MODEL_PARAMETERS); } > runs/model_parameters_tt.txt
+
+# long records on the model with the parameters of make model at tt
+MODEL_RECORD = $(PYTHON) -m auris.model $(1) --folder build/model/$(1) --parameters $(MODEL_PARAMETERS)
+MODEL_SOURCE = the model with the parameters of the model testbench at tt ($(MODEL_PARAMETERS))
+
+$(MODEL_PARAMETERS):
+	$(MAKE) model
+
+model-trim: $(MODEL_PARAMETERS)
+	{ echo "make model-trim: python3 -m auris.model trim, the production search on $(MODEL_SOURCE)"; \
+	  $(call MODEL_RECORD,trim); } | tee runs/model_trim_tt.txt
+
+linearity: $(MODEL_PARAMETERS)
+	{ echo "make linearity: python3 -m auris.model linearity, a slow ramp through $(MODEL_SOURCE), then an ideal 8-bit back end and digital correction, trim code 15"; \
+	  $(call MODEL_RECORD,linearity); } | tee runs/linearity_tt.txt
+
+spectrum: $(MODEL_PARAMETERS)
+	{ echo "make spectrum: python3 -m auris.model spectrum, coherent sines through $(MODEL_SOURCE), then an ideal 8-bit back end and digital correction, trim code 15"; \
+	  $(call MODEL_RECORD,spectrum); } | tee runs/spectrum_tt.txt
 
 test:
 	$(PYTHON) -m pytest -q tests
