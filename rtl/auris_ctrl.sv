@@ -27,7 +27,6 @@ module auris_ctrl (
     IDLE,
     SEARCH,
     MEASURE_LOW,
-    MEASURE_HIGH,
     CHOOSE
   } state_t;
 
@@ -61,7 +60,9 @@ module auris_ctrl (
 
   // Binary search from the top bit, keeping a bit while the gain error stays negative, then
   // the nearer of the code found and the one above it. Every measured code is used once, and
-  // each new trial code is presented on the edge that takes the last measurement.
+  // each new trial code is presented on the edge that takes the last measurement. The last
+  // trial that was not kept is always the code above the one found, so its error is held
+  // and that code is never measured again.
   logic kept;
   logic [4:0] found;
 
@@ -100,24 +101,17 @@ module auris_ctrl (
             if (kept) begin
               low_error <= gain_error;
               low_known <= 1'b1;
+            end else begin
+              high_error <= gain_error;
             end
             if (bit_mask != 5'b00001) begin
               bit_mask <= bit_mask >> 1;
               trial <= found | (bit_mask >> 1);
-            end else if (!kept) begin
-              // the code above the one found was the last trial
-              high_error <= gain_error;
-              if (low_known) begin
-                state <= CHOOSE;
-              end else begin
-                state <= MEASURE_LOW;
-                trial <= found;
-              end
-            end else if (found == 5'd31) begin
+            end else if (kept || low_known) begin
               state <= CHOOSE;
             end else begin
-              state <= MEASURE_HIGH;
-              trial <= found + 5'd1;
+              state <= MEASURE_LOW;
+              trial <= found;
             end
           end
         end
@@ -126,14 +120,6 @@ module auris_ctrl (
         MEASURE_LOW: begin
           if (error_valid) begin
             low_error <= gain_error;
-            state <= CHOOSE;
-          end
-        end
-
-        // the code above the one found, when bit 0 was kept
-        MEASURE_HIGH: begin
-          if (error_valid) begin
-            high_error <= gain_error;
             state <= CHOOSE;
           end
         end
