@@ -1,0 +1,6 @@
+// Reset test that reports nothing
+module reset_tb;
+
+  initial $finish;
+
+endmodule
