@@ -244,6 +244,23 @@ Open bottom plate of Cb
    The TopMetal2 of the via site that lifts Cb's bottom plate stopped short of its TopVia2, and
    LVS found Cb open. The strip now covers the via.
 
+Model and logic
+---------------
+
+Model residue 0.37 mV off at the reference step
+   The first fit of the model on the 32-sample ramp at tt left 0.37 mV between model and
+   transistors, positive over the D = -1 region and negative over D = +1. The model took the
+   corner's Vref of 0.5 V, while the ladder's 34 uA through the testbench's 5 ohm per side holds
+   the reference pins 0.34 mV lower, and Cs takes its reference from those pins in the hold
+   phase. The model now takes the reference at the pins, as the comparator testbench prints it
+   (``vref_pins``), and the difference is 0.043 mV.
+
+Trim search measured a code twice
+   When the search kept bit 0, the controller measured the code above the one found once more,
+   although that code is always the last trial that was not kept. The logic testbench counts the
+   measured codes against the reference search and failed four checks. The controller now holds
+   the gain error of every trial that is not kept, so each code is measured at most once.
+
 Open points
 -----------
 
