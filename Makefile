@@ -128,3 +128,19 @@ lvs: netlists layout
 # the stage takes this extraction through the extracted key of signoff/auris.toml
 pex: lvs
 	signoff validate signoff/auris.toml
+
+# datasheet and the curves it shows
+CURVES := $(RUNS).curves
+CURVE_JOBS ?= 2
+
+.PHONY: datasheet curves
+
+datasheet:
+	$(PYTHON) -m auris.datasheet
+
+# record the datasheet's curves at tt from the stage, step, loop and array testbenches
+curves: netlists lvs
+	@mkdir -p runs/curves_tt
+	{ echo "make curves: $(SIM) stage step loop array --corner tt -j $(CURVE_JOBS), extracted array and schematic cells"; \
+	  $(SIM) stage step loop array --corner tt -j $(CURVE_JOBS) --out $(CURVES); } | tee runs/curves_tt/figures.txt
+	$(PYTHON) -m auris.datasheet curves $(CURVES)

@@ -140,6 +140,9 @@ foreach case 0 1 2 3 4
 
   * keep the amplifier gain and feedback factor of the differential loop
   if $case = 0
+    set wr_singlescale
+    set wr_vecnames
+    wrdata loop_diff.dat tdb tph
     let diff[0] = f_unity
     let diff[1] = db({$plot_voltage}.gain[0])
     let k = 0
