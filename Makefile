@@ -128,3 +128,10 @@ lvs: netlists layout
 # the stage takes this extraction through the extracted key of signoff/auris.toml
 pex: lvs
 	signoff validate signoff/auris.toml
+
+# stock OpenROAD flow of auris_ctrl, timed alone at the slow and the fast corner
+.PHONY: flow
+
+flow:
+	$(PYTHON) -m auris.flow build/flow
+	$(PYTHON_EXE) flow/picture.py build/flow/results/ihp-sg13g2/auris_ctrl/base/6_final.gds doc/auris_ctrl_layout.png
