@@ -174,3 +174,10 @@ curves: netlists lvs
 	{ echo "make curves: $(SIM) stage step loop array --corner tt -j $(CURVE_JOBS), extracted array and schematic cells"; \
 	  $(SIM) stage step loop array --corner tt -j $(CURVE_JOBS) --out $(CURVES); } | tee runs/curves_tt/figures.txt
 	$(PYTHON) -m auris.datasheet curves $(CURVES)
+
+# stock OpenROAD flow of auris_ctrl, timed alone at the slow and the fast corner
+.PHONY: flow
+
+flow:
+	$(PYTHON) -m auris.flow build/flow
+	$(PYTHON_EXE) flow/picture.py build/flow/results/ihp-sg13g2/auris_ctrl/base/6_final.gds doc/auris_ctrl_layout.png
