@@ -314,7 +314,7 @@ TRIM_INPUT = 1 / 8
 TRANSISTOR_TRIM = ROOT / "runs" / "trim_tt_nominal.log"
 
 # long records: a ramp that overdrives both ends, and coherent sines just below full scale
-RAMP_SAMPLES = 16384
+RAMP_SAMPLES = 65536
 RAMP_OVERDRIVE = 1.004
 SINE_SAMPLES = 4096
 SINE_AMPLITUDE = 0.99

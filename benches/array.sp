@@ -2,9 +2,9 @@
 
 .param vcmi_level=0.3
 
-* A0 times beta of the hold-phase loop (loop bench at tt: 75.9 dB and about 0.42). Give the
+* A0 times beta of the hold-phase loop (loop bench at tt: 76.0 dB and 0.376). Give the
 * corner's own value with --at loop_gain=... where the gain window matters.
-.param loop_gain=2620
+.param loop_gain=2363
 .csparam loop_gain_value={loop_gain}
 
 * Give the booster and bridge nodes a DC path, since at -40 C their leakage is too small for the

@@ -93,8 +93,9 @@ bench, row or recorded run of this project that covers the fix, or says that non
    * - 11
      - A linear model with one closed-loop gain sits up to 0.51 mV from the transistors.
      - minor
-     - Model residue with finite-gain term and a fitted odd-order term.
-     - Not covered yet: the model is not built.
+     - Model residue with finite-gain term and a fitted odd-order term, the reference taken
+       at the pins.
+     - model row at tt, 0.043 mV (``runs/model_tt.txt``).
    * - 12
      - Halving the 5 MS/s phases while keeping the gaps gives a 104 ns period.
      - minor

@@ -136,6 +136,99 @@ for its planted fault, and all simulations added up to about 7000 CPU-seconds. T
 largest runs were the stage at ss_cold (609 s), tt (546 s), ss_hot (540 s) and ff_hot (525 s)
 and the start-up at ss_cold (267 s).
 
+## Behavioural model
+
+`model/auris_model.sv` is a real-number SystemVerilog model of the stage for Icarus. At the
+fall of ph1e it samples vin and decides D from two thresholds, and while ph2 is high it settles
+with one time constant towards
+
+    vout = L + offset + k3 L^3,   L = [(1 + r) vin - r D Vref] / (1 + 1/(A0 beta))
+
+where r = Cs/Cf at the trim code. Outside ph2 the outputs are shorted. The model reads its
+parameters from a file, and every one of them comes from a block run at the same corner.
+
+| parameter | from |
+|---|---|
+| r(code) for every code | array testbench, mean of both sides |
+| A0, beta | loop testbench, DC gain and feedback factor of the hold-phase loop |
+| time constant | step testbench, one exponential fitted to the full-scale step between a tenth of the step and 0.2 mV |
+| thresholds | comparator testbench, +-Vref/4 plus their errors |
+| Vref | comparator testbench, the reference at the pins |
+| offset, k3 | least-squares fit to the transistor residue of the stage's 32-sample ramp |
+
+The `model` testbench (`python3 -m auris.model`, a signoff command) runs these five testbenches
+through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with the stage ramp beside the others, then
+runs the model on the same 32 inputs and prints `model_error_mv`, the worst difference of the
+residues. `model/ideal_backend.sv` is an ideal 8-bit quantiser of +-Vref, and
+`benches/model_tb.sv` clocks the model and the back end and forms the 9-bit result
+128 (D + 1) + back-end code. `make model-trim`, `make linearity` and `make spectrum` run the
+production search, a 65536-sample ramp and coherent 4096-sample sines on the model with the
+parameters of `make model` at tt. The model holds neither noise nor input tracking, so its
+spectrum is that of the static errors alone, and it is the same at both tones.
+
+## Trim and decision logic
+
+`rtl/auris_ctrl.sv` holds the production trim search, the trim code register and the decision
+registers for the digital correction. The search starts from code 0 and tries the bits from the
+top, keeping a bit while the gain error at that code is negative, then takes the nearer of the
+code found and the code above it, as `auris/trim.py` does. A code is measured at most once.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | converter clock, rising at the end of each hold phase (fall of ph2) |
+| rst_n | in | asynchronous reset, active low |
+| dp, dm | in | decisions of the stage |
+| trim_start | in | starts a search |
+| error_valid | in | gain_error holds the measurement of the code on trim4 ... trim0 |
+| gain_error[15:0] | in | signed gain error of the residue slope against 2, in units of 0.001 % |
+| code_load, code_in[4:0] | in | loads a stored code when no search runs |
+| trim4 ... trim0 | out | trim code to the stage, 16 after reset |
+| force_d0 | out | forces D = 0 while a search runs |
+| trim_busy | out | a search runs |
+| trim_done | out | the search has ended, held until the next start or load |
+| decision_p, decision_m | out | dp and dm registered at the end of the hold phase |
+
+Every input is sampled on the rising edge of clk.
+
+| event | effect |
+|---|---|
+| reset asserted | code 16, every other output low, at once |
+| trim_start high at an edge, no search running | first trial code 16 and force_d0 after that edge |
+| error_valid high at an edge | the next trial code after that same edge, so measure each code after it appears |
+| last measurement taken | the chosen code and trim_done one edge later, force_d0 low |
+| code_load high at an edge, no search running | code_in on trim4 ... trim0 after that edge |
+| every edge | decision_p and decision_m take dp and dm |
+
+A search takes five or six measurements. The tester measures each code once it is on the trim
+lines, as the production trim does on two cycles at +Vref/8 and -Vref/8 with D forced to 0,
+and reports the gain error of that pair.
+
+The `logic` testbench (`python3 -m auris.logic`) runs `benches/logic_tb.sv` in Icarus around
+nine model stages with gain errors spread over the trim range, both ends and near a step
+boundary among them, and checks that each search ends on the code with the smallest gain error,
+measures the codes in the order of the reference search, and that the decision registers carry
+the model's dp and dm on a ramp across both thresholds. It prints `failures`.
+`benches/reset_tb.sv` drives every input through reset and random cycles and prints
+`unknown_outputs`.
+
+## Digital flow
+
+`auris_ctrl` goes through the PDK's stock OpenROAD flow from `$FLOW_HOME` with
+`flow/config.mk` and `flow/constraint.sdc`, and `python3 -m auris.flow` (the `flow` testbench,
+or `make flow`) runs it in its own work folder, so nothing is written into the flow's tree. The
+flow repairs the slow and fast corners together (`sg13g2_stdcell_slow_1p08V_125C.lib` and
+`sg13g2_stdcell_fast_1p32V_m40C.lib`) to 0.1 ns of setup and hold margin. The script then counts
+the violations left by the detailed router and times the routed block with its extracted
+parasitics in OpenROAD at each corner alone, with derates of 0.95 and 1.05 on cells and nets.
+
+The clock is constrained at 10 MS/s (100 ns) with 0.1 ns of uncertainty. dp and dm arrive
+between 40 % and 55 % of the period after the clock edge, since they resolve at the fall of
+ph1e, and the other inputs between 5 % and 30 %. The trim lines must reach the decoder within
+40 % of the period, so that the trim switches settle in the sample phase, and the other
+outputs within 30 %.
+
+![Layout of auris_ctrl](doc/auris_ctrl_layout.png)
+
 ## Set-up
 
 You need the tools on this machine's image: ngspice, xschem, KLayout with its Python module
@@ -162,13 +255,16 @@ Run the tests:
 |---|---|
 | `xschem/` | leaf cells as xschem schematics (`cap_array.sch` and `thermometer.sch` are typed out by the scripts beside them) |
 | `spice/` | the stage `auris` and its load `load_stage`, hand-written SPICE above the leaves |
+| `model/` | the behavioural model `auris_model` and the ideal back end, real-number SystemVerilog |
+| `rtl/` | `auris_ctrl`, the trim search and decision registers in SystemVerilog |
+| `flow/` | the stock flow's configuration, constraints and track settings for `auris_ctrl` |
 | `layout/` | `cap_array.py`, the KLayout script of the drawn array, `report.py` on its extraction, and `rules/` with the own checks of LU.b and the wide-line spacing |
 | `benches/` | ngspice testbenches and their stimulus (`stimulus.py` types out the `input_*` and `clocks_step` files), and the configurations of the recorded runs (`crossings.toml`, `records.toml`) |
-| `auris/` | measurement code: residue, offset, gain, settling, power, start-up, the production trim, and tables of recorded runs |
+| `auris/` | measurement code: residue, offset, gain, settling, power, start-up, the production trim, the model, logic and flow testbenches, converter figures, the datasheet generator and tables of recorded runs |
 | `tests/` | pytest tests, with their own cases in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
-| `doc/` | design review, design notes, the layout picture |
-| `runs/` | results of runs recorded outside CI |
+| `doc/` | design review, design notes, the generated datasheet and its pictures |
+| `runs/` | results of runs recorded outside CI, and the tables of the last clean-clone CI run (`runs/ci/`) |
 
 ## Make targets
 
@@ -186,6 +282,10 @@ Run the tests:
 | `make trim CORNER=tt SEED=7` | the production trim on two mismatch draws chosen by SEED (signoff sim runs at least two) |
 | `make test` | the pytest tests |
 | `make signoff` | `signoff run signoff/auris.toml` |
-
-Not built yet, and listed in `signoff/pending`: the behavioural model, `auris_ctrl` with its
-flow, `make datasheet` and the planted faults of the model and the logic.
+| `make model` | the model testbench at tt, recorded in `runs/model_tt.txt` with its parameters in `runs/model_parameters_tt.txt` |
+| `make model-trim` | the production search on the model, beside the code that the transistors chose |
+| `make linearity` | DNL and INL of the 9-bit result on a 65536-sample ramp through the model and an ideal back end |
+| `make spectrum` | SNDR and SFDR of the 9-bit result on full-scale sines near 1 and 2.4 MHz |
+| `make flow` | the stock OpenROAD flow of `auris_ctrl` and its timing at the slow and fast corners |
+| `make curves` | the stage, step, loop and array testbenches at tt, recorded for the datasheet's curves |
+| `make datasheet` | `doc/datasheet.md` and its curves from the records under `runs/` |

@@ -68,7 +68,7 @@ The source says what was simulated. "Schematic cells, extracted array" means the
 | `offset` | untrimmed output offset, reported and left to the redundancy (mV) | no limit | -0.0005042 | -0.0001723 | 0.0001862 | -0.009119 |  |  | reported (stretch) | schematic cells, extracted array |
 | `settling` | differential settling error at the end of hold on a full-scale step, against the fully settled value (mV) | at most 0.9 | 0.01274 | 0.01315 | 0.01876 | 0.0127 | 0.01876 | +0.881 | met | schematic cells, extracted array |
 | `settling_10msps` | the same settling error at 10 MS/s (mV) | at most 0.9 | 0.01693 |  |  |  | 0.01693 | +0.883 | met (stretch) | schematic cells, extracted array |
-| `static` | worst static residue error over the full ramp with the typical trim code held, offset removed (mV) | at most 1 | 0.3262 | 0.2394 | 0.3923 | 0.4975 | 0.4975 | +0.503 | met | schematic cells, extracted array |
+| `static` | worst static residue error over the full ramp with the typical trim code held, offset removed (mV) | at most 1 | 0.3262 | 0.2394 | 0.3923 | 0.4975 | 0.4975 | +0.502 | met | schematic cells, extracted array |
 | `gain_trimmed` | gain error after the production trim, on each mismatch seed (%) | at least -0.1, at most 0.1 | -0.02251 to 0.0241 |  |  |  | 0.0241 | +0.0759 | met | schematic cells, extracted array |
 | `gain_untrimmed` | gain error at the middle trim code, before the trim (%) | no limit | 0.009557 to 0.07224 |  |  |  |  |  | reported (stretch) | schematic cells, extracted array |
 | `trim_step` | largest change of the sampling capacitor between adjacent trim codes (%) | at most 0.1 | 0.09813 | 0.09808 | 0.09807 | 0.09817 | 0.09817 | +0.00183 | met | schematic cells, extracted array |
@@ -79,16 +79,16 @@ The source says what was simulated. "Schematic cells, extracted array" means the
 | `startup` | clock cycles from the supply ramp until the output common mode and the residue are right (cycles) | at most 10 | 6 | 5 | 4 | 7 | 7 | +3 | met | schematic cells, extracted array |
 | `threshold_high` | error of the +Vref/4 threshold, comparator and ladder, at 3 sigma (mV) | at least -60, at most 60 | -21.76 to 25.35 | -20.5 to 23.94 |  |  | 25.35 | +34.6 | met | schematic |
 | `threshold_low` | error of the -Vref/4 threshold, comparator and ladder, at 3 sigma (mV) | at least -60, at most 60 | -23.67 to 21.78 | -22.82 to 22.64 |  |  | -23.67 | +36.3 | met | schematic |
-| `noise` | input-referred noise at 85 C, an estimate from .noise plus kT/C (uV rms) | at most 250 | 215.9 | 212 | 212 | 225.5 | 225.5 | +24.5 | met | schematic cells, extracted array |
+| `noise` | input-referred noise at 85 C, an estimate from .noise plus kT/C (uV rms) | at most 250 | 215.9 | 212 | 212 | 225.5 | 225.6 | +24.4 | met | schematic cells, extracted array |
 | `power` | power at 5 MS/s from every supply and reference, ladder and bias included (mW) | at most 1 | 0.5258 |  |  |  | 0.5258 | +0.474 | met | schematic cells, extracted array |
-| `model` | worst residue difference between the model and the transistors on a 32-sample ramp (mV) | at most 0.5 | pending |  |  |  |  |  | pending | model against transistors |
-| `logic_bench` | failed checks of the self-checking bench around the model (checks) | at most 0 | pending |  |  |  |  |  | pending | Icarus |
-| `logic_reset` | outputs still unknown after reset (outputs) | at most 0 | pending |  |  |  |  |  | pending | Icarus |
-| `flow_routed` | violations left by the kit's stock flow after detailed routing (violations) | at most 0 | pending |  |  |  |  |  | pending | OpenROAD |
-| `setup_slow` | worst setup slack at the slow corner with a 5% derate (ns) | at least 0 | pending |  |  |  |  |  | pending | OpenROAD |
-| `hold_slow` | worst hold slack at the slow corner with a 5% derate (ns) | at least 0 | pending |  |  |  |  |  | pending | OpenROAD |
-| `setup_fast` | worst setup slack at the fast corner with a 5% derate (ns) | at least 0 | pending |  |  |  |  |  | pending | OpenROAD |
-| `hold_fast` | worst hold slack at the fast corner with a 5% derate (ns) | at least 0 | pending |  |  |  |  |  | pending | OpenROAD |
+| `model` | worst residue difference between the model and the transistors on a 32-sample ramp (mV) | at most 0.5 | not measured |  |  |  |  |  | not measured | model against transistors |
+| `logic_bench` | failed checks of the self-checking bench around the model (checks) | at most 0 | not measured |  |  |  |  |  | not measured | Icarus |
+| `logic_reset` | outputs still unknown after reset (outputs) | at most 0 | not measured |  |  |  |  |  | not measured | Icarus |
+| `flow_routed` | violations left by the kit's stock flow after detailed routing (violations) | at most 0 | not measured |  |  |  |  |  | not measured | OpenROAD |
+| `setup_slow` | worst setup slack at the slow corner with a 5% derate (ns) | at least 0 | not measured |  |  |  |  |  | not measured | OpenROAD |
+| `hold_slow` | worst hold slack at the slow corner with a 5% derate (ns) | at least 0 | not measured |  |  |  |  |  | not measured | OpenROAD |
+| `setup_fast` | worst setup slack at the fast corner with a 5% derate (ns) | at least 0 | not measured |  |  |  |  |  | not measured | OpenROAD |
+| `hold_fast` | worst hold slack at the fast corner with a 5% derate (ns) | at least 0 | not measured |  |  |  |  |  | not measured | OpenROAD |
 
 These rows are judged at fewer corners:
 
@@ -109,17 +109,6 @@ These rows are judged at fewer corners:
 | `hold_slow` | tt | the flow runs once and times its own slow and fast corners |
 | `setup_fast` | tt | the flow runs once and times its own slow and fast corners |
 | `hold_fast` | tt | the flow runs once and times its own slow and fast corners |
-
-These rows are not measured yet:
-
-- `model`: the behavioural model auris_model and its model bench are not built yet.
-- `logic_bench`: auris_ctrl and its self-checking Icarus bench around the model are not built yet.
-- `logic_reset`: the Icarus reset test of auris_ctrl is not built yet.
-- `flow_routed`: the stock OpenROAD flow of auris_ctrl is not built yet.
-- `setup_slow`: the stock OpenROAD flow of auris_ctrl is not built yet.
-- `hold_slow`: the stock OpenROAD flow of auris_ctrl is not built yet.
-- `setup_fast`: the stock OpenROAD flow of auris_ctrl is not built yet.
-- `hold_fast`: the stock OpenROAD flow of auris_ctrl is not built yet.
 
 ## Capacitor array
 
@@ -162,9 +151,9 @@ These runs are too long for CI or lie outside its corners. Each file under `runs
 | full-scale sines at tt | residue error 0.3343 mV at 7 periods and 0.3857 mV at 15 periods in 32 samples, after a fitted delay of 0.755 ns, code errors 0 and 0 | schematic cells, extracted array | `runs/sine.txt` |
 | full-scale sines at ss_cold | residue error 0.3698 mV at 7 periods and 0.7185 mV at 15 periods in 32 samples, after a fitted delay of 1.98 ns, code errors 0 and 0 | schematic cells, extracted array | `runs/sine.txt` |
 | settling at 10 MS/s and tt from two starts | 0.01693 mV from the operating point, 0.01158 mV from 0 V | schematic cells, extracted array | `runs/step_10msps_tt.txt` |
-| trim search on the model at tt | pending (auris_model, real-number SystemVerilog in Icarus with parameters from CI block runs, is not built yet) | model | `runs/model_trim_tt.txt` (not recorded yet) |
-| full linearity on the model at tt | pending (auris_model, real-number SystemVerilog in Icarus with parameters from CI block runs, is not built yet) | model | `runs/linearity_tt.txt` (not recorded yet) |
-| spectra of full-scale sines on the model at tt | pending (auris_model, real-number SystemVerilog in Icarus with parameters from CI block runs, is not built yet) | model | `runs/spectrum_tt.txt` (not recorded yet) |
+| trim search on the model at tt | code 15 on the model against 15 on the transistors, gain error -0.00864 % after trim | model against transistors | `runs/model_trim_tt.txt` |
+| full linearity on the model at tt | DNL -0.003508 to 0.02788 LSB, INL -0.01965 to 0.01531 LSB, 0 missing codes in 65536 samples | model | `runs/linearity_tt.txt` |
+| spectra of full-scale sines on the model at tt | SNDR 55.93 dB and SFDR 75.33 dB at 0.9998 MHz, SNDR 55.93 dB and SFDR 75.33 dB at 2.401 MHz | model | `runs/spectrum_tt.txt` |
 
 Each block's shortest testbench was run once at the crossings of the ranges (`runs/crossings.txt`, schematic cells, extracted array):
 
@@ -215,10 +204,5 @@ These items stand in `signoff/pending`:
 
 | item | reason |
 |---|---|
-| `model` | auris_model, real-number SystemVerilog in Icarus with parameters from CI block runs, is not built yet |
-| `auris_ctrl` | the trim search, code register and dp/dm registers in SystemVerilog are not built yet |
-| `fault_circuit_model` | planted circuit fault that moves a figure of the model: not built yet |
-| `fault_logic` | planted logic fault: not built yet |
-| `datasheet` | make datasheet is not built yet |
 | `comparator_common_mode` | benches/comparator.sp at ss_cold with the input common mode moved by 20 mV from the ladder's: the high threshold moves by -12.6 mV (vcm + 20 mV) and +18.5 mV (vcm - 20 mV) against 5 mV in the threshold budget; larger tap capacitors did not help (runs/comparator_common_mode_ss_cold.txt) |
 | `bridge_wiring` | layout/report.py: non-MIM capacitance of each bridge node 12.7 fF (tn) against 3 fF, almost all of it the edge fringe of the unit top plates and their TopMetal2 strips, which Magic takes to the substrate through the gaps between units; the best of four layouts gave 11.6 fF (runs/bridge_wiring.txt), and the capacitance row holds at every corner (steps 0.0981 to 0.0983 %) |
