@@ -4,13 +4,16 @@
 .csparam supply = {vdd}
 .csparam vref_source = {vref}
 
+* Input common mode against the ladder's, moved with --at common_mode_shift=...
+.param common_mode_shift = 0
+
 * Supplies and references
 vsupply vdd 0 {vdd}
 vrefp refp_source 0 {vcm + vref/2}
 rrefp refp_source refp 5
 vrefn refn_source 0 {vcm - vref/2}
 rrefn refn_source refn 5
-vcommon vcm_source 0 {vcm}
+vcommon vcm_source 0 {vcm + common_mode_shift}
 rcommon vcm_source vcm 5
 
 * Differential input

@@ -273,6 +273,13 @@ Comparator threshold against input common mode
    the threshold budget. Larger tap capacitors did not help, because tap kickback adds a part
    that depends on the input common mode. In the stage both common modes are vcm.
 
+   A separate tail switch for each pair halves the shift, and narrow tails with 8u/1u pairs bring
+   it to -3.3 and +4.5 mV from the nominal threshold. That variant still misses 5 mV at
+   vcm + 20 mV (-6.3 mV), because the larger pairs kick the taps harder, and its mismatch sigma at
+   ss_cold nearly doubles, so the cell is unchanged. You can repeat every attempt with
+   ``--at common_mode_shift=0.02,0,-0.02`` on the comparator testbench
+   (``runs/comparator_common_mode_ss_cold.txt``).
+
 Time step at a ph1e fall with a 2 ns TMAX
    The 7-period sine at tt stopped with "timestep too small" at the start of the ph1e fall of
    cycle 10, with trouble at refn while that reference switch was off. A TMAX of 1 ns, trtol=1,
