@@ -556,6 +556,8 @@ def new_figure(rows):
 
 
 def save_figure(pyplot, figure, path):
+    for axes in figure.axes:
+        axes.grid(linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path, metadata={"Software": None})
     pyplot.close(figure)
@@ -583,8 +585,6 @@ def plot_residue(curve, path, label, vref_mv):
     bottom.plot(curve["vin_mv"][order], curve["error_mv"][order], "o-", markersize=3, linewidth=0.8)
     bottom.set_ylabel("error (mV)")
     bottom.set_xlabel("differential input (mV)")
-    for axes in (top, bottom):
-        axes.grid(linewidth=0.3)
     save_figure(pyplot, figure, path)
 
 
@@ -598,8 +598,6 @@ def plot_step(curve, path, label, limit_mv):
     bottom.set_ylabel("|error| (mV)")
     bottom.set_xlabel("time after ph2 rises (ns)")
     bottom.legend(fontsize=7)
-    for axes in (top, bottom):
-        axes.grid(linewidth=0.3)
     save_figure(pyplot, figure, path)
 
 
@@ -615,8 +613,6 @@ def plot_loop(curve, path, label, limit_deg):
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
     bottom.legend(fontsize=7)
-    for axes in (top, bottom):
-        axes.grid(linewidth=0.3)
     save_figure(pyplot, figure, path)
 
 
@@ -626,7 +622,6 @@ def plot_trim(curve, path, label):
     axes.set_xlabel("trim code")
     axes.set_ylabel("Cs/Cf - 1 (%)")
     axes.set_title(f"Trim ratio against code, {label}", fontsize=9)
-    axes.grid(linewidth=0.3)
     save_figure(pyplot, figure, path)
 
 

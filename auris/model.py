@@ -8,16 +8,17 @@ import sys
 
 import numpy as np
 
-from . import measure, post, waveform
+from . import converter, measure, post, trim, waveform
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODEL_SOURCES = [ROOT / "model" / "auris_model.sv", ROOT / "model" / "ideal_backend.sv",
                  ROOT / "benches" / "model_tb.sv"]
 PARAMETERS = "auris_model.params"
 
-# Block runs for the parameters, each in its own folder. The stage ramp is the longest run, so
-# it goes alongside the others.
+# Block runs for the parameters, each in its own folder, all side by side. The stage ramp is
+# the longest run, so its 32 samples run as four transients.
 BLOCKS = ["array", "loop", "step", "comparator"]
+STAGE_PARTS = 4
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
 
@@ -34,21 +35,38 @@ class ModelError(measure.MeasureError):
     pass
 
 
-def inline(path):
+def inline(lines, folder):
     """Deck lines with the project's own includes typed in, as signoff runs them."""
-    lines = []
-    for line in path.read_text().splitlines():
+    typed = []
+    for line in lines:
         match = INCLUDE.match(line)
         if match and not match.group(1).startswith(("/", "$")):
-            lines += inline((path.parent / match.group(1)).resolve())
+            path = (folder / match.group(1)).resolve()
+            typed += inline(path.read_text().splitlines(), path.parent)
+        else:
+            typed.append(line)
+    return typed
+
+
+def write_deck(bench, folder, header, netlist, replace=None):
+    """A copy of a testbench that takes the corner's models and cells from signoff.
+
+    Lines of the testbench itself that are keys of replace give way to their text before the
+    includes are typed in, and each key must stand in it exactly once.
+    """
+    source = ROOT / "benches" / f"{bench}.sp"
+    replace = replace or {}
+    lines, found = [], []
+    for line in source.read_text().splitlines():
+        if line.strip() in replace:
+            found.append(line.strip())
+            lines += replace[line.strip()].splitlines()
         else:
             lines.append(line)
-    return lines
+    if sorted(found) != sorted(replace):
+        raise ModelError(f"{source.name}: each of {sorted(replace)} must stand in it exactly once")
 
-
-def write_deck(bench, folder, header, netlist):
-    """A copy of a testbench that takes the corner's models and cells from signoff."""
-    lines = inline(ROOT / "benches" / f"{bench}.sp")
+    lines = inline(lines, source.parent)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{bench}.sp"
     deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n")
@@ -68,10 +86,9 @@ def figures(text):
     return found
 
 
-def start(bench, folder, header, netlist):
-    deck = write_deck(bench, folder / bench, header, netlist)
+def start(name, deck):
     log = open(deck.with_suffix(".log"), "w")
-    print(f"model: running the {bench} testbench", flush=True)
+    print(f"model: running {name}", flush=True)
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
                                stderr=subprocess.STDOUT, text=True)
     return process, log
@@ -139,14 +156,34 @@ def trim_code():
     return int(match.group(1))
 
 
-def stage_inputs(vref):
-    """The stage testbench's 32 sampled inputs in volts, from its stimulus."""
+def stimulus():
     sys.path.insert(0, str(ROOT / "benches"))
     try:
-        import stimulus
+        import stimulus as module
     finally:
         sys.path.pop(0)
-    return np.array(stimulus.STAGE) * vref
+    return module
+
+
+def stage_inputs(vref):
+    """The stage testbench's 32 sampled inputs in volts, from its stimulus."""
+    return np.array(stimulus().STAGE) * vref
+
+
+def stage_part(part, folder, header, netlist):
+    """A deck of the stage testbench that runs one part of its ramp.
+
+    Each part starts with the warm-up cycles at the level before its first sample, so every
+    sample follows the same level as in the whole ramp.
+    """
+    levels = stimulus().STAGE
+    size = len(levels) // STAGE_PARTS
+    chosen = levels[part * size:(part + 1) * size]
+    before = -1.0 if part == 0 else levels[part * size - 1]
+    sources = stimulus().sources(f"Stage input, samples {part * size} to {(part + 1) * size - 1}",
+                                 chosen, before)
+    return write_deck("stage", folder / f"stage_{part}", header, netlist,
+                      {".include input_stage.spice": sources, ".param samples=32": f".param samples={size}"})
 
 
 def parameters(blocks, tau, vref):
@@ -251,30 +288,38 @@ def bench(folder, header, netlist):
     hold = 1 / fclk / 2 - READ_BEFORE_END
     code = trim_code()
 
-    # block runs, the stage ramp beside them
-    stage_run = start("stage", folder, header, netlist)
+    # block runs and the parts of the stage ramp, side by side
+    runs = {name: start(f"the {name} testbench", write_deck(name, folder / name, header, netlist))
+            for name in BLOCKS}
+    for part in range(STAGE_PARTS):
+        runs[f"stage_{part}"] = start(f"part {part} of the stage ramp",
+                                      stage_part(part, folder, header, netlist))
     needed = {"array": [], "loop": ["dc_gain_db", "feedback_factor"], "step": [],
               "comparator": ["threshold_high_error_mv", "threshold_low_error_mv", "vref_pins"]}
     blocks = {}
     try:
-        for name in BLOCKS:
-            blocks[name] = finish(name, *start(name, folder, header, netlist), needed[name])
+        for name, (process, log) in runs.items():
+            blocks[name] = finish(name, process, log, needed.get(name, []))
     except ModelError:
-        stage_run[0].kill()
-        stage_run[0].wait()
+        for process, _ in runs.values():
+            process.kill()
+            process.wait()
         raise
-    finish("stage", *stage_run, [])
-    stage_figures = post.stage(folder / "stage")
     tau = time_constant(folder / "step" / "step.dat")
     values = parameters(blocks, tau, vref)
 
-    # transistor residue of the 32-sample ramp
-    data = waveform.read(folder / "stage" / "stage.dat", post.STAGE_COLUMNS)
-    cycles = post.sampled_cycles(data, post.STAGE_WARM_UP, post.STAGE_SAMPLES)
+    # transistor residue of the 32-sample ramp, part by part
+    size = post.STAGE_SAMPLES // STAGE_PARTS
+    parts = []
+    for part in range(STAGE_PARTS):
+        data = waveform.read(folder / f"stage_{part}" / "stage.dat", post.STAGE_COLUMNS)
+        parts.append(post.sampled_cycles(data, post.STAGE_WARM_UP, size))
+    cycles = {name: np.concatenate([part[name] for part in parts]) for name in parts[0]}
     if not np.isfinite(cycles["decision"]).all():
         raise ModelError("a transistor decision of the ramp is undefined")
+    stage_figures = measure.residue_figures(cycles["vin"], cycles["vout"], cycles["decision"],
+                                            cycles["vref"])
     inputs = stage_inputs(vref)
-    vref = values["vref"]
     if np.abs(inputs - cycles["vin"]).max() > 1e-3:
         raise ModelError("the stage sampled other inputs than its stimulus")
     values["offset_v"], values["odd_per_v2"] = fit_odd(
@@ -282,7 +327,8 @@ def bench(folder, header, netlist):
     write_parameters(folder / PARAMETERS, values)
 
     # the model on the same ramp
-    table = run_model(folder / "icarus", folder / PARAMETERS, inputs, code=code, fclk=fclk, vref=vref)
+    table = run_model(folder / "icarus", folder / PARAMETERS, inputs, code=code, fclk=fclk,
+                      vref=values["vref"])
     wrong = int((table["d"] != cycles["decision"]).sum())
     difference = 1e3 * (table["residue_v"] - cycles["vout"])
     with open(folder / "model_samples.txt", "w") as samples:
@@ -323,8 +369,6 @@ SINE_TONES = {"low": 1.0e6, "high": 2.4e6}
 
 def model_trim(parameters_path, folder, vref):
     """The production search on the model, and the code that the transistors chose."""
-    from . import trim
-
     values = read_parameters(parameters_path)
     inputs = [TRIM_INPUT * vref, -TRIM_INPUT * vref]
 
@@ -352,8 +396,6 @@ def model_trim(parameters_path, folder, vref):
 
 def linearity(parameters_path, folder, vref, code):
     """DNL and INL of the 9-bit result on a slow ramp over the full scale."""
-    from . import converter
-
     values = read_parameters(parameters_path)
     inputs = np.linspace(-RAMP_OVERDRIVE, RAMP_OVERDRIVE, RAMP_SAMPLES) * vref
     print(f"linearity: {RAMP_SAMPLES} samples through the model and the ideal back end", flush=True)
@@ -371,8 +413,6 @@ def linearity(parameters_path, folder, vref, code):
 
 def spectrum(parameters_path, folder, vref, code, fclk):
     """SNDR and SFDR of the 9-bit result on coherent sines near 1 and 2.4 MHz."""
-    from . import converter
-
     values = read_parameters(parameters_path)
     result = {}
     for name, frequency in SINE_TONES.items():

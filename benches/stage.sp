@@ -16,7 +16,8 @@ vvddl vddl 0 {vdd}
 .param forced=0
 .param tsample={1/fclk}
 .param twarm={2*tsample}
-.param tstop={twarm + 32*tsample}
+.param samples=32
+.param tstop={twarm + samples*tsample}
 
 .tran 0.1n {tstop} 0 2n
 

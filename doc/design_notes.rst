@@ -255,6 +255,14 @@ Model residue 0.37 mV off at the reference step
    phase. The model now takes the reference at the pins, as the comparator testbench prints it
    (``vref_pins``), and the difference is 0.043 mV.
 
+Model testbench at the end of CI
+   signoff starts the testbenches in the order of the rows, so the model testbench, whose stage
+   ramp alone took about 600 s as one transient, started last and would have taken CI past 30
+   minutes. The ramp now runs as four transients of eight samples, side by side with the other
+   block runs, and each part warms up for two cycles at the level before its first sample. At
+   tt the transistor residues agree with the single transient within 0.002 mV on every sample,
+   and the testbench takes about 4 minutes of wall time.
+
 Trim search measured a code twice
    When the search kept bit 0, the controller measured the code above the one found once more,
    although that code is always the last trial that was not kept. The logic testbench counts the

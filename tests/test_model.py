@@ -74,8 +74,27 @@ def test_figures_are_read_from_printed_lines():
 
 def test_includes_are_typed_in(tmp_path):
     (tmp_path / "part.spice").write_text("r1 a b 1k\n")
-    (tmp_path / "deck.sp").write_text("* title\n.include part.spice\n.include /abs/models.lib\n.end\n")
-    assert model.inline(tmp_path / "deck.sp") == ["* title", "r1 a b 1k", ".include /abs/models.lib", ".end"]
+    lines = ["* title", ".include part.spice", ".include /abs/models.lib", ".end"]
+    assert model.inline(lines, tmp_path) == ["* title", "r1 a b 1k", ".include /abs/models.lib", ".end"]
+
+
+def test_stage_part_runs_eight_samples_after_the_level_before(tmp_path):
+    deck = model.stage_part(1, tmp_path, "/header.spice", "/cells.spice")
+    text = deck.read_text()
+    assert text.splitlines()[1:3] == [".include /header.spice", ".include /cells.spice"]
+    assert ".param samples=8" in text and ".param samples=32" not in text
+    assert "samples 8 to 15" in text and "input_stage" not in text
+
+    # the warm-up holds sample 7 of the whole ramp, the first kept sample is sample 8
+    stage = model.stimulus().STAGE
+    points = text.split("vsrcp srcp 0 pwl(")[1].splitlines()
+    assert points[1] == f"+ 0 {{vcm - {abs(stage[7]):.6f}*vref/2}}"
+    assert points[3] == f"+ {{twarm - tsample/2 + 1n}} {{vcm - {abs(stage[8]):.6f}*vref/2}}"
+
+
+def test_a_deck_without_the_line_to_replace_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.write_deck("stage", tmp_path, "/header.spice", "/cells.spice", {".param samples=16": ""})
 
 
 def test_model_settles_to_its_residue(tmp_path):

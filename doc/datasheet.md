@@ -204,5 +204,5 @@ These items stand in `signoff/pending`:
 
 | item | reason |
 |---|---|
-| `comparator_common_mode` | benches/comparator.sp at ss_cold with the input common mode moved by 20 mV from the ladder's: the high threshold moves by -12.6 mV (vcm + 20 mV) and +18.5 mV (vcm - 20 mV) against 5 mV in the threshold budget; larger tap capacitors did not help (runs/comparator_common_mode_ss_cold.txt) |
+| `comparator_common_mode` | benches/comparator.sp at ss_cold with the input common mode moved by 20 mV from the ladder's: the high threshold moves by -12.6 mV (vcm + 20 mV) and +18.5 mV (vcm - 20 mV) against 5 mV; the best attempt (a tail for each pair, 0.5u/0.13u, pairs 8u/1u) gives -6.3 and +1.5 mV (-3.3 and +4.5 mV from its nominal threshold) but 51.0 mV at 3 sigma at ss_cold against 25.4 mV today, so it was not adopted; three attempts recorded in runs/comparator_common_mode_ss_cold.txt |
 | `bridge_wiring` | layout/report.py: non-MIM capacitance of each bridge node 12.7 fF (tn) against 3 fF, almost all of it the edge fringe of the unit top plates and their TopMetal2 strips, which Magic takes to the substrate through the gaps between units; the best of four layouts gave 11.6 fF (runs/bridge_wiring.txt), and the capacitance row holds at every corner (steps 0.0981 to 0.0983 %) |
