@@ -163,10 +163,14 @@ pex: lvs
 CURVES := $(RUNS).curves
 CURVE_JOBS ?= 2
 
-.PHONY: datasheet curves
+.PHONY: datasheet curves ci-tables
 
 datasheet:
 	$(PYTHON) -m auris.datasheet
+
+# copy the tables of a clean-clone CI run into runs/ci (CLONE=its clone, CI_LOG=the output of .ci/run)
+ci-tables:
+	$(PYTHON) -m auris.datasheet ci $(CLONE) $(CI_LOG)
 
 # record the datasheet's curves at tt from the stage, step, loop and array testbenches
 curves: netlists lvs

@@ -1,9 +1,12 @@
 # Datasheet generator
 import argparse
 import csv
+import json
 import math
 import pathlib
 import re
+import shutil
+import subprocess
 import sys
 import tomllib
 
@@ -207,12 +210,13 @@ def read_pending(path):
 
 
 def read_ports(path):
-    for table in markdown_tables(path):
-        if table[0] == ["port", "direction", "function"]:
-            if len(table) < 2:
-                break
-            return table
-    raise DatasheetError(f"{path}: no port table (port, direction, function)")
+    """The port tables of a file, the stage's first and the trim controller's second."""
+    tables = [table for table in markdown_tables(path)
+              if table[0] == ["port", "direction", "function"] and len(table) > 1]
+    if len(tables) < 2:
+        raise DatasheetError(f"{path}: expected the port tables (port, direction, function) of the "
+                             "stage and of the trim controller")
+    return tables[:2]
 
 
 def deck_holds(deck, cell, seen=None):
@@ -654,6 +658,55 @@ def ci_run_name(root):
     return revision.group(1), int(wall.group(1))
 
 
+CI_README = """\
+These files come from the last clean-clone CI run, bash .ci/run on a clean clone, empty HOME,
+8 cores, of revision {revision}, which took {wall} s of wall time. auris_table.md and
+auris_values.csv are spec/table.md and spec/values.csv of signoff run signoff/auris.toml, and
+auris_signoff.log is its log. cap_array_table.md and cap_array_values.csv are the same tables of
+signoff run signoff/cap_array.toml. cap_array.txt holds that run's log from make layout lvs to
+the verdict of the array, followed by the check items and figures of its report.json. They are
+replaced after each clean-clone CI run by make ci-tables, and make datasheet reads whatever is
+here.
+"""
+
+
+def collect_ci(clone, log, output):
+    """Copy the tables of a clean-clone CI run and the array's part of its log into runs/ci."""
+    clone, output = pathlib.Path(clone), pathlib.Path(output)
+    text = read_text(log)
+    wall = re.search(r"^wall time (\d+) s$", text, re.MULTILINE)
+    if not wall or not re.search(r"^exit 0$", text, re.MULTILINE):
+        raise DatasheetError(f"{log}: no wall time or no exit 0, so the run did not finish")
+    revision = subprocess.run(["git", "-C", str(clone), "rev-parse", "--short", "HEAD"],
+                              capture_output=True, text=True, check=True).stdout.strip()
+    signoff = clone / "build" / "signoff"
+
+    # tables of both configurations and the stage's log
+    output.mkdir(parents=True, exist_ok=True)
+    for name in ("auris", "cap_array"):
+        for source, target in (("table.md", "table.md"), ("values.csv", "values.csv")):
+            shutil.copy(signoff / name / "spec" / source, output / f"{name}_{target}")
+    shutil.copy(clone / "build" / "signoff_auris.log", output / "auris_signoff.log")
+
+    # the array's lines of the CI log and its report items
+    lines = text.splitlines()
+    first = next((index for index, line in enumerate(lines) if line.endswith("layout/cap_array.py")), None)
+    last = next((index for index, line in enumerate(lines) if line.startswith("SIGNOFF ") and
+                 "cap_array" in line), None)
+    if first is None or last is None or last < first:
+        raise DatasheetError(f"{log}: no array build or no verdict of the array")
+    report = json.loads(read_text(signoff / "cap_array" / "report.json"))
+    items = [f"{check} {item['name']}: {item['status']}, {item['text']}"
+             for check, result in report["checks"].items() for item in result.get("items", [])]
+    figures = [f"{name} = {number(value, 6)}" for name, value in report["figures"].items()]
+    (output / "cap_array.txt").write_text("\n".join(
+        [f"bash .ci/run on a clean clone of {revision}: make layout lvs, then signoff run "
+         "signoff/cap_array.toml"] + lines[first:last + 1] +
+        ["", "items of build/signoff/cap_array/report.json"] + items + figures) + "\n")
+    (output / "README.txt").write_text(CI_README.format(revision=revision, wall=wall.group(1)))
+    print(f"datasheet: wrote the tables of the CI run of {revision} into {output}")
+
+
 def source_of(record):
     """What a recorded run simulated, from the words of its opening lines."""
     if "extracted array" in record.heading:
@@ -942,6 +995,7 @@ def build(root, doc):
     root, doc = pathlib.Path(root), pathlib.Path(doc)
     project = Project(root)
     revision, wall = ci_run_name(root)
+    stage_ports, control_ports = read_ports(root / "README.md")
     limits = read_toml(root / "signoff/auris.limits.toml")
     where = {"limits": "signoff/auris.limits.toml", "table": "runs/ci/auris_table.md",
              "values": "runs/ci/auris_values.csv"}
@@ -959,9 +1013,9 @@ def build(root, doc):
     models = model_rows(root)
     crossings, crossing_lines = crossing_rows(root)
     figures_record = Record(root / CURVE_FOLDER / "figures.txt")
-    layout = root / "doc/cap_array_layout.png"
-    if not layout.is_file():
-        raise DatasheetError(f"{layout}: no such file")
+    for layout in (root / "doc/cap_array_layout.png", root / "doc/auris_ctrl_layout.png"):
+        if not layout.is_file():
+            raise DatasheetError(f"{layout}: no such file")
 
     doc.mkdir(parents=True, exist_ok=True)
     print("datasheet: drawing the curves")
@@ -988,9 +1042,15 @@ def build(root, doc):
         "",
         "## Ports",
         "",
-        *table_lines(*(lambda table: (table[0], table[1:]))(read_ports(root / "README.md"))),
+        *table_lines(stage_ports[0], stage_ports[1:]),
         "",
         CLOCKING,
+        "",
+        "The trim controller `auris_ctrl` holds the production trim search, the trim code register "
+        "and the decision registers for the digital correction. Its clock rises at the end of "
+        "each hold phase.",
+        "",
+        *table_lines(control_ports[0], control_ports[1:]),
         "",
         "## Operating conditions",
         "",
@@ -1042,6 +1102,12 @@ def build(root, doc):
         "",
         *table_lines(["run", "result", "source", "record"], runs + models),
         "",
+        "The model runs take their parameters from the model testbench at tt "
+        "(`runs/model_parameters_tt.txt`) and feed an ideal 8-bit back end with digital "
+        "correction. The model holds neither noise nor input tracking, so its spectrum shows the "
+        "static errors alone and is the same at both tones. The transistor sine records above "
+        "show the tracking.",
+        "",
         f"Each block's shortest testbench was run once at the crossings of the ranges "
         f"(`{crossings.path.relative_to(root).as_posix()}`, {source_of(crossings)}):",
         "",
@@ -1056,6 +1122,10 @@ def build(root, doc):
         "![Layout of the capacitor array](cap_array_layout.png)",
         "",
         "The drawn capacitor array, from `layout/cap_array.py`.",
+        "",
+        "![Layout of auris_ctrl](auris_ctrl_layout.png)",
+        "",
+        "The trim controller as routed by the stock OpenROAD flow (`make flow`).",
         "",
     ]
     if other_pending:
@@ -1075,11 +1145,16 @@ def main(arguments=None):
     commands = parser.add_subparsers(dest="command")
     curve = commands.add_parser("curves", help="write the curve records from a signoff sim folder")
     curve.add_argument("folder")
+    ci = commands.add_parser("ci", help="copy the tables of a clean-clone CI run into runs/ci")
+    ci.add_argument("clone", help="the clone that .ci/run ran in")
+    ci.add_argument("log", help="the output of .ci/run")
     options = parser.parse_args(arguments)
     root = pathlib.Path(options.root)
     try:
         if options.command == "curves":
             curves(options.folder, root / CURVE_FOLDER)
+        elif options.command == "ci":
+            collect_ci(options.clone, options.log, root / "runs" / "ci")
         else:
             build(root, options.doc or root / "doc")
     except (DatasheetError, measure.MeasureError, waveform.WaveformError, OSError) as error:

@@ -172,7 +172,8 @@ def test_a_curve_record_must_be_complete(tmp_path):
 
 
 def project_copy(tmp_path):
-    for name in ("README.md", "signoff", "runs", "benches", "spice", "doc/cap_array_layout.png"):
+    for name in ("README.md", "signoff", "runs", "benches", "spice", "doc/cap_array_layout.png",
+                 "doc/auris_ctrl_layout.png"):
         source, target = ROOT / name, tmp_path / name
         target.parent.mkdir(parents=True, exist_ok=True)
         if source.is_dir():
@@ -196,3 +197,12 @@ def test_the_datasheet_builds_from_the_records_and_fails_on_a_missing_one(tmp_pa
     (root / "runs/curves_tt/loop.txt").unlink()
     assert datasheet.main(["--root", str(root)]) == 1
     assert "loop.txt: no such file" in capsys.readouterr().err
+
+
+def test_an_unfinished_ci_run_is_not_collected(tmp_path):
+    log = tmp_path / "ci.log"
+    log.write_text("running sign-off of auris\nSIGNOFF PASS auris\nwall time 1617 s\n")
+    with pytest.raises(DatasheetError, match="did not finish"):
+        datasheet.collect_ci(tmp_path, log, tmp_path / "ci")
+    with pytest.raises(DatasheetError, match="no such file"):
+        datasheet.collect_ci(tmp_path, tmp_path / "missing.log", tmp_path / "ci")

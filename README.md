@@ -51,27 +51,28 @@ because a static decoder would only add devices to every time step.
 
 ## Results
 
-Every figure in the first two tables comes from one run of `.ci/run` on a clean clone, with an
-empty HOME, on 8 cores, of the revision that records the trim, mismatch, crossing and 10 MS/s
-runs again. The commits after it change only the documents. ngspice simulated the schematic
-netlists of every cell except `cap_array`, which is the drawn array extracted by Magic
-(`make lvs`) and taken into the stage through the `extracted` key of `signoff/auris.toml`.
-signoff labels these rows "schematic", because the other cells have no layout. The limits are
-the specification's.
+Every figure in the first three tables comes from one run of `.ci/run` on a clean clone, with an
+empty HOME, on 8 cores, of revision 67c5a6b, whose tables are kept in `runs/ci/` (`make
+ci-tables`). ngspice simulated the schematic netlists of every cell except `cap_array`, which is
+the drawn array extracted by Magic (`make lvs`) and taken into the stage through the `extracted`
+key of `signoff/auris.toml`. signoff labels these rows "schematic", because the other cells have
+no layout, and the tables say "schematic, extracted array". The limits are the specification's.
+The datasheet, `doc/datasheet.md`, gives every row at every corner with its margin, built by
+`make datasheet` from those tables and the records under `runs/`.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| residue error, steps and 32-sample ramp (mV) | 1.95 at tt | 0.33 | 0.23 | 0.38 | 0.49 |
-| code errors (samples) | 0 | 0 | 0 | 0 | 0 |
-| settling error, full-scale step (mV) | 0.9 | 0.013 | 0.013 | 0.019 | 0.013 |
-| static error, eight ramp samples at fclk, trim code 15 (mV) | 1.0 | 0.33 | 0.24 | 0.39 | 0.50 |
-| phase margin, differential loop (deg) | 60 | 75.3 | 85.0 | 74.4 | 69.2 |
-| phase margin, worse CMFB loop (deg) | 50 | 105.2 | 87.5 | 102.3 | 104.6 |
-| start-up, worse of both CMFB starts (cycles) | 10 | 6 | 5 | 4 | 7 |
-| noise at 85 C, estimate from .noise plus kT/C (uV rms) | 250 | 216 | 212 | 212 | 226 |
-| trim step (%) | 0.1 | 0.0981 | 0.0981 | 0.0981 | 0.0982 |
-| trim reach down / up about the part's centre (%) | 1.5 | 1.518 / 1.518 | 1.517 / 1.517 | 1.518 / 1.517 | 1.518 / 1.518 |
-| power at 5 MS/s (mW) | 1.0 at tt | 0.53 | 0.45 | 0.44 | 0.59 |
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | source |
+|---|---|---|---|---|---|---|
+| residue error, steps and 32-sample ramp (mV) | 1.95 at tt | 0.33 | 0.23 | 0.38 | 0.49 | schematic, extracted array |
+| code errors (samples) | 0 | 0 | 0 | 0 | 0 | schematic, extracted array |
+| settling error, full-scale step (mV) | 0.9 | 0.013 | 0.013 | 0.019 | 0.013 | schematic, extracted array |
+| static error, eight ramp samples at fclk, trim code 15 (mV) | 1.0 | 0.33 | 0.24 | 0.39 | 0.50 | schematic, extracted array |
+| phase margin, differential loop (deg) | 60 | 75.3 | 85.0 | 74.4 | 69.2 | schematic, extracted array |
+| phase margin, worse CMFB loop (deg) | 50 | 105.2 | 87.5 | 102.3 | 104.6 | schematic, extracted array |
+| start-up, worse of both CMFB starts (cycles) | 10 | 6 | 5 | 4 | 7 | schematic, extracted array |
+| noise at 85 C, estimate from .noise plus kT/C (uV rms) | 250 | 216 | 212 | 212 | 226 | schematic, extracted array |
+| trim step (%) | 0.1 | 0.0981 | 0.0981 | 0.0981 | 0.0982 | schematic, extracted array |
+| trim reach down / up about the part's centre (%) | 1.5 | 1.518 / 1.518 | 1.517 / 1.517 | 1.518 / 1.517 | 1.518 / 1.518 | schematic, extracted array |
+| power at 5 MS/s (mW) | 1.0 at tt | 0.53 | 0.45 | 0.44 | 0.59 | schematic, extracted array |
 
 The stage testbench holds -Vref for two warm-up cycles, steps to +Vref and back to -Vref, and
 then runs up the rest of the 32-sample ramp, so the two ends of the ramp are its full-scale
@@ -87,12 +88,25 @@ hold phase, with the OTA, both CMFB cells, the bias and `load_stage` as the load
 both phase states and prints the worse, and the differential loop's feedback factor is 0.365
 to 0.389. The stretch row, settling at 10 MS/s at tt, is 0.017 mV.
 
-| figure | limit | result |
-|---|---|---|
-| threshold error at 3 sigma, 20 samples (mV) | +-60 at tt and ss_cold | high -21.8 to +25.4, low -23.7 to +22.6 |
-| gain error after trim, eight mismatch seeds at tt (%) | +-0.1 | -0.023 to +0.024 |
-| gain error at code 16 before trim, same seeds (%) | reported | +0.010 to +0.072 |
-| output offset at tt, nominal (mV) | reported | -0.0005 |
+| figure | limit | result | source |
+|---|---|---|---|
+| threshold error at 3 sigma, 20 samples (mV) | +-60 at tt and ss_cold | high -21.8 to +25.4, low -23.7 to +22.6 | schematic |
+| gain error after trim, eight mismatch seeds at tt (%) | +-0.1 | -0.023 to +0.024 | schematic, extracted array |
+| gain error at code 16 before trim, same seeds (%) | reported | +0.010 to +0.072 | schematic, extracted array |
+| output offset at tt, nominal (mV) | reported | -0.0005 | schematic, extracted array |
+| model against transistors, 32-sample ramp at tt (mV) | 0.5 | 0.043 | model, schematic, extracted array |
+| failed checks of the logic testbench | 0 | 0 | Icarus |
+| outputs unknown after reset | 0 | 0 | Icarus |
+| violations after detailed routing | 0 | 0 | OpenROAD |
+| setup / hold slack at the slow corner, 5 % derate (ns) | 0 | 44.97 / 0.371 | OpenROAD, routed block |
+| setup / hold slack at the fast corner, 5 % derate (ns) | 0 | 44.94 / 0.095 | OpenROAD, routed block |
+
+Every planted fault is caught in that run. A Miller capacitor taken to the wrong output gives a
+differential phase margin of -27.5 deg at ff_hot. Trim unit 19 of side p on the decoder lines of
+unit 20 gives a trim step of 0.196 % at every corner, and `runs/fault_trim_unit_tt.txt` shows the
+r(code) that the model takes from that array run. A search that keeps a bit on the wrong sign
+fails 18 checks of the logic testbench. A summing-node route over a trim unit gives 0.132 % on
+the array's own trim-step row.
 
 The drawn array (`signoff/cap_array.toml`) has no DRC error, matches its schematic in LVS, and
 meets its trim-step row at every corner (0.0981 to 0.0983 % on the array alone), and its planted
@@ -107,12 +121,18 @@ worst wide-line margin of 0.36 um on Metal5.
 ### Runs recorded outside CI
 
 Each file under `runs/` names the command that made it on its first lines. The trim, mismatch,
-crossing, sine and 10 MS/s runs were made on the circuit of this revision, with the extracted
-array and schematic cells. The switch and comparator records are older, and their cells have
-not changed since.
+crossing, sine, 10 MS/s and model runs were made on the circuit of this revision, with the
+extracted array and schematic cells. The switch record is older, and its cells have not changed
+since. The model records use the parameters that `make model` took from the block runs at tt.
 
 | run | result | file |
 |---|---|---|
+| `make model` at tt | 0.043 mV from the transistors on the 32-sample ramp, A0 76.0 dB, beta 0.376, time constant 6.0 ns | `runs/model_tt.txt`, `runs/model_parameters_tt.txt` |
+| `make model-trim` | code 15 on the model (-0.009 % after trim, +0.040 % at code 16), code 15 on the transistors | `runs/model_trim_tt.txt` |
+| `make linearity`, 65536 samples | DNL -0.004 to +0.028 LSB, INL -0.020 to +0.015 LSB of 9 bits, no missing code | `runs/linearity_tt.txt` |
+| `make spectrum`, 4096 samples | SNDR 55.9 dB and SFDR 75.3 dB at 1.00 and 2.40 MHz | `runs/spectrum_tt.txt` |
+| array under the trim-wiring fault at tt | steps of 0.049 % at code 20 and 0.147 % at code 21 in the mean r(code) | `runs/fault_trim_unit_tt.txt` |
+| `make curves` at tt | the datasheet's curves | `runs/curves_tt/` |
 | production trim at tt, nominal | code 15 (-0.023 % at 15, +0.024 % at 16) | `runs/trim_tt_nominal.log` |
 | `make mc-trim`, eight draws at tt | trimmed -0.023 to +0.024 %, codes 15 and 16 | `runs/mc_trim_tt.txt` |
 | stage on draw 1 at tt | residue 0.31 mV, offset -3.76 mV | `runs/stage_seed_1_tt.txt` |
@@ -123,18 +143,20 @@ not changed since.
 | step at 10 MS/s from two starts | 0.017 and 0.012 mV | `runs/step_10msps_tt.txt` |
 | switch resistances and booster stress | gate-source and gate-drain at most 1.394 V on a 1.32 V supply at ff_hot | `runs/switch_corners.txt` |
 | bridge-node wiring of four layouts | 11.6 to 14.7 fF against 3 fF | `runs/bridge_wiring.txt` |
-| comparator at vcm +-20 mV, ss_cold | the high threshold moves by -12.6 and +18.5 mV, against 5 mV | `runs/comparator_common_mode_ss_cold.txt` |
+| comparator at vcm +-20 mV, ss_cold, and three attempts | the high threshold moves by -12.6 and +18.5 mV against 5 mV, at best -6.3 and +1.5 mV with a sigma twice today's | `runs/comparator_common_mode_ss_cold.txt` |
 
 The 10 MS/s stretch row is judged at tt only. `make mc-step` also runs the nominal step at
 10 MS/s and ss_hot, which leaves 3.7 mV, because 42 ns of hold are too short at that corner.
 
 ### CI time
 
-That CI run took 1020 s of wall time on 8 cores, within the 20 minutes aimed at before the
-model, the logic and its flow land. The sign-off of the stage took 927 s for its rows and 60 s
-for its planted fault, and all simulations added up to about 7000 CPU-seconds. The five
-largest runs were the stage at ss_cold (609 s), tt (546 s), ss_hot (540 s) and ff_hot (525 s)
-and the start-up at ss_cold (267 s).
+That CI run took 1617 s of wall time on 8 cores, within the 30 minutes aimed at. The drawing,
+extraction and sign-off of the array took about 2 minutes, the rows of the stage 1414 s and its
+three planted faults 152 s, and the tests 34 s. The largest runs were the stage at ss_cold
+(866 s), ss_hot (760 s), tt (755 s) and ff_hot (726 s), then the start-up at ss_cold (362 s).
+signoff starts the testbenches in the order of the rows, so the model testbench starts once the
+noise runs are done and runs its eight transients side by side (273 s), and the flow takes 188 s
+beside it.
 
 ## Behavioural model
 

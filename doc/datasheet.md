@@ -33,6 +33,23 @@ ph2 (hold). Each phase is high for T/2 - 4 ns, ph1e falls 1.5 ns before ph1, and
 4 ns apart. The residue is valid at the end of ph2, and dp and dm are valid from the rise of ph2
 to the next fall of ph1e. Hold force_d0 low in normal operation. It forces D = 0 for the trim.
 
+The trim controller `auris_ctrl` holds the production trim search, the trim code register and the decision registers for the digital correction. Its clock rises at the end of each hold phase.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | converter clock, rising at the end of each hold phase (fall of ph2) |
+| rst_n | in | asynchronous reset, active low |
+| dp, dm | in | decisions of the stage |
+| trim_start | in | starts a search |
+| error_valid | in | gain_error holds the measurement of the code on trim4 ... trim0 |
+| gain_error[15:0] | in | signed gain error of the residue slope against 2, in units of 0.001 % |
+| code_load, code_in[4:0] | in | loads a stored code when no search runs |
+| trim4 ... trim0 | out | trim code to the stage, 16 after reset |
+| force_d0 | out | forces D = 0 while a search runs |
+| trim_busy | out | a search runs |
+| trim_done | out | the search has ended, held until the next start or load |
+| decision_p, decision_m | out | dp and dm registered at the end of the hold phase |
+
 ## Operating conditions
 
 | condition | value |
@@ -57,7 +74,7 @@ In the testbenches the input comes from 50 ohm per side with 1 ns edges, the clo
 
 ## Specification
 
-Every value in this table comes from one CI run, `bash .ci/run` on a clean clone of revision 5c9da84, which took 1020 s of wall time (`runs/ci/auris_table.md` and `runs/ci/auris_values.csv`). The limits are the specification's. The margin is the distance of the worst value from its limit in the row's unit, positive when the limit is met. A row with mismatch samples shows the range over its samples at each corner, and a 3-sigma row shows the mean minus and plus three sigma. A blank cell is a corner at which the row is not judged.
+Every value in this table comes from one CI run, `bash .ci/run` on a clean clone of revision 67c5a6b, which took 1617 s of wall time (`runs/ci/auris_table.md` and `runs/ci/auris_values.csv`). The limits are the specification's. The margin is the distance of the worst value from its limit in the row's unit, positive when the limit is met. A row with mismatch samples shows the range over its samples at each corner, and a 3-sigma row shows the mean minus and plus three sigma. A blank cell is a corner at which the row is not judged.
 
 The source says what was simulated. "Schematic cells, extracted array" means the xschem netlists of every cell with the drawn capacitor array as Magic extracted it. The model row compares the behavioural model with the transistors, the logic rows run in Icarus and the flow rows come from the OpenROAD flow.
 
@@ -81,14 +98,14 @@ The source says what was simulated. "Schematic cells, extracted array" means the
 | `threshold_low` | error of the -Vref/4 threshold, comparator and ladder, at 3 sigma (mV) | at least -60, at most 60 | -23.67 to 21.78 | -22.82 to 22.64 |  |  | -23.67 | +36.3 | met | schematic |
 | `noise` | input-referred noise at 85 C, an estimate from .noise plus kT/C (uV rms) | at most 250 | 215.9 | 212 | 212 | 225.5 | 225.6 | +24.4 | met | schematic cells, extracted array |
 | `power` | power at 5 MS/s from every supply and reference, ladder and bias included (mW) | at most 1 | 0.5258 |  |  |  | 0.5258 | +0.474 | met | schematic cells, extracted array |
-| `model` | worst residue difference between the model and the transistors on a 32-sample ramp (mV) | at most 0.5 | not measured |  |  |  |  |  | not measured | model against transistors |
-| `logic_bench` | failed checks of the self-checking bench around the model (checks) | at most 0 | not measured |  |  |  |  |  | not measured | Icarus |
-| `logic_reset` | outputs still unknown after reset (outputs) | at most 0 | not measured |  |  |  |  |  | not measured | Icarus |
-| `flow_routed` | violations left by the kit's stock flow after detailed routing (violations) | at most 0 | not measured |  |  |  |  |  | not measured | OpenROAD |
-| `setup_slow` | worst setup slack at the slow corner with a 5% derate (ns) | at least 0 | not measured |  |  |  |  |  | not measured | OpenROAD |
-| `hold_slow` | worst hold slack at the slow corner with a 5% derate (ns) | at least 0 | not measured |  |  |  |  |  | not measured | OpenROAD |
-| `setup_fast` | worst setup slack at the fast corner with a 5% derate (ns) | at least 0 | not measured |  |  |  |  |  | not measured | OpenROAD |
-| `hold_fast` | worst hold slack at the fast corner with a 5% derate (ns) | at least 0 | not measured |  |  |  |  |  | not measured | OpenROAD |
+| `model` | worst residue difference between the model and the transistors on a 32-sample ramp (mV) | at most 0.5 | 0.04322 |  |  |  | 0.04322 | +0.457 | met | model against transistors |
+| `logic_bench` | failed checks of the self-checking bench around the model (checks) | at most 0 | 0 |  |  |  | 0 | +0 | met | Icarus |
+| `logic_reset` | outputs still unknown after reset (outputs) | at most 0 | 0 |  |  |  | 0 | +0 | met | Icarus |
+| `flow_routed` | violations left by the kit's stock flow after detailed routing (violations) | at most 0 | 0 |  |  |  | 0 | +0 | met | OpenROAD |
+| `setup_slow` | worst setup slack at the slow corner with a 5% derate (ns) | at least 0 | 44.97 |  |  |  | 44.97 | +45 | met | OpenROAD |
+| `hold_slow` | worst hold slack at the slow corner with a 5% derate (ns) | at least 0 | 0.3705 |  |  |  | 0.3705 | +0.371 | met | OpenROAD |
+| `setup_fast` | worst setup slack at the fast corner with a 5% derate (ns) | at least 0 | 44.94 |  |  |  | 44.94 | +44.9 | met | OpenROAD |
+| `hold_fast` | worst hold slack at the fast corner with a 5% derate (ns) | at least 0 | 0.09467 |  |  |  | 0.09467 | +0.0947 | met | OpenROAD |
 
 These rows are judged at fewer corners:
 
@@ -112,7 +129,7 @@ These rows are judged at fewer corners:
 
 ## Capacitor array
 
-The capacitor array is the drawn core. Its own configuration (`signoff/cap_array.toml`) judges DRC, LVS and the trim step of the extracted array alone, with every other terminal held. These figures come from the same CI run of revision 5c9da84 (`runs/ci/cap_array.txt`, `runs/ci/cap_array_table.md`, `runs/ci/cap_array_values.csv`), whose verdict was PASS.
+The capacitor array is the drawn core. Its own configuration (`signoff/cap_array.toml`) judges DRC, LVS and the trim step of the extracted array alone, with every other terminal held. These figures come from the same CI run of revision 67c5a6b (`runs/ci/cap_array.txt`, `runs/ci/cap_array_table.md`, `runs/ci/cap_array_values.csv`), whose verdict was PASS.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -154,6 +171,8 @@ These runs are too long for CI or lie outside its corners. Each file under `runs
 | trim search on the model at tt | code 15 on the model against 15 on the transistors, gain error -0.00864 % after trim | model against transistors | `runs/model_trim_tt.txt` |
 | full linearity on the model at tt | DNL -0.003508 to 0.02788 LSB, INL -0.01965 to 0.01531 LSB, 0 missing codes in 65536 samples | model | `runs/linearity_tt.txt` |
 | spectra of full-scale sines on the model at tt | SNDR 55.93 dB and SFDR 75.33 dB at 0.9998 MHz, SNDR 55.93 dB and SFDR 75.33 dB at 2.401 MHz | model | `runs/spectrum_tt.txt` |
+
+The model runs take their parameters from the model testbench at tt (`runs/model_parameters_tt.txt`) and feed an ideal 8-bit back end with digital correction. The model holds neither noise nor input tracking, so its spectrum shows the static errors alone and is the same at both tones. The transistor sine records above show the tracking.
 
 Each block's shortest testbench was run once at the crossings of the ranges (`runs/crossings.txt`, schematic cells, extracted array):
 
@@ -197,6 +216,10 @@ Cs/Cf - 1 of the array testbench at every code, the mean of both sides (`runs/cu
 ![Layout of the capacitor array](cap_array_layout.png)
 
 The drawn capacitor array, from `layout/cap_array.py`.
+
+![Layout of auris_ctrl](auris_ctrl_layout.png)
+
+The trim controller as routed by the stock OpenROAD flow (`make flow`).
 
 ## Open items
 

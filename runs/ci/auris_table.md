@@ -18,11 +18,11 @@
 | error of the -Vref/4 threshold, comparator and ladder, at 3 sigma | at least -60, at most 60 | -23.667 | mV | tt, 3sigma of 20 samples | -23.667 | 22.643 | met on the schematic |
 | input-referred noise at 85 C, an estimate from .noise plus kT/C | at most 250 | 225.55 | uV rms | ff_hot temp=85 | 211.97 | 225.55 | met on the schematic |
 | power at 5 MS/s from every supply and reference, ladder and bias included | at most 1 | 0.5258 | mW | tt | 0.5258 | 0.5258 | met on the schematic |
-| worst residue difference between the model and the transistors on a 32-sample ramp | at most 0.5 |  | mV |  |  |  | not measured |
-| failed checks of the self-checking bench around the model | at most 0 |  | checks |  |  |  | not measured |
-| outputs still unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
-| violations left by the kit's stock flow after detailed routing | at most 0 |  | violations |  |  |  | not measured |
-| worst setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst residue difference between the model and the transistors on a 32-sample ramp | at most 0.5 | 0.043218 | mV | tt | 0.043218 | 0.043218 | met on the schematic |
+| failed checks of the self-checking bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| outputs still unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| violations left by the kit's stock flow after detailed routing | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| worst setup slack at the slow corner with a 5% derate | at least 0 | 44.968 | ns | tt | 44.968 | 44.968 | met |
+| worst hold slack at the slow corner with a 5% derate | at least 0 | 0.37055 | ns | tt | 0.37055 | 0.37055 | met |
+| worst setup slack at the fast corner with a 5% derate | at least 0 | 44.938 | ns | tt | 44.938 | 44.938 | met |
+| worst hold slack at the fast corner with a 5% derate | at least 0 | 0.09467 | ns | tt | 0.09467 | 0.09467 | met |
