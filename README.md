@@ -52,8 +52,8 @@ because a static decoder would only add devices to every time step.
 ## Results
 
 Every figure in the first three tables comes from one run of `.ci/run` on a clean clone, with an
-empty HOME, on 8 cores, of revision 67c5a6b, whose tables are kept in `runs/ci/` (`make
-ci-tables`). ngspice simulated the schematic netlists of every cell except `cap_array`, which is
+empty HOME, on 8 cores, of revision 7fe8b27, whose tables are kept in `runs/ci/` (`make
+ci-tables`). The commit after it changes only the documents and those tables. ngspice simulated the schematic netlists of every cell except `cap_array`, which is
 the drawn array extracted by Magic (`make lvs`) and taken into the stage through the `extracted`
 key of `signoff/auris.toml`. signoff labels these rows "schematic", because the other cells have
 no layout, and the tables say "schematic, extracted array". The limits are the specification's.
@@ -150,12 +150,12 @@ The 10 MS/s stretch row is judged at tt only. `make mc-step` also runs the nomin
 
 ### CI time
 
-That CI run took 1617 s of wall time on 8 cores, within the 30 minutes aimed at. The drawing,
-extraction and sign-off of the array took about 2 minutes, the rows of the stage 1414 s and its
-three planted faults 152 s, and the tests 34 s. The largest runs were the stage at ss_cold
-(866 s), ss_hot (760 s), tt (755 s) and ff_hot (726 s), then the start-up at ss_cold (362 s).
+That CI run took 1622 s of wall time on 8 cores, within the 30 minutes aimed at. The drawing,
+extraction and sign-off of the array took about 2 minutes, the rows of the stage 1376 s and its
+three planted faults 188 s, and the tests 39 s. The largest runs were the stage at ss_cold
+(804 s), ss_hot (734 s), tt (723 s) and ff_hot (711 s), then the start-up at ss_cold (391 s).
 signoff starts the testbenches in the order of the rows, so the model testbench starts once the
-noise runs are done and runs its eight transients side by side (273 s), and the flow takes 188 s
+noise runs are done and runs its eight transients side by side (257 s), and the flow takes 177 s
 beside it.
 
 ## Behavioural model
