@@ -53,9 +53,10 @@ because a static decoder would only add devices to every time step.
 
 Every figure in the first three tables comes from one run of `.ci/run` on a clean clone, with an
 empty HOME, on 8 cores, of revision 7fe8b27, whose tables are kept in `runs/ci/` (`make
-ci-tables`). The commit after it changes only the documents and those tables. ngspice simulated the schematic netlists of every cell except `cap_array`, which is
-the drawn array extracted by Magic (`make lvs`) and taken into the stage through the `extracted`
-key of `signoff/auris.toml`. signoff labels these rows "schematic", because the other cells have
+ci-tables`). The commit after it changes only the documents and those tables. ngspice
+simulated the schematic netlists of every cell except `cap_array`, which is the drawn array
+extracted by Magic (`make lvs`) and taken into the stage through the `extracted` key of
+`signoff/auris.toml`. signoff labels these rows "schematic", because the other cells have
 no layout, and the tables say "schematic, extracted array". The limits are the specification's.
 The datasheet, `doc/datasheet.md`, gives every row at every corner with its margin, built by
 `make datasheet` from those tables and the records under `runs/`.
