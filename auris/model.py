@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from . import converter, measure, post, trim, waveform
+from . import converter, measure, post, records, trim, waveform
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODEL_SOURCES = [ROOT / "model" / "auris_model.sv", ROOT / "model" / "ideal_backend.sv",
@@ -19,7 +19,6 @@ PARAMETERS = "auris_model.params"
 # the longest run, so its 32 samples run as four transients.
 BLOCKS = ["array", "loop", "step", "comparator"]
 STAGE_PARTS = 4
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
 
 # The residue is read at the fall of ph2e, 5.5 ns before the end of the cycle and 94.5 ns
@@ -73,19 +72,6 @@ def write_deck(bench, folder, header, netlist, replace=None):
     return deck
 
 
-def figures(text):
-    """Every name = value line that ngspice printed."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return found
-
-
 def start(name, deck):
     log = open(deck.with_suffix(".log"), "w")
     print(f"model: running {name}", flush=True)
@@ -101,7 +87,7 @@ def finish(bench, process, log, needed):
     text = pathlib.Path(log.name).read_text()
     if status != 0:
         raise ModelError(f"the {bench} testbench exited with {status}, see {log.name}")
-    found = figures(text)
+    found = records.figures(text)
     missing = [name for name in needed if name not in found]
     if missing:
         raise ModelError(f"the {bench} testbench printed no {', '.join(missing)}, see {log.name}")

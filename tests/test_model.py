@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from auris import measure, model
+from auris import measure, model, records
 
 STEP = 0.00098
 
@@ -68,7 +68,7 @@ def test_parameters_read_back_and_garbled_ones_fail(tmp_path):
 
 
 def test_figures_are_read_from_printed_lines():
-    found = model.figures("dc_gain_db = 75.9\nloop: case 0\nfeedback_factor = 0.376\nnote = text\n")
+    found = records.figures("dc_gain_db = 75.9\nloop: case 0\nfeedback_factor = 0.376\nnote = text\n")
     assert found == {"dc_gain_db": 75.9, "feedback_factor": 0.376}
 
 
