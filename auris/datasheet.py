@@ -457,10 +457,6 @@ def residue_curve(folder, output):
                 ["%.2f", "%+d", "%.3f", "%.4f"])
 
 
-def rising_edges(time, value, level):
-    return measure.falling_edges(time, -value, -level)
-
-
 def step_curve(folder, output):
     source = f"spec/step/{CORNER}/step.dat"
     run = folder / f"spec/step/{CORNER}"
@@ -468,15 +464,7 @@ def step_curve(folder, output):
 
     # the measured cycle and its settled copy, as the step post picks them
     data = waveform.read(run / "step.dat", post.STAGE_COLUMNS)
-    cycles = post.sampled_cycles(data, 0)
-    fast, settled = len(cycles["vin"]) - 3, len(cycles["vin"]) - 1
-    read_at, final = cycles["read_at"][fast], cycles["vout"][settled]
-    supply = float(np.median(data["v(vdd)"]))
-    starts = rising_edges(data["time"], data["v(ph2e)"], supply / 2)
-    starts = starts[starts < read_at]
-    if not starts.size:
-        raise DatasheetError(f"{run / 'step.dat'}: no hold phase before the read")
-    start = starts[-1]
+    start, read_at, final = post.step_hold(data)
 
     # resample the hold phase
     time = np.linspace(start, read_at, STEP_ROWS)

@@ -117,21 +117,9 @@ def fit_time_constant(time, output, final):
 def time_constant(path):
     """Time constant of the step testbench's full-scale step in the hold phase, in seconds."""
     data = waveform.read(path, post.STAGE_COLUMNS)
-    cycles = post.sampled_cycles(data, 0)
-    if len(cycles["vin"]) < 4:
-        raise ModelError(f"{path.name}: {len(cycles['vin'])} complete cycles, expected at least 4")
-    fast, settled = len(cycles["vin"]) - 3, len(cycles["vin"]) - 1
-
-    # hold phase of the measured cycle, from the rise of ph2e to its fall
-    time = data["time"]
-    supply = float(np.median(data["v(vdd)"]))
-    early = data["v(ph2e)"]
-    rises = time[1:][(early[:-1] < supply / 2) & (early[1:] >= supply / 2)]
-    rises = rises[rises < cycles["read_at"][fast]]
-    if not rises.size:
-        raise ModelError(f"{path.name}: no hold phase before the measured read")
-    hold = (time >= rises[-1]) & (time <= cycles["read_at"][fast])
-    return fit_time_constant(time[hold], data["vout"][hold], cycles["vout"][settled])
+    start, read_at, final = post.step_hold(data)
+    hold = (data["time"] >= start) & (data["time"] <= read_at)
+    return fit_time_constant(data["time"][hold], data["vout"][hold], final)
 
 
 def trim_code():

@@ -50,6 +50,24 @@ def sampled_cycles(data, skip, count=None):
     }
 
 
+def step_hold(data):
+    """Start and read instant of the step testbench's measured hold phase, and its settled value.
+
+    The measured step is the third cycle from the end and the stretched copy the last, as the
+    step testbench runs them. The hold phase starts at the rise of ph2e.
+    """
+    cycles = sampled_cycles(data, 0)
+    if len(cycles["vin"]) < 4:
+        raise measure.MeasureError(f"{len(cycles['vin'])} complete cycles, expected at least 4")
+    fast, settled = len(cycles["vin"]) - 3, len(cycles["vin"]) - 1
+    supply = float(np.median(data["v(vdd)"]))
+    starts = measure.falling_edges(data["time"], -data["v(ph2e)"], -supply / 2)
+    starts = starts[starts < cycles["read_at"][fast]]
+    if not starts.size:
+        raise measure.MeasureError("no hold phase before the measured read")
+    return starts[-1], cycles["read_at"][fast], cycles["vout"][settled]
+
+
 def write_table(path, cycles, errors_mv):
     with open(path, "w") as table:
         table.write("sample  vin_mv  D  residue_mv  error_mv\n")

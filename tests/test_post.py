@@ -117,6 +117,22 @@ def test_step_finds_the_cycles_after_a_longer_warm_up(tmp_path):
     assert post.step(tmp_path)["settling_error_mv"] == pytest.approx(0.03, abs=1e-6)
 
 
+def test_step_hold_phase_is_that_of_the_measured_cycle(tmp_path):
+    write_cycles(tmp_path / "step.dat", step_cycles(0.4995, 0.5002))
+    data = waveform.read(tmp_path / "step.dat", post.STAGE_COLUMNS)
+    start, read_at, final = post.step_hold(data)
+    assert start == pytest.approx(499.75e-9, abs=1e-12)
+    assert read_at == pytest.approx(594.25e-9, abs=1e-12)
+    assert final == pytest.approx(0.5002, abs=1e-9)
+
+
+def test_step_hold_phase_of_a_short_run_fails(tmp_path):
+    write_cycles(tmp_path / "step.dat", step_cycles(0.4995, 0.5002)[-3:])
+    data = waveform.read(tmp_path / "step.dat", post.STAGE_COLUMNS)
+    with pytest.raises(measure.MeasureError):
+        post.step_hold(data)
+
+
 def test_step_without_its_stretched_cycle_fails(tmp_path):
     write_cycles(tmp_path / "step.dat", step_cycles(0.4995, 0.5, stretch=1))
     with pytest.raises(measure.MeasureError, match="stretched"):
