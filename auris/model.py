@@ -150,11 +150,12 @@ def stage_part(part, folder, header, netlist):
     Each part starts with the warm-up cycles at the level before its first sample, so every
     sample follows the same level as in the whole ramp.
     """
-    levels = stimulus().STAGE
+    writer = stimulus()
+    levels = writer.STAGE
     size = len(levels) // STAGE_PARTS
     chosen = levels[part * size:(part + 1) * size]
     before = -1.0 if part == 0 else levels[part * size - 1]
-    sources = stimulus().sources(f"Stage input, samples {part * size} to {(part + 1) * size - 1}",
+    sources = writer.sources(f"Stage input, samples {part * size} to {(part + 1) * size - 1}",
                                  chosen, before)
     return write_deck("stage", folder / f"stage_{part}", header, netlist,
                       {".include input_stage.spice": sources, ".param samples=32": f".param samples={size}"})
