@@ -253,15 +253,16 @@ Model residue 0.37 mV off at the reference step
    corner's Vref of 0.5 V, while the ladder's 34 uA through the testbench's 5 ohm per side holds
    the reference pins 0.34 mV lower, and Cs takes its reference from those pins in the hold
    phase. The model now takes the reference at the pins, as the comparator testbench prints it
-   (``vref_pins``), and the difference is 0.043 mV.
+   (``vref_pins``), and the difference is 0.043 mV (``runs/model_tt.txt``).
 
 Model testbench at the end of CI
    signoff starts the testbenches in the order of the rows, so the model testbench, whose stage
    ramp alone took about 600 s as one transient, started last and would have taken CI past 30
    minutes. The ramp now runs as four transients of eight samples, side by side with the other
    block runs, and each part warms up for two cycles at the level before its first sample. At
-   tt the transistor residues agree with the single transient within 0.002 mV on every sample,
-   and the testbench takes about 4 minutes of wall time.
+   tt the transistor residues of ``make model`` (``runs/model_tt.txt``) agree with the single
+   transient of ``make curves`` (``runs/curves_tt/residue.txt``) within 0.002 mV on every
+   sample, and the testbench took 257 s in the clean-clone CI run of 7fe8b27.
 
 Trim search measured a code twice
    When the search kept bit 0, the controller measured the code above the one found once more,

@@ -182,7 +182,8 @@ parameters from a file, and every one of them comes from a block run at the same
 The `model` testbench (`python3 -m auris.model`, a signoff command) runs these five testbenches
 through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, all side by side. The stage ramp runs as four
 transients of eight samples, each after two warm-up cycles at the level before its first
-sample, and agrees with the single transient of the stage testbench within 0.002 mV. It then
+sample, and agrees with the single transient of the stage testbench within 0.002 mV
+(`runs/model_tt.txt` against `runs/curves_tt/residue.txt`). It then
 runs the model on the same 32 inputs and prints `model_error_mv`, the worst difference of the
 residues. `model/ideal_backend.sv` is an ideal 8-bit quantiser of +-Vref, and
 `benches/model_tb.sv` clocks the model and the back end and forms the 9-bit result
