@@ -28,14 +28,6 @@ BENCH_SOURCES = {
     "flow": "OpenROAD",
 }
 
-MODEL_RECORDS = {
-    "runs/model_trim_tt.txt": ["model_trim_code", "transistor_trim_code", "model_gain_error_trimmed_pct"],
-    "runs/linearity_tt.txt": ["dnl_min_lsb", "dnl_max_lsb", "inl_min_lsb", "inl_max_lsb",
-                              "missing_codes", "samples"],
-    "runs/spectrum_tt.txt": ["tone_low_mhz", "sndr_low_db", "sfdr_low_db", "tone_high_mhz",
-                             "sndr_high_db", "sfdr_high_db"],
-}
-
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(r"^([\w.]+)\s*=\s*(\S.*)$")
 SUMMARY_LINE = re.compile(r"^(\w+) ([^:]+): (\w+=.*)$")
@@ -796,39 +788,34 @@ def crossing_rows(root):
     return record, lines
 
 
-def model_records(root):
-    results = {}
-    for relative, names in MODEL_RECORDS.items():
-        record = Record(root / relative)
-        results[relative] = (record, {name: record.figure(name) for name in names})
-    return results
-
-
 def model_rows(root):
+    """Rows of the table of runs recorded outside CI for the three long runs on the model."""
     rows = []
-    results = model_records(root)
-    for relative, title in (("runs/model_trim_tt.txt", "trim search on the model at tt"),
-                            ("runs/linearity_tt.txt", "full linearity on the model at tt"),
-                            ("runs/spectrum_tt.txt", "spectra of full-scale sines on the model at tt")):
-        record, figures = results[relative]
-        if relative.endswith("model_trim_tt.txt"):
-            result = (f"code {number(figures['model_trim_code'])} on the model against "
-                      f"{number(figures['transistor_trim_code'])} on the transistors, gain error "
-                      f"{signed(figures['model_gain_error_trimmed_pct'])} % after trim")
-            source = "model against transistors"
-        elif relative.endswith("linearity_tt.txt"):
-            result = (f"DNL {number(figures['dnl_min_lsb'])} to {number(figures['dnl_max_lsb'])} LSB, "
-                      f"INL {number(figures['inl_min_lsb'])} to {number(figures['inl_max_lsb'])} LSB, "
-                      f"{number(figures['missing_codes'])} missing codes in "
-                      f"{number(figures['samples'], 8)} samples")
-            source = "model"
-        else:
-            result = (f"SNDR {number(figures['sndr_low_db'])} dB and SFDR "
-                      f"{number(figures['sfdr_low_db'])} dB at {number(figures['tone_low_mhz'])} MHz, "
-                      f"SNDR {number(figures['sndr_high_db'])} dB and SFDR "
-                      f"{number(figures['sfdr_high_db'])} dB at {number(figures['tone_high_mhz'])} MHz")
-            source = "model"
-        rows.append([title, result, source, f"`{relative}`"])
+
+    trim = Record(root / "runs/model_trim_tt.txt")
+    rows.append(["trim search on the model at tt",
+                 f"code {number(trim.figure('model_trim_code'))} on the model against "
+                 f"{number(trim.figure('transistor_trim_code'))} on the transistors, gain error "
+                 f"{signed(trim.figure('model_gain_error_trimmed_pct'))} % after trim",
+                 "model against transistors", "`runs/model_trim_tt.txt`"])
+
+    linear = Record(root / "runs/linearity_tt.txt")
+    rows.append(["full linearity on the model at tt",
+                 f"DNL {number(linear.figure('dnl_min_lsb'))} to "
+                 f"{number(linear.figure('dnl_max_lsb'))} LSB, "
+                 f"INL {number(linear.figure('inl_min_lsb'))} to "
+                 f"{number(linear.figure('inl_max_lsb'))} LSB, "
+                 f"{number(linear.figure('missing_codes'))} missing codes in "
+                 f"{number(linear.figure('samples'), 8)} samples",
+                 "model", "`runs/linearity_tt.txt`"])
+
+    sines = Record(root / "runs/spectrum_tt.txt")
+    tones = [f"SNDR {number(sines.figure(f'sndr_{tone}_db'))} dB and SFDR "
+             f"{number(sines.figure(f'sfdr_{tone}_db'))} dB at "
+             f"{number(sines.figure(f'tone_{tone}_mhz'))} MHz"
+             for tone in ("low", "high")]
+    rows.append(["spectra of full-scale sines on the model at tt", ", ".join(tones), "model",
+                 "`runs/spectrum_tt.txt`"])
     return rows
 
 
