@@ -168,7 +168,8 @@ CURVE_JOBS ?= 2
 datasheet:
 	$(PYTHON) -m auris.datasheet
 
-# copy the tables of a clean-clone CI run into runs/ci (CLONE=its clone, CI_LOG=the output of .ci/run)
+# copy the tables of a clean-clone CI run into runs/ci (CLONE=its clone, CI_LOG=the output of
+# .ci/run followed by a line 'exit STATUS' with its exit status, which must be 0)
 ci-tables:
 	$(PYTHON) -m auris.datasheet ci $(CLONE) $(CI_LOG)
 

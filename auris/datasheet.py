@@ -1122,7 +1122,7 @@ def main(arguments=None):
     curve.add_argument("folder")
     ci = commands.add_parser("ci", help="copy the tables of a clean-clone CI run into runs/ci")
     ci.add_argument("clone", help="the clone that .ci/run ran in")
-    ci.add_argument("log", help="the output of .ci/run")
+    ci.add_argument("log", help="the output of .ci/run, followed by a line 'exit STATUS'")
     options = parser.parse_args(arguments)
     root = pathlib.Path(options.root)
     try:
