@@ -117,7 +117,10 @@ def fit_time_constant(time, output, final):
 def time_constant(path):
     """Time constant of the step testbench's full-scale step in the hold phase, in seconds."""
     data = waveform.read(path, post.STAGE_COLUMNS)
-    start, read_at, final = post.step_hold(data)
+    try:
+        start, read_at, final = post.step_hold(data)
+    except measure.MeasureError as error:
+        raise ModelError(f"{path.name}: {error}") from None
     hold = (data["time"] >= start) & (data["time"] <= read_at)
     return fit_time_constant(data["time"][hold], data["vout"][hold], final)
 

@@ -129,3 +129,10 @@ def test_trim_on_the_model_finds_the_best_code(tmp_path):
     assert result["model_trim_code"] == 21
     assert abs(result["model_gain_error_trimmed_pct"]) < 0.05
     assert result["model_gain_error_untrimmed_pct"] < -0.2
+
+
+def test_time_constant_of_a_short_step_run_names_its_file(tmp_path):
+    from test_post import step_cycles, write_cycles
+    write_cycles(tmp_path / "step.dat", step_cycles(0.4995, 0.5002)[-3:])
+    with pytest.raises(model.ModelError, match="step.dat: 3 complete cycles"):
+        model.time_constant(tmp_path / "step.dat")
