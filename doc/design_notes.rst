@@ -262,8 +262,8 @@ Model testbench at the end of CI
    block runs, and each part warms up for two cycles at the level before its first sample. At
    tt the transistor residues of ``make model`` (``runs/model_tt.txt``) agree with the single
    transient of ``make curves`` (``runs/curves_tt/residue.txt``) within 0.002 mV on every
-   sample, and the testbench took 257 s in the clean-clone CI run of 7fe8b27 and 203 s in that
-   of 2133e59.
+   sample, and the testbench took 257 s in the clean-clone CI run of 7fe8b27 and 215 s in that
+   of ced1a6e.
 
 Trim search measured a code twice
    When the search kept bit 0, the controller measured the code above the one found once more,

@@ -52,7 +52,7 @@ because a static decoder would only add devices to every time step.
 ## Results
 
 Every figure in the first three tables comes from one run of `.ci/run` on a clean clone, with an
-empty HOME, on 8 cores, of revision 2133e59, whose tables are kept in `runs/ci/` (`make
+empty HOME, on 8 cores, of revision ced1a6e, whose tables are kept in `runs/ci/` (`make
 ci-tables`). The commit after it changes only the documents and those tables. ngspice
 simulated the schematic netlists of every cell except `cap_array`, which is the drawn array
 extracted by Magic (`make lvs`) and taken into the stage through the `extracted` key of
@@ -151,13 +151,13 @@ The 10 MS/s stretch row is judged at tt only. `make mc-step` also runs the nomin
 
 ### CI time
 
-That CI run took 1466 s of wall time on 8 cores, within the 30 minutes aimed at. The Python
-packages, the netlists and the drawing, extraction and sign-off of the array took 35 s, the rows
-of the stage 1276 s and its three planted faults 128 s, and the tests 26 s. The largest runs
-were the stage at ss_cold (788 s), tt (732 s), ss_hot (723 s) and ff_hot (699 s), then the
-start-up at ss_cold (330 s). signoff starts the testbenches in the order of the rows, so the
-model testbench starts once the noise runs are done, about 18 minutes in, and runs its eight
-transients side by side (203 s), and the flow takes 163 s beside it. Each run's time is the span
+That CI run took 1334 s of wall time on 8 cores, within the 30 minutes aimed at. The Python
+packages, the netlists and the drawing, extraction and sign-off of the array took 12 s, the rows
+of the stage 1178 s and its three planted faults 120 s, and the tests 23 s. The largest runs
+were the stage at ss_cold (665 s), tt (628 s), ss_hot (617 s) and ff_hot (599 s), then the
+start-up at ss_cold (337 s). signoff starts the testbenches in the order of the rows, so the
+model testbench starts once the noise runs are done, about 16 minutes in, and runs its eight
+transients side by side (215 s), and the flow takes 170 s beside it. Each run's time is the span
 of the file times in its folder under `build/signoff/auris/spec/`.
 
 ## Behavioural model
