@@ -20,9 +20,10 @@ rbias vdd ibias 10meg
 ibiasl vddl ibiasl {ibias}
 rbiasl vddl ibiasl 10meg
 
-* input through 50 ohm per side
-rinp srcp vinp 50
-rinn srcn vinn 50
+* input through 50 ohm per side, or source_ohms
+.param source_ohms=50
+rinp srcp vinp {source_ohms}
+rinn srcn vinn {source_ohms}
 
 * trim code and forced decision
 vtrim4 trim4 0 {vdd*(floor(trimcode/16) - 2*floor(trimcode/32))}
