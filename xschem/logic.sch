@@ -48,8 +48,8 @@ C {lab_pin.sym} 1640 0 0 0 {name=l9 lab=s2b}
 C {lab_pin.sym} 1560 0 0 0 {name=l10 lab=ph2}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 1900 0 0 0 {name=xclkc VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1940 0 0 0 {name=l11 lab=clkc}
-C {lab_pin.sym} 1860 0 0 0 {name=l12 lab=ph1e}
-T {comparator clock, latches on the ph1e fall} 1940 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1860 0 0 0 {name=l12 lab=s1e}
+T {comparator clock, fires only once s1e has opened the summing nodes} 1940 40 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2200 0 0 0 {name=xforce VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 2240 0 0 0 {name=l13 lab=force_off}
 C {lab_pin.sym} 2160 0 0 0 {name=l14 lab=force_d0}
