@@ -95,9 +95,110 @@ def residue_bench(folder, name, skip, count, with_power):
     return figures
 
 
+# Each booster as its opening clock, that clock's complement, the signal it follows and the
+# terminals of the switches it drives, in the names of the switches cell's ports.
+BOOSTERS = {
+    "input_p": ("s1", "s1b", "vinp", [("bsp", "vinp"), ("bfp", "vinp")]),
+    "input_n": ("s1", "s1b", "vinn", [("bsn", "vinn"), ("bfn", "vinn")]),
+    "flip_p": ("s2", "s2b", "outp", [("outp", "bfp")]),
+    "flip_n": ("s2", "s2b", "outn", [("outn", "bfn")]),
+    "reset_out": ("s2b", "s2", "outp", [("outn", "outp")]),
+    "reset_first": ("s2b", "s2", "v1p", [("v1n", "v1p")]),
+}
+
+# stage nets of the switches cell's ports, as the stage testbench names them
+STAGE_NETS = {"vss": None, "vdd": "v(vdd)", "vinp": "v(vinp)", "vinn": "v(vinn)",
+              "outp": "v(voutp)", "outn": "v(voutn)"}
+
+
+def boosted_devices():
+    """Every boosted device and switch as (name, gate, source, drain), in port names."""
+    devices = []
+    for booster, (clock, complement, signal, switched) in BOOSTERS.items():
+        gate, top, bottom, control = (f"{booster}_{node}" for node in ("gate", "top", "bottom", "control"))
+        devices += [
+            (f"{booster}_discharge", complement, "vss", bottom),
+            (f"{booster}_charge", gate, "vdd", top),
+            (f"{booster}_follow", gate, signal, bottom),
+            (f"{booster}_assist", clock, signal, bottom),
+            (f"{booster}_lift", control, top, gate),
+            (f"{booster}_start", clock, bottom, control),
+            (f"{booster}_hold", gate, bottom, control),
+            (f"{booster}_release", clock, "vdd", control),
+            (f"{booster}_drop", control, bottom, gate),
+        ]
+        devices += [(f"{booster}_switch{index}", gate, source, drain)
+                    for index, (source, drain) in enumerate(switched)]
+    return devices
+
+
+def stage_column(node):
+    """Column of the stage testbench's node record that holds a switches-cell node."""
+    if node in STAGE_NETS:
+        return STAGE_NETS[node]
+    if any(node.startswith(booster + "_") for booster in BOOSTERS):
+        return f"v(xdut.xswitches.{node})"
+    return f"v(xdut.{node})"
+
+
+def boost_stress(data):
+    """Largest gate-source or gate-drain voltage of any boosted device, with its device."""
+    zero = np.zeros_like(data["time"])
+    worst, where = -1.0, None
+    for name, gate, source, drain in boosted_devices():
+        values = {node: zero if stage_column(node) is None else data[stage_column(node)]
+                  for node in (gate, source, drain)}
+        peak = max(np.abs(values[gate] - values[source]).max(), np.abs(values[gate] - values[drain]).max())
+        if peak > worst:
+            worst, where = peak, name
+    return worst, where
+
+
+def clock_order(data, supply):
+    """Least time from the fall of s1e to the rise of the comparator clock, over every cycle.
+
+    Also gives both edges of that cycle after the fall of ph1e at the pins.
+    """
+    time, level = data["time"], supply / 2
+    early = measure.falling_edges(time, data["v(ph1e)"], level)
+    opened = measure.falling_edges(time, data["v(xdut.s1e)"], level)
+    fired = measure.falling_edges(time, -data["v(xdut.clkc)"], -level)
+    rows = []
+    for start in early:
+        after_open, after_fire = opened[opened > start], fired[fired > start]
+        if after_open.size and after_fire.size:
+            rows.append((after_fire[0] - after_open[0], after_open[0] - start, after_fire[0] - start))
+    if not rows:
+        raise measure.MeasureError("no cycle with a fall of s1e and a rise of clkc after ph1e")
+    return min(rows)
+
+
+def node_columns():
+    boosted = {stage_column(node) for _, *nodes in boosted_devices() for node in nodes} - {None}
+    return sorted(boosted) + ["v(ph1e)", "v(xdut.s1e)", "v(xdut.clkc)"]
+
+
+def node_figures(data):
+    """Booster stress above the supply, and the order of s1e and the comparator clock."""
+    supply = float(data["v(vdd)"].max())
+    stress, device = boost_stress(data)
+    print(f"stage: largest booster stress {stress:.4f} V at {device} on a {supply:.3f} V supply",
+          file=sys.stderr)
+    lead, opened, fired = clock_order(data, supply)
+    return {
+        "boost_stress_v": stress,
+        "boost_overstress_mv": max(0.0, 1e3 * (stress - supply)),
+        "clkc_after_s1e_ns": 1e9 * lead,
+        "s1e_fall_ns": 1e9 * opened,
+        "clkc_rise_ns": 1e9 * fired,
+    }
+
+
 def stage(folder):
     figures = residue_bench(folder, "stage", STAGE_WARM_UP, STAGE_SAMPLES, with_power=True)
-    return {key: figures[key] for key in ("residue_error_mv", "code_errors", "offset_mv", "power_mw")}
+    result = {key: figures[key] for key in ("residue_error_mv", "code_errors", "offset_mv", "power_mw")}
+    result.update(node_figures(waveform.read(folder / "stage_nodes.dat", node_columns())))
+    return result
 
 
 def ramp(folder):
@@ -179,7 +280,7 @@ def sine(folder):
 
 
 def startup_run(path, limit=STARTUP_CYCLES, tolerance=0.01, confirm=3):
-    """Clock cycles from the supply ramp until the common mode and the residue are right.
+    """Clock cycles from the supply ramp until the common mode, D and the residue are right.
 
     Cycles are numbered from the start of the run, so a cycle whose clocks were still too low
     to sample counts as a wrong one. The testbench stops once its last `confirm` cycles are
@@ -195,12 +296,15 @@ def startup_run(path, limit=STARTUP_CYCLES, tolerance=0.01, confirm=3):
     if last > limit or len(np.unique(numbers)) != len(numbers):
         raise measure.MeasureError(f"{path.name}: the cycles run to {last}, at most {limit} expected")
 
-    # judge every cycle against the last one, and ask for a few right cycles at the end
+    # judge every cycle against 2 vin - D vref, and ask for a few right cycles at the end
+    # A stage that powers up into a steady wrong state repeats its residue every cycle, so
+    # agreement between cycles proves nothing.
     vocm = np.interp(cycles["read_at"], data["time"], data["vocm"])
     vcm = np.interp(cycles["read_at"], data["time"], data["v(vcm)"])
-    right = (np.abs(vocm - vcm) < tolerance) & (
-        np.abs(cycles["vout"] - cycles["vout"][-1]) < measure.RESIDUE_BUDGET)
-    right &= np.isfinite(cycles["decision"])
+    defined = np.isfinite(cycles["decision"])
+    ideal = 2 * cycles["vin"] - np.where(defined, cycles["decision"], 0) * cycles["vref"]
+    right = (np.abs(vocm - vcm) < tolerance) & (np.abs(cycles["vout"] - ideal) < measure.RESIDUE_BUDGET)
+    right &= defined
     judged = np.zeros(last, dtype=bool)
     judged[numbers - 1] = right
     if not judged[-confirm:].all():

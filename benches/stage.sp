@@ -21,6 +21,17 @@ vvddl vddl 0 {vdd}
 
 .tran 0.1n {tstop} 0 2n
 
+* booster nodes and both comparator clock edges
+.save v(xdut.bfn) v(xdut.bfp) v(xdut.bsn) v(xdut.bsp)
+.save v(xdut.s1) v(xdut.s1b) v(xdut.s2) v(xdut.s2b)
+.save v(xdut.v1n) v(xdut.v1p) v(xdut.xswitches.flip_n_bottom) v(xdut.xswitches.flip_n_control)
+.save v(xdut.xswitches.flip_n_gate) v(xdut.xswitches.flip_n_top) v(xdut.xswitches.flip_p_bottom) v(xdut.xswitches.flip_p_control)
+.save v(xdut.xswitches.flip_p_gate) v(xdut.xswitches.flip_p_top) v(xdut.xswitches.input_n_bottom) v(xdut.xswitches.input_n_control)
+.save v(xdut.xswitches.input_n_gate) v(xdut.xswitches.input_n_top) v(xdut.xswitches.input_p_bottom) v(xdut.xswitches.input_p_control)
+.save v(xdut.xswitches.input_p_gate) v(xdut.xswitches.input_p_top) v(xdut.xswitches.reset_first_bottom) v(xdut.xswitches.reset_first_control)
+.save v(xdut.xswitches.reset_first_gate) v(xdut.xswitches.reset_first_top) v(xdut.xswitches.reset_out_bottom) v(xdut.xswitches.reset_out_control)
+.save v(xdut.xswitches.reset_out_gate) v(xdut.xswitches.reset_out_top) v(xdut.s1e) v(xdut.clkc)
+
 .control
 * The stage has floating summing, bridge and CMFB nodes, so gmin and source stepping often
 * fail. Go straight to a transient operating point with 1 ns steps and the clocks still.
@@ -31,5 +42,8 @@ optran 0 0 0 1n 0.3u 0
 run
 set pins = stage.dat
 .include pins.spice
+
+* booster nodes and clock edges for the stress and order figures
+wrdata stage_nodes.dat v(vdd) v(vinp) v(vinn) v(voutp) v(voutn) v(ph1e) v(xdut.bfn) v(xdut.bfp) v(xdut.bsn) v(xdut.bsp) v(xdut.s1) v(xdut.s1b) v(xdut.s2) v(xdut.s2b) v(xdut.v1n) v(xdut.v1p) v(xdut.xswitches.flip_n_bottom) v(xdut.xswitches.flip_n_control) v(xdut.xswitches.flip_n_gate) v(xdut.xswitches.flip_n_top) v(xdut.xswitches.flip_p_bottom) v(xdut.xswitches.flip_p_control) v(xdut.xswitches.flip_p_gate) v(xdut.xswitches.flip_p_top) v(xdut.xswitches.input_n_bottom) v(xdut.xswitches.input_n_control) v(xdut.xswitches.input_n_gate) v(xdut.xswitches.input_n_top) v(xdut.xswitches.input_p_bottom) v(xdut.xswitches.input_p_control) v(xdut.xswitches.input_p_gate) v(xdut.xswitches.input_p_top) v(xdut.xswitches.reset_first_bottom) v(xdut.xswitches.reset_first_control) v(xdut.xswitches.reset_first_gate) v(xdut.xswitches.reset_first_top) v(xdut.xswitches.reset_out_bottom) v(xdut.xswitches.reset_out_control) v(xdut.xswitches.reset_out_gate) v(xdut.xswitches.reset_out_top) v(xdut.s1e) v(xdut.clkc)
 .endc
 .end

@@ -36,7 +36,7 @@ shold_out xdut.cm2 hold release 0 hold_switch
 .control
 * Each cycle pauses 2 ns before ph2e falls, where the breakpoint of that fall bounds the last
 * step, and is judged there as the script does: output common mode within 10 mV of vcm, D
-* defined, and the residue within the 1.95 mV budget of the latest cycle.
+* defined, and the residue within the 1.95 mV budget of 2 vin - D vref at the pins.
 let charged = 0
 foreach start low high
 
@@ -44,8 +44,6 @@ foreach start low high
   alterparam control_high=$&charged
   reset
   let cycle = 1
-  let older = 0
-  let old = 0
   let rightolder = 0
   let rightold = 0
   let tstop = cycles*tsample
@@ -63,9 +61,10 @@ foreach start low high
     let minus = v(dm)[last]/supply
     let defined = ((plus lt 0.2) or (plus gt 0.8)) and ((minus lt 0.2) or (minus gt 0.8))
     let defined = defined and ((plus lt 0.2) or (minus lt 0.2))
-    let right = (abs(common) lt 10e-3) and defined
-    let settled = (abs(old - now) lt 1.95e-3) and (abs(older - now) lt 1.95e-3)
-    if right and rightold and rightolder and settled
+    let decision = (plus gt 0.8) - (minus gt 0.8)
+    let ideal = 2*(v(vinp)[last] - v(vinn)[last]) - decision*(v(refp)[last] - v(refn)[last])
+    let right = (abs(common) lt 10e-3) and defined and (abs(now - ideal) lt 1.95e-3)
+    if right and rightold and rightolder
       break
     end
     if cycle >= cycles
@@ -73,8 +72,6 @@ foreach start low high
     end
     let rightolder = rightold
     let rightold = right
-    let older = old
-    let old = now
     let cycle = cycle + 1
     let pause = cycle*tsample - 7.5n
     delete all

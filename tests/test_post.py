@@ -83,16 +83,89 @@ def test_ramp_with_the_full_ramp_fails(tmp_path):
         post.ramp(tmp_path)
 
 
+def stage_nodes(peaks=(), edges=((94.5, 95.0, 95.3),), supply=SUPPLY):
+    """Stage node record: every node at 0 V except the supply, given peaks and clock edges.
+
+    A peak is (column, volts), held for 1 ns in the middle of the record. An edge is the fall
+    of ph1e, the fall of s1e and the rise of clkc of one cycle, in ns.
+    """
+    time = np.arange(0, 200.0 * len(edges), 0.05) * 1e-9
+    data = {name: np.zeros_like(time) for name in post.node_columns()}
+    data["v(vdd)"] = supply * np.ones_like(time)
+    for column, volts in peaks:
+        data[column] = np.where(np.abs(time - 50e-9) < 0.5e-9, volts, data[column])
+    high = lambda start, stop: np.where((time >= start * 1e-9) & (time < stop * 1e-9), supply, 0.0)
+    for cycle, (early, opened, fired) in enumerate(edges):
+        offset = 200.0 * cycle
+        data["v(ph1e)"] = data["v(ph1e)"] + high(offset, offset + early)
+        data["v(xdut.s1e)"] = data["v(xdut.s1e)"] + high(offset + 0.3, offset + opened)
+        data["v(xdut.clkc)"] = data["v(xdut.clkc)"] + high(offset + fired, offset + 190)
+    return dict(data, time=time)
+
+
+def write_stage_nodes(path, data):
+    names = ["time"] + post.node_columns()
+    np.savetxt(path, np.column_stack([data[name] for name in names]), header=" ".join(names), comments="")
+
+
 def test_stage_gives_residue_offset_and_power(tmp_path):
     errors = [0.0] * post.STAGE_SAMPLES
     errors[0], errors[9] = -0.7e-3, 0.3e-3
     write_cycles(tmp_path / "stage.dat", ramp_cycles(post.STAGE_WARM_UP, errors, offset=-2e-3))
     add_power(tmp_path / "stage.dat")
+    write_stage_nodes(tmp_path / "stage_nodes.dat", stage_nodes())
     figures = post.stage(tmp_path)
     assert figures["residue_error_mv"] == pytest.approx(0.7 - 0.4 / 32, abs=1e-6)
     assert figures["offset_mv"] == pytest.approx(-2.0 - 0.4 / 32, abs=1e-6)
     assert figures["code_errors"] == 0
     assert figures["power_mw"] == pytest.approx(0.53, rel=1e-3)
+    assert figures["boost_overstress_mv"] == 0
+
+
+def test_stage_without_its_node_record_fails(tmp_path):
+    write_cycles(tmp_path / "stage.dat", ramp_cycles(post.STAGE_WARM_UP, [0.0] * post.STAGE_SAMPLES))
+    add_power(tmp_path / "stage.dat")
+    with pytest.raises(waveform.WaveformError, match="no such waveform"):
+        post.stage(tmp_path)
+
+
+def test_booster_list_holds_every_device_of_the_switch_bench():
+    devices = {name: (gate, source, drain) for name, gate, source, drain in post.boosted_devices()}
+    assert len(devices) == 6 * 9 + 8
+    assert devices["input_p_discharge"] == ("s1b", "vss", "input_p_bottom")
+    assert devices["reset_out_assist"] == ("s2b", "outp", "reset_out_bottom")
+    assert devices["flip_n_switch0"] == ("flip_n_gate", "outn", "bfn")
+    assert post.stage_column("outn") == "v(voutn)"
+    assert post.stage_column("bfn") == "v(xdut.bfn)"
+    assert post.stage_column("flip_n_gate") == "v(xdut.xswitches.flip_n_gate)"
+
+
+@pytest.mark.parametrize("first, second", [(1.25, 1.35), (1.35, 1.25)])
+def test_booster_stress_takes_the_worse_device_in_both_orders(first, second):
+    # each control node first meets its booster's lift device
+    peaks = [("v(xdut.xswitches.input_p_control)", first),
+             ("v(xdut.xswitches.flip_n_control)", second)]
+    stress, device = post.boost_stress(stage_nodes(peaks))
+    assert stress == pytest.approx(max(first, second))
+    assert device == ("input_p_lift" if first > second else "flip_n_lift")
+
+
+@pytest.mark.parametrize("peak, expected", [(1.25, 50.0), (1.1, 0.0)])
+def test_booster_overstress_is_above_the_supply_and_never_negative(peak, expected):
+    figures = post.node_figures(stage_nodes([("v(xdut.xswitches.reset_first_control)", peak)]))
+    assert figures["boost_overstress_mv"] == pytest.approx(expected, abs=1e-9)
+
+
+def test_clock_order_takes_the_least_lead_of_every_cycle():
+    figures = post.node_figures(stage_nodes(edges=((94.5, 95.0, 95.3), (94.5, 95.1, 95.2))))
+    assert figures["clkc_after_s1e_ns"] == pytest.approx(0.1, abs=0.06)
+    assert figures["s1e_fall_ns"] == pytest.approx(0.6, abs=0.06)
+    assert figures["clkc_rise_ns"] == pytest.approx(0.7, abs=0.06)
+
+
+def test_comparator_clock_before_s1e_gives_a_negative_lead():
+    figures = post.node_figures(stage_nodes(edges=((94.5, 95.3, 95.0),)))
+    assert figures["clkc_after_s1e_ns"] == pytest.approx(-0.3, abs=0.06)
 
 
 def test_stage_without_its_power_fails(tmp_path):
@@ -193,6 +266,26 @@ def test_startup_that_never_settles_counts_above_the_limit(tmp_path):
     figures = post.startup(tmp_path)
     assert figures["startup_cycles"] == post.STARTUP_CYCLES + 1
     assert figures["startup_cycles_low"] == 1
+
+
+def test_startup_steady_but_wrong_residue_never_starts(tmp_path):
+    # the same residue every cycle, 5 mV from 2 vin - D vref
+    steady = [(200e-9, 0.3, 0.105, 1, 0.604)] * post.STARTUP_CYCLES
+    write_startup(tmp_path, steady, startup_cycles(1))
+    assert post.startup(tmp_path)["startup_cycles"] == post.STARTUP_CYCLES + 1
+
+
+def test_startup_residue_with_the_decision_added_never_starts(tmp_path):
+    swapped = [(200e-9, 0.3, 1.1, 1, 0.604)] * post.STARTUP_CYCLES
+    write_startup(tmp_path, startup_cycles(1), swapped)
+    assert post.startup(tmp_path)["startup_cycles_high"] == post.STARTUP_CYCLES + 1
+
+
+@pytest.mark.parametrize("error, expected", [(1.5e-3, 1), (-1.5e-3, 1), (2.5e-3, 13), (-2.5e-3, 13)])
+def test_startup_residue_budget_is_1_95_mv(tmp_path, error, expected):
+    cycles = [(200e-9, 0.3, 0.1 + error, 1, 0.604)] * post.STARTUP_CYCLES
+    write_startup(tmp_path, cycles, startup_cycles(1))
+    assert post.startup(tmp_path)["startup_cycles"] == expected
 
 
 def test_startup_stopped_before_three_right_cycles_fails(tmp_path):
