@@ -3,8 +3,11 @@ Design review
 
 The plan of AURIS was reviewed before any design work by reviewers who had no part in it. They
 worked concrete cases through the plan by hand and reported only faults that they could show.
-Every fault below was fixed in the plan, and no requirement was eased. The last column names the
-bench, row or recorded run of this project that covers the fix, or says that none does yet.
+Every fault below was fixed in the plan, and no requirement was eased. Findings 13 to 25 come
+from the same kind of review of the first working circuit and the revised plan, and findings 26
+to 28 from a review of the signed-off stage, fixed in the circuit and its benches. The last column
+names the bench, row or recorded run of this project that covers the fix, or says that none does
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -189,3 +192,29 @@ bench, row or recorded run of this project that covers the fix, or says that non
      - minor
      - Load budget of 1.6 pF, GBW target recomputed for both rates.
      - ``step`` rows at 5 and 10 MS/s with ``load_stage``, which holds the trim units.
+   * - 26
+     - The start-up bench called a cycle right when its residue agreed with the last cycle, so a
+       stage that powers up into a steady wrong state (starved bias, a control node near a rail)
+       repeated its wrong residue and passed.
+     - serious
+     - A cycle is right only when the residue lies within 1.95 mV of 2 Vin - D Vref, with Vin
+       and Vref read at the pins, besides the output common mode and a defined D.
+     - ``startup`` row at every corner, and ``tests/test_post.py``, whose steady but wrong record
+       counts as not started.
+   * - 27
+     - The comparator clock was one inverter from ph1e and s1e a two-stage buffer from it, so
+       nothing made the summing-node switches open before the comparators fired, and their
+       kickback could be sampled onto Cs.
+     - minor
+     - The comparator clock is taken from s1e.
+     - ``comparator_clock_order`` row at every corner (clkc rises after s1e falls), and
+       ``runs/source_200_ohm_tt.txt``, the stage with 200 ohm per side at the input before and
+       after.
+   * - 28
+     - The booster stress was measured only outside CI, on a switch bench with ideal terminals,
+       10 mV inside its allowance at ff and -40 C.
+     - minor
+     - The stage bench prints the largest gate-source and gate-drain voltage of every boosted
+       device over its run, less the supply.
+     - ``boost_overstress`` row (at most 100 mV) at every corner, and the stage at ff, 1.32 V and
+       -40 C in ``runs/crossings.txt``.
