@@ -46,11 +46,13 @@ stimulus:
 
 # print D and the residue of every sample after the figures
 stage: netlists lvs
+	@echo "make stage: the stage testbench at $(CORNER), one ngspice run of about 12 minutes, then its samples"
 	$(SIM) stage --corner $(CORNER) --out $(RUNS).stage.$(CORNER)
 	cat $(RUNS).stage.$(CORNER)/spec/stage/$(CORNER)/stage_samples.txt
 
 # every corner in one call, so the array is matched and extracted once
 corners: netlists lvs
+	@echo "make corners: the stage testbench at $(CORNERS) side by side, about 12 minutes on four free cores"
 	$(SIM) stage --corner $(subst $(space),$(comma),$(CORNERS)) -j $(JOBS) --out $(RUNS).corners
 	@for corner in $(CORNERS); do \
 	  echo "stage at $$corner"; \
@@ -61,6 +63,7 @@ corners: netlists lvs
 mc: mc-trim mc-step mc-array
 
 mc-trim: netlists lvs
+	@echo "make mc-trim: the production trim at tt on $(SEEDS) draws (about 5 minutes on 8 cores), then the stage on the first draw (about 12 minutes)"
 	{ echo "make mc SEEDS=$(SEEDS): the production trim at tt on $(SEEDS) mismatch draws, extracted array and schematic cells"; \
 	  $(SIM) trim --corner tt --samples $(SEEDS) -j $(JOBS) --out $(RUNS).mc; } | tee runs/mc_trim_tt.txt
 	{ echo "make mc: the stage at tt on mismatch draw 1 of the trim runs, extracted array and schematic cells"; \
@@ -68,12 +71,14 @@ mc-trim: netlists lvs
 	  cat build/mc/stage_seed_1/stage_samples.txt; } | tee runs/stage_seed_1_tt.txt
 
 mc-step: netlists lvs
+	@echo "make mc-step: the step testbench at tt and ss_hot on $(SEEDS) draws, at 5 and 10 MS/s, about 2 minutes a run and 10 minutes on 8 cores"
 	{ echo "make mc SEEDS=$(SEEDS): the step bench at tt and ss_hot on $(SEEDS) mismatch draws, extracted array and schematic cells"; \
 	  signoff sim benches/records.toml step --corner tt,ss_hot --samples $(SEEDS) -j $(JOBS) \
 	  --out $(RUNS).mc_step; } | tee runs/mc_step.txt
 
 ARRAY_FIGURES := trim_step_pct trim_down_pct trim_up_pct gain_window_low_pct gain_window_high_pct
 mc-array: netlists lvs
+	@echo "make mc-array: the array testbench at ss_cold and ff_hot on $(SEEDS) draws, about 35 s a run"
 	{ echo "make mc SEEDS=$(SEEDS): the array bench at ss_cold and ff_hot on $(SEEDS) mismatch draws, extracted array and schematic cells"; \
 	  signoff sim benches/records.toml array --corner ss_cold --samples $(SEEDS) -j $(JOBS) \
 	  --at loop_gain=$(LOOP_GAIN_SS_COLD) --out $(RUNS).mc_array_ss_cold && \
