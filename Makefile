@@ -140,6 +140,9 @@ signoff: netlists lvs
 # drawn array
 ARRAY_GDS := build/layout/cap_array.gds
 
+# drawn comparator
+COMPARATOR_GDS := build/layout/comparator.gds
+
 .PHONY: layout lvs pex
 
 # draw, then the own checks of LU.b and of the wide-line spacing
@@ -150,10 +153,23 @@ layout: $(ARRAY_GDS)
 $(ARRAY_GDS): layout/cap_array.py xschem/cap_array.py
 	$(PYTHON_EXE) layout/cap_array.py
 
+layout: $(COMPARATOR_GDS)
+	$(PYTHON_EXE) layout/rules/latchup.py $(COMPARATOR_GDS) comparator
+	$(PYTHON_EXE) layout/rules/wide_space.py $(COMPARATOR_GDS) comparator
+
+$(COMPARATOR_GDS): layout/comparator.py
+	$(PYTHON_EXE) layout/comparator.py
+
 # match and extract once, then the report of coupling, asymmetry and bridge wiring
 lvs: netlists layout
 	signoff extract signoff/cap_array.toml cap_array
 	$(PYTHON) layout/report.py build/extracted/cap_array.spice
+
+lvs: lvs-comparator
+
+.PHONY: lvs-comparator
+lvs-comparator: netlists layout
+	signoff extract signoff/subadc.toml comparator
 
 # the stage takes this extraction through the extracted key of signoff/auris.toml
 pex: lvs
