@@ -156,6 +156,12 @@ square(CONT, 0, TAIL_Y - 0.45, 0.16)
 via(0, TAIL_Y - 0.45, 0, 1)
 via(0, TAIL_Y + 0.4, 0, 2)
 
+# Shield the input tracks from the clock track below. Magic counts Metal2 fringe over several um,
+# and without it clk reached inp with 0.1 fF and inn with almost nothing.
+hline(METAL2, -3.5, 3.5, TAIL_Y + 1.4)
+for x in mirrored(0.51):
+    via(x, TAIL_Y + 1.4, 0, 1)
+
 # Input pairs, each as one row ABBA. The signal pair has inp outside and the threshold pair has
 # thp outside, so every branch holds one outer and one inner unit.
 # The threshold row is the signal row turned by 180 degrees with left and right exchanged, which
