@@ -99,6 +99,43 @@ Vectors lost between transients
    ngspice drops a vector made after a transient at the next transient, so the comparator
    testbench makes every result it keeps before the first ``tran``.
 
+Comparator layout
+-----------------
+
+These figures come from the ``comparator_alone`` testbench at tt on the extracted cell.
+
+Thin PMOS under the vdd tap
+   LVS found three PMOS devices 30 nm wide with both terminals on vdd. The N+ tap under the
+   core's vdd rail was drawn at fixed coordinates, and after the rows moved it overlapped the
+   PMOS select and the ends of the PMOS gates. The tap is now placed from the rail and clears
+   the PMOS select by 0.25 um.
+
+Threshold error from the branch wiring
+   The first extracted cell tripped 6.0 mV above +Vref/4, against 2.2 mV for the schematic. The
+   left branch carried about 0.3 fF more wiring than the right, and deleting only the branch
+   couplings to the input gates from the netlist moved the threshold by 6 mV, which is about
+   16 mV for each fF of imbalance. The threshold row is now the signal row turned by 180
+   degrees with left and right exchanged, and the branch, latch and output tracks change places
+   at the axis. The error is now 3.4 mV. The 0.18 fF that is left comes from the latch NMOS
+   row, where the left sources are the outer stripes of the row.
+
+Clock coupled to inp through Metal2 fringe
+   Magic counts Metal2 fringe over several um. The clock track under the tail device put 0.1 fF
+   on the lowest input track (inp) and almost none on inn. A vss line across the tail device now
+   shields the input tracks, and clk reaches inp with 11 aF and inn with 6 aF.
+
+Notches and small pads in the first drawing
+   Via pads of 0.29 um on 0.2 um tracks left Metal2 notches under 0.21 um, single pads fell
+   below the minimum areas of Metal1 to Metal3, and the shared latch gates narrowed from 0.3 um
+   to 0.2 um below the contact (Gat.b). The tracks are now 0.29 um wide with square ends, the
+   pads between vias are 0.29 um by 0.5 um, and the NMOS gate length runs up to the contact.
+
+Select and grid errors
+   Separate PMOS cells left pSD gaps under 0.31 um, the tap contacts missed their 0.07 um
+   enclosure at the ends, and a via on an inverter input sat off the 5 nm grid. One pSD now
+   covers the PMOS row, the tap contacts are counted with their enclosure, and every coordinate
+   lies on the 5 nm grid.
+
 Stage
 -----
 

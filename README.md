@@ -285,7 +285,7 @@ Run the tests:
 | `model/` | the behavioural model `auris_model` and the ideal back end, real-number SystemVerilog |
 | `rtl/` | `auris_ctrl`, the trim search and decision registers in SystemVerilog |
 | `flow/` | the stock flow's configuration, constraints and track settings for `auris_ctrl` |
-| `layout/` | `cap_array.py`, the KLayout script of the drawn array, `report.py` on its extraction, and `rules/` with the own checks of LU.b and the wide-line spacing |
+| `layout/` | `cap_array.py` and `comparator.py`, the KLayout scripts of the drawn array and comparator, `report.py` on the array's extraction, and `rules/` with the own checks of LU.b and the wide-line spacing |
 | `benches/` | ngspice testbenches and their stimulus (`stimulus.py` types out the `input_*` and `clocks_step` files), and the configurations of the recorded runs (`crossings.toml`, `records.toml`) |
 | `auris/` | measurement code: residue, offset, gain, settling, power, start-up, the production trim, the model, logic and flow testbenches, converter figures, the datasheet generator and tables of recorded runs |
 | `tests/` | pytest tests, with their own cases in `tests/cases/` and the planted faults in `tests/faults/` |
@@ -298,8 +298,8 @@ Run the tests:
 | target | what it does |
 |---|---|
 | `make netlists` | netlists every leaf with xschem into `build/xschem/` |
-| `make layout` | draws `build/layout/cap_array.gds` and runs the own checks of LU.b and the wide-line spacing on it |
-| `make lvs` | `signoff extract`, the LVS match and the extraction into `build/extracted/cap_array.spice`, then `layout/report.py` |
+| `make layout` | draws `build/layout/cap_array.gds` and `build/layout/comparator.gds` and runs the own checks of LU.b and the wide-line spacing on each |
+| `make lvs` | `signoff extract`, the LVS match and the extraction into `build/extracted/cap_array.spice` and `build/extracted/comparator.spice`, then `layout/report.py` on the array |
 | `make pex` | the same, then validates `signoff/auris.toml`, which takes that extraction through its `extracted` key |
 | `make stage CORNER=tt` | the stage on full-scale steps up and down and a 32-sample ramp at 5 MS/s |
 | `make corners` | the same at every corner, in one `signoff sim` call after one extraction |
