@@ -116,8 +116,10 @@ Threshold error from the branch wiring
    couplings to the input gates from the netlist moved the threshold by 6 mV, which is about
    16 mV for each fF of imbalance. The threshold row is now the signal row turned by 180
    degrees with left and right exchanged, and the branch, latch and output tracks change places
-   at the axis. The error is now 3.4 mV. The 0.18 fF that is left comes from the latch NMOS
-   row, where the left sources are the outer stripes of the row.
+   at the axis, which left 0.18 fF and 3.4 mV. The rest came from the latch NMOS row, where the
+   left sources sat on the outer stripes of the row and the right sources between the inner
+   units. Every latch NMOS now has its source on its outer stripe, the branches differ by
+   0.03 fF, and the error is 0.5 mV.
 
 Clock coupled to inp through Metal2 fringe
    Magic counts Metal2 fringe over several um. The clock track under the tail device put 0.1 fF

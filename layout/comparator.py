@@ -205,15 +205,13 @@ branch = crossed("left", "right", *BRANCH_TRACKS, first_reach=BRANCH_X + 0.145)
 via(-BRANCH_X, branch("left", -1), 1, 2)
 via(BRANCH_X, branch("right", 1), 1, 2)
 
-# latch NMOS, E F F E, sources down to the branch tracks
-n_tracks = crossed("outp", "outn", LATCH_N_Y + 0.22, LATCH_N_Y + 0.78)
+# Latch NMOS, E F F E, each source on the outer stripe of its unit and down to the branch tracks.
+# With the F sources inside, the left branch carried 0.18 fF more than the right.
+n_tracks = crossed("outn", "outp", LATCH_N_Y + 0.22, LATCH_N_Y + 0.78)
 for index, x in enumerate(LATCH_COLUMNS):
     left_stripe, right_stripe = mos("nmos", x, LATCH_N_Y, 1, 0.3)
-    outer_stripe, inner_stripe = (left_stripe, right_stripe) if x < 0 else (right_stripe, left_stripe)
-    if index in (0, 3):
-        source, drain, source_net, drain_net = outer_stripe, inner_stripe, "left", "outn"
-    else:
-        source, drain, source_net, drain_net = inner_stripe, outer_stripe, "right", "outp"
+    source, drain = (left_stripe, right_stripe) if x < 0 else (right_stripe, left_stripe)
+    source_net, drain_net = ("left", "outn") if index in (0, 3) else ("right", "outp")
     vline(METAL1, source, branch(source_net, x), LATCH_N_Y + 0.5, 0.16)
     via(source, branch(source_net, x), 0, 1)
     via(drain, n_tracks(drain_net, x), 0, 1)
