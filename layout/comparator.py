@@ -175,23 +175,27 @@ for y, outer, inner, outer_drain, inner_drain, below in (
     tracks = {"tail": middle - 0.6 * side, outer_drain: middle, inner_drain: middle + 0.6 * side}
     pad = y - PAD_OFFSET if below else y + 2 + PAD_OFFSET
     far = pad - 0.6 * side
+
+    # Gate tracks change places at the axis, so that inp and inn each run half their length
+    # beside the tail track. With inn alone beside it, inn took 0.64 fF from the tail and inp
+    # 0.15 fF. The mapping keeps the threshold row the signal row's image.
+    if below:
+        level = crossed(inner, outer, far, pad, reach=2.99)
+    else:
+        level = crossed(inner, outer, pad, far, reach=2.99)
+    label(METAL2, outer, -2.4, level(outer, -1))
+    label(METAL2, inner, -2.4, level(inner, -1))
     for index, x in enumerate(INPUT_COLUMNS):
         left_stripe, right_stripe = mos("nmos", x, y, 2, 0.5)
         near_stripe, far_stripe = (right_stripe, left_stripe) if x < 0 else (left_stripe, right_stripe)
         via(near_stripe, tracks["tail"], 0, 1)
         via(far_stripe, tracks[outer_drain if index in (0, 3) else inner_drain], 0, 1)
 
-        # gate contact, the outer unit through a stub to the farther track
+        # gate contact, with a stub where its track is the farther one
         gate_pad(x, pad, y if below else y + 2, 0.5)
-        if index in (0, 3):
-            vline(METAL1, x, pad, far, 0.16)
-            via(x, far, 0, 1)
-        else:
-            via(x, pad, 0, 1)
-    hline(METAL2, -2.99, 2.99, pad)
-    hline(METAL2, -2.99, 2.99, far)
-    label(METAL2, inner, -2.4, pad)
-    label(METAL2, outer, -2.4, far)
+        track = level(outer if index in (0, 3) else inner, x)
+        vline(METAL1, x, pad, track, 0.16)
+        via(x, track, 0, 1)
     hline(METAL2, -2.99, 2.99, tracks["tail"])
     hline(METAL2, -BRANCH_X - 0.145, 2.99, tracks["left"])
     hline(METAL2, -2.99, BRANCH_X + 0.145, tracks["right"])
