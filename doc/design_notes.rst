@@ -115,11 +115,16 @@ Threshold error from the branch wiring
    left branch carried about 0.3 fF more wiring than the right, and deleting only the branch
    couplings to the input gates from the netlist moved the threshold by 6 mV, which is about
    16 mV for each fF of imbalance. The threshold row is now the signal row turned by 180
-   degrees with left and right exchanged, and the branch, latch and output tracks change places
-   at the axis, which left 0.18 fF and 3.4 mV. The rest came from the latch NMOS row, where the
-   left sources sat on the outer stripes of the row and the right sources between the inner
-   units. Every latch NMOS now has its source on its outer stripe, the branches differ by
-   0.03 fF, and the error is 0.5 mV.
+   degrees with left and right exchanged, the branch, latch and output tracks change places at
+   the axis, and every latch NMOS has its source on the outer stripe of its unit.
+
+Tail kickback on the inner gate tracks
+   With inn and thn on the gate tracks beside the tail tracks, inn took 0.64 fF from the tail
+   and inp 0.15 fF. In the stage's comparator testbench, where the inputs and taps are not ideal
+   sources, both thresholds moved by about -7.7 mV on the mean of 20 samples, against -3.2 mV
+   for the cell alone. The gate tracks now change places at the axis too, and the stage's
+   nominal thresholds are -2.3 mV (high) and -3.6 mV (low), against +2.3 mV and -2.2 mV for the
+   schematic.
 
 Clock coupled to inp through Metal2 fringe
    Magic counts Metal2 fringe over several um. The clock track under the tail device put 0.1 fF
@@ -339,6 +344,12 @@ Trim switches at ss_cold
    The static trim TGs are 181 kohm at ss_cold (``runs/switch_corners.txt``), which puts a lag of
    about 3.6 ns on each 20 fF trim unit against 1.9 ns on Cs. Their share of the tracking error
    is small at the sine figures above, and no budget is set for them.
+
+Comparator latch pairs in one row
+   The latch pairs are common-centroid in one row each (E F F E and G H H G), and such a row is
+   not its own image with left and right exchanged. The extracted branches differ by 0.14 fF and
+   the outputs by 0.12 fF, and the cell alone trips at -1.4 mV at tt against +2.2 mV for the
+   schematic. A cross-quad of each pair over two rows would remove the difference.
 
 A0 margin at tt
    The OTA's DC gain is 75.9 dB against the 75 dB of its budget, limited by the sink's output

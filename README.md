@@ -119,6 +119,18 @@ worst wide-line margin of 0.36 um on Metal5.
 
 ![Layout of the capacitor array](doc/cap_array_layout.png)
 
+The drawn comparator (`layout/comparator.py`) has no DRC error and matches its schematic in LVS,
+with its SR latch placed from the kit's standard-cell GDS. It is 12.4 um by 22.6 um (280 um2).
+Its figures come from runs outside CI on the extracted cell. Alone against ideal taps, on 20
+mismatch samples, the threshold error lies between -19.9 and +17.5 mV at 3 sigma at tt and
+between -18.3 and +16.2 mV at ss_cold, and 1 mV of overdrive is decided within 1.08 ns at
+ss_cold (`signoff sim signoff/subadc.toml comparator_alone --corner tt,ss_cold --samples 20`).
+In the stage's comparator testbench at tt the thresholds lie between -32.7 and +21.0 mV (high)
+and between -38.6 and +26.1 mV (low) at 3 sigma. The ladder in `signoff/subadc.toml` has no
+layout yet, so its DRC, LVS and extraction items fail.
+
+![Layout of the comparator](doc/comparator_layout.png)
+
 ### Runs recorded outside CI
 
 Each file under `runs/` names the command that made it on its first lines. The trim, mismatch,
