@@ -141,13 +141,14 @@ def mirrored(x):
     return (-x, x)
 
 
-# substrate tie and vss rail
+# tie the substrate under the vss rail
+print("comparator: placing the kit's devices, one PCell at a time")
 tap = pcell("ptap1", w=2 * (HALF_WIDTH - 0.1) * 1e-6, l=0.78e-6)
 place(tap, -HALF_WIDTH + 0.1, 0.01)
 box(METAL1, -HALF_WIDTH, 0, HALF_WIDTH, 0.8)
 label(METAL1, "vss", 0, 0.4)
 
-# tail, two fingers about the axis
+# draw the tail as two fingers about the axis
 mos("nmos", -0.255, TAIL_Y, 4, 0.13, fingers=2)
 for x in mirrored(0.51):
     vline(METAL1, x, 0.8, TAIL_Y + 0.5, 0.16)
@@ -191,7 +192,7 @@ for y, outer, inner, outer_drain, inner_drain, below in (
         via(near_stripe, tracks["tail"], 0, 1)
         via(far_stripe, tracks[outer_drain if index in (0, 3) else inner_drain], 0, 1)
 
-        # gate contact, with a stub where its track is the farther one
+        # contact the gate, with a stub where its track is the farther one
         gate_pad(x, pad, y if below else y + 2, 0.5)
         track = level(outer if index in (0, 3) else inner, x)
         vline(METAL1, x, pad, track, 0.16)
@@ -204,7 +205,7 @@ for y, outer, inner, outer_drain, inner_drain, below in (
     via(BRANCH_X, tracks["right"], 1, 2)
 vline(METAL3, 0, TAIL_Y + 0.4, THRESHOLD_Y + 1.6)
 
-# branch tracks under the latch
+# cross the branch tracks under the latch
 branch = crossed("left", "right", *BRANCH_TRACKS, first_reach=BRANCH_X + 0.145)
 via(-BRANCH_X, branch("left", -1), 1, 2)
 via(BRANCH_X, branch("right", 1), 1, 2)
@@ -220,7 +221,7 @@ for index, x in enumerate(LATCH_COLUMNS):
     via(source, branch(source_net, x), 0, 1)
     via(drain, n_tracks(drain_net, x), 0, 1)
 
-# latch PMOS, G H H G, each gate shared with the NMOS below it
+# place the latch PMOS, G H H G, each gate shared with the NMOS below it
 p_tracks = crossed("outn", "outp", LATCH_P_Y + 0.22, LATCH_P_Y + 0.78, first_reach=RESET_OUTPUT + 0.145)
 gate_y = LATCH_N_Y + 1 + PAD_OFFSET
 gates = crossed("outp", "outn", gate_y, gate_y + 0.6)
@@ -238,7 +239,7 @@ for index, x in enumerate(LATCH_COLUMNS):
     vline(METAL1, x, gate_y, gates(gate_net, x), 0.16)
     via(x, gates(gate_net, x), 0, 1)
 
-# reset PMOS outside the latch, sources up to the rail
+# place the reset PMOS outside the latch, sources up to the rail
 reset_pad_y = LATCH_P_Y - PAD_OFFSET
 for sign in (-1, 1):
     for x, kind in ((RESET_OUTPUT, "output"), (RESET_BRANCH, "branch")):
@@ -253,7 +254,7 @@ for sign in (-1, 1):
             via(inner_stripe, LATCH_P_Y + 0.5, 0, 2)
             vline(METAL3, inner_stripe, SIGNAL_Y + 1.0, LATCH_P_Y + 0.5)
 
-# clock along the bottom and up both outer edges, away from the input gates
+# run the clock along the bottom and up both outer edges, away from the input gates
 hline(METAL2, -CLOCK_X, CLOCK_X, TAIL_Y - 0.45)
 label(METAL2, "clk", -CLOCK_X + 0.3, TAIL_Y - 0.45)
 for x in mirrored(CLOCK_X):
@@ -262,21 +263,22 @@ for x in mirrored(CLOCK_X):
     vline(METAL3, x, TAIL_Y - 0.45, reset_pad_y)
     hline(METAL2, x, RESET_OUTPUT * x / CLOCK_X, reset_pad_y)
 
-# output nodes, one vertical each side, mirrored
+# join each output node by one vertical a side, mirrored
 for net, x in (("outn", -OUTPUT_X), ("outp", OUTPUT_X)):
     rows = [n_tracks(net, x), gates(net, x), p_tracks(net, x)]
     for y in rows:
         via(x, y, 1, 2)
     vline(METAL3, x, min(rows), LOGIC_Y + 0.5)
 
-# wells, ties and the core's vdd rail
+# draw the well, its tie and the core's vdd rail
 box(NWELL, -5.5, LATCH_P_Y - 0.33, 5.5, VDD_CORE[1] + 0.2)
 box(PSD, -RESET_BRANCH - 0.6, LATCH_P_Y - 0.3, RESET_BRANCH + 0.6, LATCH_P_Y + 1.3)
 box(ACTIV, -5.2, VDD_CORE[0] + 0.25, 5.2, VDD_CORE[1] - 0.08)
 contacts(-5.2, VDD_CORE[0] + 0.25, 5.2, VDD_CORE[1] - 0.08)
 box(METAL1, -HALF_WIDTH, VDD_CORE[0], HALF_WIDTH, VDD_CORE[1])
 
-# SR latch of kit cells, mirrored about the axis: inverter, NOR, NOR, inverter
+# place the SR latch of kit cells, mirrored about the axis: inverter, NOR, NOR, inverter
+print("comparator: placing sg13g2_inv_1 and sg13g2_nor2_1 from %s" % STDCELLS)
 library = db.Layout()
 library.read(STDCELLS)
 kit_cells = {}
@@ -298,21 +300,21 @@ for sign in (-1, 1):
     via(sign * LOGIC_VSS_X, 0.4, 0, 3)
     vline(METAL4, sign * LOGIC_VSS_X, 0.4, LOGIC_Y)
 
-# comparator outputs into the inverters
+# bring the comparator outputs into the inverters
 for sign in (-1, 1):
     x = sign * OUTPUT_X
     via(x, LOGIC_Y + 0.5, 1, 2)
     vline(METAL2, x, LOGIC_Y + 0.5, LOGIC_Y + 1.685, 0.2)
     via(x, LOGIC_Y + 1.685, 0, 1, bottom_pad=False)
 
-# set and reset from the inverters to the NOR inputs A
+# route set and reset from the inverters to the NOR inputs A
 for sign in (-1, 1):
     via(sign * 2.89, LOGIC_Y + 1.2, 0, 2, bottom_pad=False)
     via(sign * 0.515, LOGIC_Y + 1.685, 0, 2, bottom_pad=False, long="x")
     hline(METAL3, sign * 2.89, sign * 0.515, LOGIC_Y + 1.2, 0.2)
     vline(METAL3, sign * 0.515, LOGIC_Y + 1.2, LOGIC_Y + 1.685, 0.2)
 
-# cross-coupling, q on Metal3 and qb on Metal2 as mirror images
+# cross-couple the NORs, q on Metal3 and qb on Metal2 as mirror images
 cross_y = LOGIC_Y + 2.19
 via(1.41, LOGIC_Y + 2.7, 0, 2, bottom_pad=False, long="x")
 via(-1.415, LOGIC_Y + 1.685, 0, 2, bottom_pad=False, long="x")
