@@ -324,28 +324,38 @@ def source_label(bench, netlists, holds_array, array_extracted, cell):
         raise DatasheetError(f"bench {bench}: values from several netlists {sorted(netlists)}")
     netlist = next(iter(netlists))
     if netlist == "layout":
-        return "extracted array" if cell == "cap_array" else "extracted layout"
+        if cell == "cap_array":
+            return "extracted array"
+        return f"extracted {cell}" if cell else "extracted layout"
     if netlist == "schematic":
         return "schematic cells, extracted array" if holds_array and array_extracted else "schematic"
     raise DatasheetError(f"bench {bench}: unknown netlist {netlist!r}")
 
 
-def spec_rows(limits, table, values, pending, holds_array, array_extracted, config_name, where):
+def spec_rows(limits, table, values, pending, holds_array, array_extracted, config_name, where,
+              project=()):
     """Every row of a limits file with its values at each corner, worst value, margin and source.
 
     holds_array is a function of the bench name. A row with no value must stand as not
-    measured in the table.
+    measured in the table. project holds the configuration's own [[spec]] entries, whose rows
+    come after the limits file's and are marked as the project's.
     """
     corners = [corner["name"] for corner in limits.get("corner", [])]
     if not corners:
         raise DatasheetError(f"{where['limits']}: no corner")
-    known = {row["name"] for row in limits.get("spec", [])}
+    entries = [(spec, False) for spec in limits.get("spec", [])]
+    entries += [(spec, True) for spec in project]
+    known = set()
+    for spec, _ in entries:
+        if spec["name"] in known:
+            raise DatasheetError(f"{where['limits']}: row {spec['name']} is set twice")
+        known.add(spec["name"])
     for value in values:
         if value["row"] not in known:
             raise DatasheetError(f"{where['values']}: row {value['row']} is in no limits file")
 
     rows = []
-    for spec in limits.get("spec", []):
+    for spec, own in entries:
         name, about, unit = spec["name"], spec.get("about", spec["name"]), spec.get("unit", "")
         low, high = spec.get("min"), spec.get("max")
         if about not in table:
@@ -365,6 +375,7 @@ def spec_rows(limits, table, values, pending, holds_array, array_extracted, conf
             "name": name, "about": about, "unit": unit, "low": low, "high": high,
             "stretch": bool(spec.get("stretch")), "reason": spec.get("reason", ""),
             "judged": spec.get("corners", corners), "by_corner": by_corner,
+            "at": spec.get("at", {}), "figure": spec["figure"], "project": own,
             "worst": None, "margin": None, "status": entry["Status"],
             "pending": pending.get(f"{config_name}:spec:{name}"),
         }
@@ -402,12 +413,22 @@ def corner_cell(row, corner):
     return f"{number(min(found))} to {number(max(found))}"
 
 
+def at_text(at):
+    """The testbench parameters of a row, as in 'at fclk = 10000000, fast = 1'."""
+    if not at:
+        return ""
+    settings = [f"{key} = {number(value, 9) if isinstance(value, (int, float)) else value}"
+                for key, value in at.items()]
+    return "at " + ", ".join(settings)
+
+
 def spec_table(corners, rows):
     head = ["Row", "Figure", "Limit"] + corners + ["Worst", "Margin", "Status", "Source"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for row in rows:
         unit = f" ({row['unit']})" if row["unit"] else ""
-        cells = [f"`{row['name']}`", row["about"] + unit, limit_text(row["low"], row["high"])]
+        at = f", {at_text(row['at'])}" if row.get("at") else ""
+        cells = [f"`{row['name']}`", row["about"] + unit + at, limit_text(row["low"], row["high"])]
         cells += [corner_cell(row, corner) for corner in corners]
         cells += [number(row["worst"]), signed(row["margin"]) if row["margin"] is not None else "",
                   row["state"], row["source"]]
@@ -641,48 +662,92 @@ def ci_run_name(root):
 CI_README = """\
 These files come from the last clean-clone CI run, bash .ci/run on a clean clone, empty HOME,
 8 cores, of revision {revision}, which took {wall} s of wall time. auris_table.md and
-auris_values.csv are spec/table.md and spec/values.csv of signoff run signoff/auris.toml, and
-auris_signoff.log is its log. cap_array_table.md and cap_array_values.csv are the same tables of
-signoff run signoff/cap_array.toml. cap_array.txt holds that run's log from make layout lvs to
-the verdict of the array, followed by the check items and figures of its report.json. They are
-replaced after each clean-clone CI run by make ci-tables, and make datasheet reads whatever is
-here.
+auris_values.csv are spec/table.md and spec/values.csv of signoff run signoff/auris.toml, with
+the specification's rows and the project's own rows of that file, and auris_signoff.log is its
+log. cap_array_table.md and cap_array_values.csv are the same tables of signoff run
+signoff/cap_array.toml, and subadc_table.md and subadc_values.csv those of signoff run
+signoff/subadc.toml (the comparator and the ladder, each alone). cap_array.txt holds that run's
+log from make layout lvs to the verdict of the array, and subadc.txt the log of the sub-ADC's
+sign-off up to its verdict, each followed by the check items and figures of its report.json.
+They are replaced after each clean-clone CI run by make ci-tables, and make datasheet reads
+whatever is here.
 """
+
+# Configurations of .ci/run, in the order it runs them
+CI_CONFIGURATIONS = ("cap_array", "subadc", "auris")
+
+
+def clone_revision(clone):
+    result = subprocess.run(["git", "-C", str(clone), "rev-parse", "--short", "HEAD"],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not result.stdout.strip():
+        raise DatasheetError(f"{clone}: no git revision ({result.stderr.strip()})")
+    return result.stdout.strip()
+
+
+def log_part(lines, starts, name, log):
+    """Lines of the CI log from the first one that starts accepts up to the verdict of name."""
+    first = next((index for index, line in enumerate(lines) if starts(line)), None)
+    if first is None:
+        raise DatasheetError(f"{log}: no start of the {name} part")
+    for index in range(first, len(lines)):
+        words = lines[index].split()
+        if len(words) > 2 and words[0] == "SIGNOFF" and words[2].rstrip(":") == name:
+            return lines[first:index + 1]
+    raise DatasheetError(f"{log}: no verdict of {name} after its start")
+
+
+def report_lines(path):
+    """Check items and figures of a signoff report.json, one a line."""
+    try:
+        report = json.loads(read_text(path))
+        items = [f"{check} {item['name']}: {item['status']}, {item['text']}"
+                 for check, result in report["checks"].items() for item in result.get("items", [])]
+        figures = [f"{name} = {number(value, 6)}" for name, value in report["figures"].items()]
+    except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise DatasheetError(f"{path}: not a signoff report ({error!r})") from None
+    return items + figures
 
 
 def collect_ci(clone, log, output):
-    """Copy the tables of a clean-clone CI run and the array's part of its log into runs/ci."""
+    """Copy the tables of a clean-clone CI run and the drawn blocks' parts of its log into runs/ci."""
     clone, output = pathlib.Path(clone), pathlib.Path(output)
     text = read_text(log)
     wall = re.search(r"^wall time (\d+) s$", text, re.MULTILINE)
     if not wall or not re.search(r"^exit 0$", text, re.MULTILINE):
         raise DatasheetError(f"{log}: no wall time or no exit 0, so the run did not finish")
-    revision = subprocess.run(["git", "-C", str(clone), "rev-parse", "--short", "HEAD"],
-                              capture_output=True, text=True, check=True).stdout.strip()
+    revision = clone_revision(clone)
     signoff = clone / "build" / "signoff"
 
-    # tables of both configurations and the stage's log
-    output.mkdir(parents=True, exist_ok=True)
-    for name in ("auris", "cap_array"):
-        for source, target in (("table.md", "table.md"), ("values.csv", "values.csv")):
-            shutil.copy(signoff / name / "spec" / source, output / f"{name}_{target}")
-    shutil.copy(clone / "build" / "signoff_auris.log", output / "auris_signoff.log")
+    # check every source before runs/ci is touched
+    copies = {}
+    for name in CI_CONFIGURATIONS:
+        for source in ("table.md", "values.csv"):
+            copies[f"{name}_{source}"] = signoff / name / "spec" / source
+    copies["auris_signoff.log"] = clone / "build" / "signoff_auris.log"
+    for source in copies.values():
+        read_text(source)
 
-    # the array's lines of the CI log and its report items
+    # take the drawn blocks' lines of the CI log and their report items
     lines = text.splitlines()
-    first = next((index for index, line in enumerate(lines) if line.endswith("layout/cap_array.py")), None)
-    last = next((index for index, line in enumerate(lines) if line.startswith("SIGNOFF ") and
-                 "cap_array" in line), None)
-    if first is None or last is None or last < first:
-        raise DatasheetError(f"{log}: no array build or no verdict of the array")
-    report = json.loads(read_text(signoff / "cap_array" / "report.json"))
-    items = [f"{check} {item['name']}: {item['status']}, {item['text']}"
-             for check, result in report["checks"].items() for item in result.get("items", [])]
-    figures = [f"{name} = {number(value, 6)}" for name, value in report["figures"].items()]
-    (output / "cap_array.txt").write_text("\n".join(
-        [f"bash .ci/run on a clean clone of {revision}: make layout lvs, then signoff run "
-         "signoff/cap_array.toml"] + lines[first:last + 1] +
-        ["", "items of build/signoff/cap_array/report.json"] + items + figures) + "\n")
+    array = log_part(lines, lambda line: line.endswith("layout/cap_array.py"), "cap_array", log)
+    subadc = log_part(lines, lambda line: line == "running sign-off of subadc", "subadc", log)
+    parts = {
+        "cap_array.txt": [f"bash .ci/run on a clean clone of {revision}: make layout lvs, then "
+                          "signoff run signoff/cap_array.toml"] + array,
+        "subadc.txt": [f"bash .ci/run on a clean clone of {revision}: signoff run "
+                       "signoff/subadc.toml"] + subadc,
+    }
+    for name, part in zip(("cap_array", "subadc"), parts.values()):
+        part += ["", f"items of build/signoff/{name}/report.json"]
+        part += report_lines(signoff / name / "report.json")
+
+    # write only once everything was read
+    output.mkdir(parents=True, exist_ok=True)
+    for target, source in copies.items():
+        shutil.copy(source, output / target)
+    for target, part in parts.items():
+        (output / target).write_text("\n".join(part) + "\n")
     (output / "README.txt").write_text(CI_README.format(revision=revision, wall=wall.group(1)))
     print(f"datasheet: wrote the tables of the CI run of {revision} into {output}")
 
@@ -869,6 +934,83 @@ def array_section(root, pending, revision):
     return lines
 
 
+def subadc_section(root, pending, revision):
+    config = read_toml(root / "signoff/subadc.toml")
+    cells = config.get("library", {}).get("cells", [])
+    if not cells:
+        raise DatasheetError("signoff/subadc.toml: no cells in [library]")
+    limits = read_toml(root / "signoff/subadc.limits.toml")
+    where = {"limits": "signoff/subadc.limits.toml", "table": "runs/ci/subadc_table.md",
+             "values": "runs/ci/subadc_values.csv"}
+    table = read_table(root / where["table"])
+    values = read_values(root / where["values"])
+    corners, rows = spec_rows(limits, table, values, pending, lambda bench: False, False,
+                              "subadc", where)
+    judged = [corner for corner in corners if any(corner in row["judged"] for row in rows)]
+
+    # read the checks and area of each cell from the same run
+    path = root / "runs/ci/subadc.txt"
+    log = Record(path)
+    text = read_text(path)
+    verdict = re.search(r"^SIGNOFF (\w+) subadc", text, re.MULTILINE)
+    if not verdict:
+        raise DatasheetError(f"{path}: no verdict of subadc")
+    items = {(check, cell): result for check, cell, result in
+             re.findall(r"^(drc|lvs|pex) (\w+): (\w+, .*)$", text, re.MULTILINE)}
+    checks = []
+    for cell in cells:
+        missing = [check for check in ("drc", "lvs", "pex") if (check, cell) not in items]
+        if missing:
+            raise DatasheetError(f"{path}: no {', '.join(missing)} item of {cell}")
+        checks.append([f"`{cell}`", items["drc", cell], items["lvs", cell], items["pex", cell],
+                       number(log.figure(f"{cell}.area_um2"), 6)])
+
+    return [
+        f"The comparator and the ladder are drawn, and each is judged alone on its extracted "
+        f"layout by its own configuration (`signoff/subadc.toml`). The comparator is fed ideal "
+        f"+-Vref/4 threshold voltages, and the ladder lies between ideal references. Both rows "
+        f"are 3-sigma rows on mismatch samples. These figures come from the same CI run of "
+        f"revision {revision} (`runs/ci/subadc.txt`, `runs/ci/subadc_table.md`, "
+        f"`runs/ci/subadc_values.csv`), whose verdict was {verdict.group(1)}.",
+        "",
+        *spec_table(judged, rows),
+        "",
+        *row_notes(corners, rows),
+        *table_lines(["cell", "DRC", "LVS", "extraction", "area (um2)"], checks),
+    ]
+
+
+def project_section(corners, rows):
+    lines = [
+        "These rows are the project's own, set beside the specification's limits in "
+        "`signoff/auris.toml`. They are not part of the specification. They come from the same "
+        "CI run and tables as the specification's rows, and their margin and source read the "
+        "same way.",
+        "",
+        *spec_table(corners, rows),
+        "",
+    ]
+    return lines + row_notes(corners, rows)
+
+
+def row_notes(corners, rows):
+    """The reasons of rows judged at fewer corners and the open items of rows not measured."""
+    lines = []
+    single = [row for row in rows if row["judged"] != corners and row["reason"]]
+    pending_rows = [row for row in rows if row["state"] == "pending"]
+    if single:
+        lines += ["These rows are judged at fewer corners:", ""]
+        lines += table_lines(["row", "corners", "reason"],
+                             [[f"`{row['name']}`", ", ".join(row["judged"]), row["reason"]]
+                              for row in single])
+        lines.append("")
+    if pending_rows:
+        lines += ["These rows are not measured yet:", ""]
+        lines += [f"- `{row['name']}`: {row['pending']}." for row in pending_rows]
+        lines.append("")
+    return lines
+
+
 def curve_section(root, figures_record, ci_rows, doc, vref_mv):
     label = "tt, schematic cells, extracted array"
     folder = root / CURVE_FOLDER
@@ -975,11 +1117,14 @@ def build(root, doc):
     where = {"limits": "signoff/auris.limits.toml", "table": "runs/ci/auris_table.md",
              "values": "runs/ci/auris_values.csv"}
 
-    # specification rows of the CI run
+    # specification and project rows of the CI run
     print("datasheet: reading the CI tables")
-    corners, rows = spec_rows(limits, read_table(root / where["table"]),
-                              read_values(root / where["values"]), project.pending,
-                              project.holds_array, project.array_extracted, "auris", where)
+    corners, every_row = spec_rows(limits, read_table(root / where["table"]),
+                                   read_values(root / where["values"]), project.pending,
+                                   project.holds_array, project.array_extracted, "auris", where,
+                                   project.config.get("spec", []))
+    rows = [row for row in every_row if not row["project"]]
+    own_rows = [row for row in every_row if row["project"]]
     by_name = {row["name"]: row for row in rows}
 
     # records outside CI
@@ -988,7 +1133,9 @@ def build(root, doc):
     models = model_rows(root)
     crossings, crossing_lines = crossing_rows(root)
     figures_record = Record(root / CURVE_FOLDER / "figures.txt")
-    for layout in (root / "doc/cap_array_layout.png", root / "doc/auris_ctrl_layout.png"):
+    pictures = ("cap_array_layout.png", "comparator_layout.png", "ladder_layout.png",
+                "auris_ctrl_layout.png")
+    for layout in (root / "doc" / picture for picture in pictures):
         if not layout.is_file():
             raise DatasheetError(f"{layout}: no such file")
 
@@ -997,10 +1144,9 @@ def build(root, doc):
     vref_mv = 1e3 * limits["corner"][0]["params"]["vref"]
     curve_lines = curve_section(root, figures_record, by_name, doc, vref_mv)
     array_lines = array_section(root, project.pending, revision)
+    subadc_lines = subadc_section(root, project.pending, revision)
     condition_rows, corner_rows = conditions(limits)
 
-    single = [row for row in rows if row["judged"] != corners and row["reason"]]
-    pending_rows = [row for row in rows if row["state"] == "pending"]
     other_pending = [(key, reason) for key, reason in project.pending.items()
                      if ":spec:" not in key]
 
@@ -1054,21 +1200,18 @@ def build(root, doc):
         "",
         *spec_table(corners, rows),
         "",
+        *row_notes(corners, rows),
     ]
-    if single:
-        lines += ["These rows are judged at fewer corners:", ""]
-        lines += table_lines(["row", "corners", "reason"],
-                             [[f"`{row['name']}`", ", ".join(row["judged"]), row["reason"]]
-                              for row in single])
-        lines.append("")
-    if pending_rows:
-        lines += ["These rows are not measured yet:", ""]
-        lines += [f"- `{row['name']}`: {row['pending']}." for row in pending_rows]
-        lines.append("")
+    if own_rows:
+        lines += ["## Project rows", "", *project_section(corners, own_rows)]
     lines += [
         "## Capacitor array",
         "",
         *array_lines,
+        "",
+        "## Sub-ADC",
+        "",
+        *subadc_lines,
         "",
         "## Recorded runs",
         "",
@@ -1097,6 +1240,14 @@ def build(root, doc):
         "![Layout of the capacitor array](cap_array_layout.png)",
         "",
         "The drawn capacitor array, from `layout/cap_array.py`.",
+        "",
+        "![Layout of the comparator](comparator_layout.png)",
+        "",
+        "The drawn comparator, from `layout/comparator.py`. The stage places it twice.",
+        "",
+        "![Layout of the threshold ladder](ladder_layout.png)",
+        "",
+        "The drawn threshold ladder, from `layout/ladder.py`.",
         "",
         "![Layout of auris_ctrl](auris_ctrl_layout.png)",
         "",
