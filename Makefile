@@ -186,11 +186,15 @@ CURVE_JOBS ?= 2
 
 .PHONY: datasheet curves ci-tables
 
+# doc/datasheet.md from the tables in runs/ci (the stage's specification and project rows, the
+# array and the sub-ADC) and the records under runs/
 datasheet:
 	$(PYTHON) -m auris.datasheet
 
-# copy the tables of a clean-clone CI run into runs/ci (CLONE=its clone, CI_LOG=the output of
-# .ci/run followed by a line 'exit STATUS' with its exit status, which must be 0)
+# copy the tables of a clean-clone CI run into runs/ci: table.md and values.csv of cap_array,
+# subadc and auris, the stage's sign-off log, and the array's and the sub-ADC's parts of the CI
+# log with their report items (CLONE=its clone, CI_LOG=the output of .ci/run followed by a line
+# 'exit STATUS' with its exit status, which must be 0)
 ci-tables:
 	$(PYTHON) -m auris.datasheet ci $(CLONE) $(CI_LOG)
 

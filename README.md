@@ -327,4 +327,5 @@ Run the tests:
 | `make spectrum` | SNDR and SFDR of the 9-bit result on full-scale sines near 1 and 2.4 MHz |
 | `make flow` | the stock OpenROAD flow of `auris_ctrl` and its timing at the slow and fast corners |
 | `make curves` | the stage, step, loop and array testbenches at tt, recorded for the datasheet's curves |
-| `make datasheet` | `doc/datasheet.md` and its curves from the records under `runs/` |
+| `make datasheet` | `doc/datasheet.md` and its curves from the records under `runs/`, with the specification's rows, the project's own rows of `signoff/auris.toml`, the array and the sub-ADC from the tables in `runs/ci/` |
+| `make ci-tables CLONE=... CI_LOG=...` | copies the tables of a clean-clone CI run into `runs/ci/`: those of `signoff/cap_array.toml`, `signoff/subadc.toml` and `signoff/auris.toml`, the stage's sign-off log, and the array's and the sub-ADC's parts of the CI log with their report items (`runs/ci/README.txt`) |
