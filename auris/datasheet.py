@@ -237,21 +237,20 @@ class Project:
         self.root = pathlib.Path(root)
         self.pending = read_pending(self.root / "signoff/pending")
         self.config = read_toml(self.root / "signoff/auris.toml")
-        self.array_extracted = any(
-            cell.get("name") == "cap_array" and "extracted" in cell
-            for cell in self.config.get("cell", []))
+        self.extracted = [cell["name"] for cell in self.config.get("cell", []) if "extracted" in cell]
         self.benches = {bench["name"]: bench for bench in self.config.get("bench", [])}
 
     def path(self, relative):
         return self.root / relative
 
-    def holds_array(self, bench_name):
+    def extracted_in(self, bench_name):
+        """The cells taken from their extraction that a bench holds."""
         bench = self.benches.get(bench_name)
         if bench is None:
             raise DatasheetError(f"signoff/auris.toml: no bench {bench_name}")
         if "deck" in bench:
-            return deck_holds(self.root / bench["deck"], "cap_array")
-        return "cap_array" in bench.get("cell", [])
+            return [cell for cell in self.extracted if deck_holds(self.root / bench["deck"], cell)]
+        return [cell for cell in self.extracted if cell in bench.get("cell", [])]
 
 
 # Specification table
@@ -315,7 +314,12 @@ def close(first, second):
     return abs(first - second) <= 5e-5 * max(abs(first), abs(second)) + 1e-12
 
 
-def source_label(bench, netlists, holds_array, array_extracted, cell):
+def extracted_words(cells):
+    words = ["array" if cell == "cap_array" else cell for cell in cells]
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def source_label(bench, netlists, extracted, cell):
     if bench in BENCH_SOURCES:
         return BENCH_SOURCES[bench]
     if not netlists:
@@ -328,15 +332,14 @@ def source_label(bench, netlists, holds_array, array_extracted, cell):
             return "extracted array"
         return f"extracted {cell}" if cell else "extracted layout"
     if netlist == "schematic":
-        return "schematic cells, extracted array" if holds_array and array_extracted else "schematic"
+        return f"schematic cells, extracted {extracted_words(extracted)}" if extracted else "schematic"
     raise DatasheetError(f"bench {bench}: unknown netlist {netlist!r}")
 
 
-def spec_rows(limits, table, values, pending, holds_array, array_extracted, config_name, where,
-              project=()):
+def spec_rows(limits, table, values, pending, extracted_in, config_name, where, project=()):
     """Every row of a limits file with its values at each corner, worst value, margin and source.
 
-    holds_array is a function of the bench name. A row with no value must stand as not
+    extracted_in gives the cells that a bench holds as extracted. A row with no value must stand as not
     measured in the table. project holds the configuration's own [[spec]] entries, whose rows
     come after the limits file's and are marked as the project's.
     """
@@ -380,9 +383,9 @@ def spec_rows(limits, table, values, pending, holds_array, array_extracted, conf
             "pending": pending.get(f"{config_name}:spec:{name}"),
         }
         bench = spec["figure"].split(".")[0]
-        row["source"] = source_label(bench, {value["netlist"] for value in found},
-                                     bool(found) and bench not in BENCH_SOURCES and holds_array(bench),
-                                     array_extracted, spec.get("cell"))
+        extracted = extracted_in(bench) if found and bench not in BENCH_SOURCES else []
+        row["source"] = source_label(bench, {value["netlist"] for value in found}, extracted,
+                                     spec.get("cell"))
 
         if not found:
             row["state"] = "pending" if row["pending"] else "not measured"
@@ -890,7 +893,7 @@ def array_section(root, pending, revision):
     values = read_values(root / "runs/ci/cap_array_values.csv")
     where = {"limits": "signoff/cap_array.limits.toml", "table": "runs/ci/cap_array_table.md",
              "values": "runs/ci/cap_array_values.csv"}
-    corners, rows = spec_rows(limits, table, values, pending, lambda bench: True, True,
+    corners, rows = spec_rows(limits, table, values, pending, lambda bench: ["cap_array"],
                               "cap_array", where)
 
     # checks and layout figures of the same run
@@ -944,8 +947,7 @@ def subadc_section(root, pending, revision):
              "values": "runs/ci/subadc_values.csv"}
     table = read_table(root / where["table"])
     values = read_values(root / where["values"])
-    corners, rows = spec_rows(limits, table, values, pending, lambda bench: False, False,
-                              "subadc", where)
+    corners, rows = spec_rows(limits, table, values, pending, lambda bench: [], "subadc", where)
     judged = [corner for corner in corners if any(corner in row["judged"] for row in rows)]
 
     # read the checks and area of each cell from the same run
@@ -1121,7 +1123,7 @@ def build(root, doc):
     print("datasheet: reading the CI tables")
     corners, every_row = spec_rows(limits, read_table(root / where["table"]),
                                    read_values(root / where["values"]), project.pending,
-                                   project.holds_array, project.array_extracted, "auris", where,
+                                   project.extracted_in, "auris", where,
                                    project.config.get("spec", []))
     rows = [row for row in every_row if not row["project"]]
     own_rows = [row for row in every_row if row["project"]]
@@ -1194,7 +1196,8 @@ def build(root, doc):
         f"judged.",
         "",
         "The source says what was simulated. \"Schematic cells, extracted array\" means the xschem "
-        "netlists of every cell with the drawn capacitor array as Magic extracted it. The model row "
+        "netlists of every cell with the drawn capacitor array as Magic extracted it, and every "
+        "drawn cell named after \"extracted\" is taken from its extraction in the same way. The model row "
         "compares the behavioural model with the transistors, the logic rows run in Icarus and the "
         "flow rows come from the OpenROAD flow.",
         "",

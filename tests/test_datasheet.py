@@ -18,8 +18,9 @@ def case_rows(table_text=None, values_text=None, holds_array=True, project=()):
     table = datasheet.read_table(CASES / "table.md") if table_text is None else table_text
     values = datasheet.read_values(CASES / "values.csv") if values_text is None else values_text
     pending = datasheet.read_pending(CASES / "pending")
-    corners, rows = datasheet.spec_rows(limits, table, values, pending, lambda bench: holds_array,
-                                        True, "auris", WHERE, project)
+    extracted = ["cap_array"] if holds_array else []
+    corners, rows = datasheet.spec_rows(limits, table, values, pending, lambda bench: extracted,
+                                        "auris", WHERE, project)
     return corners, {row["name"]: row for row in rows}
 
 
@@ -78,9 +79,14 @@ def test_sources():
     assert rows["residue"]["source"] == "schematic cells, extracted array"
     _, rows = case_rows(holds_array=False)
     assert rows["residue"]["source"] == "schematic"
-    assert datasheet.source_label("capacitance", {"layout"}, False, True, "cap_array") == "extracted array"
+    assert datasheet.source_label("capacitance", {"layout"}, [], "cap_array") == "extracted array"
+    assert datasheet.source_label("comparator_alone", {"layout"}, [], "comparator") == "extracted comparator"
+    assert (datasheet.source_label("stage", {"schematic"}, ["cap_array", "comparator", "ladder"], None)
+            == "schematic cells, extracted array, comparator and ladder")
+    assert (datasheet.source_label("stage", {"schematic"}, ["cap_array", "comparator"], None)
+            == "schematic cells, extracted array and comparator")
     with pytest.raises(DatasheetError, match="unknown netlist"):
-        datasheet.source_label("stage", {"rc"}, True, True, None)
+        datasheet.source_label("stage", {"rc"}, ["cap_array"], None)
 
 
 def test_a_missing_row_fails(tmp_path):
@@ -446,7 +452,7 @@ def test_the_datasheet_builds_from_the_fixture_tables(tmp_path):
     assert all(port in ports for port in MODE_PORTS)
     project = text.split("## Project rows")[1].split("## Capacitor array")[0]
     assert "| `boost_overstress` |" in project and "| `comparator_clock_order` |" in project
-    assert "| 76.41 | +23.6 | met | schematic cells, extracted array |" in project
+    assert "| 76.41 | +23.6 | met | schematic cells, extracted array and comparator |" in project
     specification = text.split("## Specification")[1].split("## Project rows")[0]
     assert "boost_overstress" not in specification and "| `residue_tt` |" in specification
     subadc = text.split("## Sub-ADC")[1].split("## Recorded runs")[0]
