@@ -35,6 +35,7 @@ SUMMARY_ITEM = re.compile(rf"^(\w+)=({NUMBER})(?:\.\.({NUMBER})\(sigma ({NUMBER}
 ROW_LINE = re.compile(
     rf"^row (\w+), (met|missed|measured)(?: on the \w+)?: ({NUMBER}) (.+?) \((.*?)\) at ([^;]+?)"
     rf"(?:; (\d+) values from ({NUMBER}) to ({NUMBER})(?:, \d+ outside)?)?$")
+CHECK_HEADER = re.compile(r"^\w+: \w+ in \S+\.gds$")
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
@@ -887,6 +888,26 @@ def model_rows(root):
     return rows
 
 
+def check_figure(path, text, check, cell, name):
+    """A figure of an own layout check, from the lines of that check's run on the cell.
+
+    make layout runs the same checks on every drawn cell, so the CI log holds each figure once
+    for each cell, and only the lines after the check's own header belong to the cell.
+    """
+    lines = text.splitlines()
+    start = next((index for index, line in enumerate(lines)
+                  if line.startswith(f"{check}: {cell} in ")), None)
+    if start is None:
+        raise DatasheetError(f"{path}: no {check} run on {cell}")
+    for line in lines[start + 1:]:
+        if CHECK_HEADER.match(line):
+            break
+        found = FIGURE_LINE.match(line.strip())
+        if found and found.group(1) == name:
+            return to_float(found.group(2).split()[0], f"{path}: {name}")
+    raise DatasheetError(f"{path}: no figure {name} in the {check} run on {cell}")
+
+
 def array_section(root, pending, revision):
     limits = read_toml(root / "signoff/cap_array.limits.toml")
     table = read_table(root / "runs/ci/cap_array_table.md")
@@ -896,20 +917,30 @@ def array_section(root, pending, revision):
     corners, rows = spec_rows(limits, table, values, pending, lambda bench: ["cap_array"],
                               "cap_array", where)
 
-    # checks and layout figures of the same run
-    log = Record(root / "runs/ci/cap_array.txt")
-    text = read_text(root / "runs/ci/cap_array.txt")
+    # read the checks and layout figures of the same run, the items from the report alone
+    path = root / "runs/ci/cap_array.txt"
+    log = Record(path)
+    text = read_text(path)
     verdict = re.search(r"^SIGNOFF (\w+) cap_array", text, re.MULTILINE)
-    items = dict(re.findall(r"^(drc|lvs|faults) \w+: (pass, .*|fail, .*)$", text, re.MULTILINE))
+    _, _, report = text.partition("\nitems of build/signoff/cap_array/report.json\n")
+    items = dict(re.findall(r"^(drc|lvs|faults) \w+: (\w+, .*)$", report, re.MULTILINE))
     if not verdict or set(items) != {"drc", "lvs", "faults"}:
-        raise DatasheetError("runs/ci/cap_array.txt: no verdict or no DRC, LVS and fault items")
+        raise DatasheetError(f"{path}: no verdict or no DRC, LVS and fault items")
+    report_figure = lambda name: log.figure(name)
+    rule_figure = lambda check: lambda name: check_figure(path, text, check, "cap_array", name)
     figures = [
-        ("coupling from a trim net to a summing node (aF)", "at most 2", "trim_to_summing_af"),
-        ("Cs/Cf bottom-plate route asymmetry (aF)", "at most 20", "route_asymmetry_af"),
-        ("non-MIM capacitance of a bridge node (fF)", "at most 3", "bridge_wiring_ff"),
-        ("LU.b, worst distance to a substrate tie (um)", "at most 20", "lu_b_worst_um"),
-        ("wide-line spacing, worst margin (um)", "at least 0", "wide_space_worst_margin_um"),
-        ("wide-line spacing violations", "at most 0", "wide_space_violations"),
+        ("coupling from a trim net to a summing node (aF)", "at most 2", "trim_to_summing_af",
+         report_figure),
+        ("Cs/Cf bottom-plate route asymmetry (aF)", "at most 20", "route_asymmetry_af",
+         report_figure),
+        ("non-MIM capacitance of a bridge node (fF)", "at most 3", "bridge_wiring_ff",
+         report_figure),
+        ("LU.b, worst distance to a substrate tie (um)", "at most 20", "lu_b_worst_um",
+         rule_figure("lu_b")),
+        ("wide-line spacing, worst margin (um)", "at least 0", "wide_space_worst_margin_um",
+         rule_figure("wide_space")),
+        ("wide-line spacing violations", "at most 0", "wide_space_violations",
+         rule_figure("wide_space")),
     ]
     lines = [
         f"The capacitor array is the drawn core. Its own configuration (`signoff/cap_array.toml`) "
@@ -930,8 +961,8 @@ def array_section(root, pending, revision):
         "| figure | limit | value |",
         "|---|---|---|",
     ]
-    for title, limit, name in figures:
-        lines.append(f"| {title} | {limit} | {number(log.figure(name))} |")
+    for title, limit, name, figure in figures:
+        lines.append(f"| {title} | {limit} | {number(figure(name))} |")
     if "bridge_wiring" in pending:
         lines += ["", f"The bridge-node figure is an open item: {pending['bridge_wiring']}."]
     return lines

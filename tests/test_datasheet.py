@@ -487,3 +487,50 @@ def test_the_datasheet_fails_on_a_missing_project_row(tmp_path, capsys):
                               if not line.startswith("| least time from the fall of s1e")) + "\n")
     assert datasheet.main(["--root", str(root)]) == 1
     assert "no row comparator_clock_order" in capsys.readouterr().err
+
+
+# Capacitor array
+
+COMPARATOR_CHECKS = """\
+/opt/eda/bin/python3 layout/rules/latchup.py build/layout/comparator.gds comparator
+lu_b: comparator in build/layout/comparator.gds
+lu_b_worst_um = 6.2 (limit 20)
+/opt/eda/bin/python3 layout/rules/wide_space.py build/layout/comparator.gds comparator
+wide_space: comparator in build/layout/comparator.gds
+wide_space_worst_margin_um = -0.020 (Metal1 M1.e)
+wide_space_violations = 2
+lvs comparator: fail, 2 devices differ
+"""
+
+
+def array_root(tmp_path, checks_first):
+    """The array's tables, with the comparator's own checks before or after the array's."""
+    root = subadc_root(tmp_path)
+    (root / "signoff").mkdir(exist_ok=True)
+    shutil.copy(ROOT / "signoff/cap_array.limits.toml", root / "signoff/cap_array.limits.toml")
+    path = root / "runs/ci/cap_array.txt"
+    lines = path.read_text().splitlines(keepends=True)
+    at = 1 if checks_first else lines.index("signoff extract signoff/cap_array.toml cap_array\n")
+    path.write_text("".join(lines[:at]) + COMPARATOR_CHECKS + "".join(lines[at:]))
+    return root
+
+
+@pytest.mark.parametrize("checks_first", [True, False])
+def test_the_array_figures_are_taken_from_its_own_checks_among_other_cells(tmp_path, checks_first):
+    lines = datasheet.array_section(array_root(tmp_path, checks_first), {}, "ced1a6e")
+    assert "| LU.b, worst distance to a substrate tie (um) | at most 20 | 0 |" in lines
+    assert "| wide-line spacing, worst margin (um) | at least 0 | 0.36 |" in lines
+    assert "| wide-line spacing violations | at most 0 | 0 |" in lines
+    assert "| LVS | pass, 146 devices and 73 ports match |" in lines
+    assert "| non-MIM capacitance of a bridge node (fF) | at most 3 | 12.73 |" in lines
+
+
+def test_an_array_check_without_its_figure_fails(tmp_path):
+    root = array_root(tmp_path, checks_first=False)
+    path = root / "runs/ci/cap_array.txt"
+    path.write_text(path.read_text().replace("wide_space_violations = 0\n", ""))
+    with pytest.raises(DatasheetError, match="no figure wide_space_violations in the wide_space run on cap_array"):
+        datasheet.array_section(root, {}, "ced1a6e")
+    path.write_text(path.read_text().replace("lu_b: cap_array in", "lu_b: array in"))
+    with pytest.raises(DatasheetError, match="no lu_b run on cap_array"):
+        datasheet.array_section(root, {}, "ced1a6e")
