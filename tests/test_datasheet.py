@@ -1,5 +1,4 @@
 # Datasheet generator
-import json
 import pathlib
 import shutil
 
@@ -263,7 +262,7 @@ def test_the_project_section_names_its_rows_and_their_settings():
 
 def subadc_root(tmp_path):
     for name in ("subadc.toml", "subadc.limits.toml"):
-        (tmp_path / "signoff").mkdir(exist_ok=True)
+        (tmp_path / "signoff").mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / "signoff" / name, tmp_path / "signoff" / name)
     (tmp_path / "runs").mkdir()
     shutil.copytree(CASES / "ci", tmp_path / "runs/ci")
@@ -327,29 +326,12 @@ def fake_clone(tmp_path):
     for name in datasheet.CI_CONFIGURATIONS:
         spec = clone / "build/signoff" / name / "spec"
         spec.mkdir(parents=True)
-        fixture = CASES / "ci" / f"{name}_table.md"
-        shutil.copy(fixture, spec / "table.md")
+        shutil.copy(CASES / "ci" / f"{name}_table.md", spec / "table.md")
         shutil.copy(CASES / "ci" / f"{name}_values.csv", spec / "values.csv")
-        report = {"verdict": "PASS", "figures": {f"{name}.area_um2": 280.24},
-                  "checks": {"drc": {"items": [{"name": name, "status": "pass", "text": "no violation"}]}}}
-        (clone / "build/signoff" / name / "report.json").write_text(json.dumps(report))
+    for name in ("cap_array", "subadc"):
+        shutil.copy(CASES / "clone" / f"{name}_report.json", clone / "build/signoff" / name / "report.json")
     (clone / "build/signoff_auris.log").write_text("SIGNOFF PASS auris: 3 passed\n")
-    subadc = (CASES / "ci/subadc.txt").read_text().split("\n\n")[0].splitlines()[1:]
-    log = [
-        "building netlists, drawing and extracting the array, the comparator and the ladder",
-        "/opt/eda/bin/python3 layout/cap_array.py",
-        "cap_array: 298 capacitors on a 5.4 um pitch",
-        "/opt/eda/bin/python3 layout/comparator.py",
-        "running sign-off of cap_array",
-        "SIGNOFF PASS cap_array: 6 passed; not applicable: lef, rebuilt, goals",
-        *subadc,
-        "running sign-off of auris",
-        "SIGNOFF PASS auris: 3 passed",
-        "running tests",
-        "wall time 1402 s",
-        "exit 0",
-    ]
-    (tmp_path / "ci.log").write_text("\n".join(log) + "\n")
+    shutil.copy(CASES / "clone/ci.log", tmp_path / "ci.log")
     return clone, tmp_path / "ci.log"
 
 
@@ -364,14 +346,25 @@ def test_the_collector_writes_the_subadc_tables_and_part(tmp_path, monkeypatch):
     assert part[0] == "bash .ci/run on a clean clone of ced1a6e: signoff run signoff/subadc.toml"
     assert part[1] == "running sign-off of subadc"
     assert part[part.index("") - 1].startswith("SIGNOFF PASS subadc")
-    assert "drc subadc: pass, no violation" in part and "subadc.area_um2 = 280.24" in part
+    assert "lvs ladder: pass, 70 devices and 7 ports match" in part
+    assert "comparator.area_um2 = 280.24" in part and "ladder.area_um2 = 5864.64" in part
     array = (output / "cap_array.txt").read_text()
-    assert "layout/comparator.py" in array and "subadc" not in array.split("items of")[0]
+    assert "layout/comparator.py" in array and "running sign-off of subadc" not in array
+    assert "lvs cap_array: pass, 146 devices and 73 ports match" in array
     readme = (output / "README.txt").read_text()
     assert "revision ced1a6e" in readme and "1402 s of wall time" in readme
     assert "subadc_table.md" in readme and "subadc.txt" in readme
     assert datasheet.ci_run_name(tmp_path) == ("ced1a6e", 1402)
     print("collector: subadc tables, part and report items written")
+
+    # read the collected files back as the datasheet does
+    for name in ("subadc.toml", "subadc.limits.toml", "cap_array.limits.toml"):
+        (tmp_path / "signoff").mkdir(exist_ok=True)
+        shutil.copy(ROOT / "signoff" / name, tmp_path / "signoff" / name)
+    subadc = datasheet.subadc_section(tmp_path, {}, "ced1a6e")
+    assert subadc == datasheet.subadc_section(subadc_root(tmp_path / "fixture"), {}, "ced1a6e")
+    array = datasheet.array_section(tmp_path, {}, "ced1a6e")
+    assert "| LU.b, worst distance to a substrate tie (um) | at most 20 | 0 |" in array
 
 
 @pytest.mark.parametrize("missing", ["subadc/spec/table.md", "subadc/spec/values.csv",
@@ -409,10 +402,7 @@ def test_the_revision_of_a_folder_without_git_fails(tmp_path):
 
 # Whole datasheet
 
-MODE_PORTS = [
-    "| fast | in | fast mode, a higher OTA bias for 10 MS/s |",
-    "| pd | in | power-down, no bias current and defined levels everywhere |",
-]
+MODE_PORTS = (CASES / "mode_ports.md").read_text().splitlines()
 
 
 def project_copy(tmp_path):
@@ -436,6 +426,7 @@ def project_copy(tmp_path):
     anchor = "| force_d0 | in | forces D = 0 for the trim |\n"
     assert anchor in readme.read_text()
     readme.write_text(readme.read_text().replace(anchor, anchor + "\n".join(MODE_PORTS) + "\n", 1))
+    assert len(MODE_PORTS) == 2
     return tmp_path
 
 
@@ -491,18 +482,6 @@ def test_the_datasheet_fails_on_a_missing_project_row(tmp_path, capsys):
 
 # Capacitor array
 
-COMPARATOR_CHECKS = """\
-/opt/eda/bin/python3 layout/rules/latchup.py build/layout/comparator.gds comparator
-lu_b: comparator in build/layout/comparator.gds
-lu_b_worst_um = 6.2 (limit 20)
-/opt/eda/bin/python3 layout/rules/wide_space.py build/layout/comparator.gds comparator
-wide_space: comparator in build/layout/comparator.gds
-wide_space_worst_margin_um = -0.020 (Metal1 M1.e)
-wide_space_violations = 2
-lvs comparator: fail, 2 devices differ
-"""
-
-
 def array_root(tmp_path, checks_first):
     """The array's tables, with the comparator's own checks before or after the array's."""
     root = subadc_root(tmp_path)
@@ -511,7 +490,8 @@ def array_root(tmp_path, checks_first):
     path = root / "runs/ci/cap_array.txt"
     lines = path.read_text().splitlines(keepends=True)
     at = 1 if checks_first else lines.index("signoff extract signoff/cap_array.toml cap_array\n")
-    path.write_text("".join(lines[:at]) + COMPARATOR_CHECKS + "".join(lines[at:]))
+    checks = (CASES / "comparator_checks.txt").read_text()
+    path.write_text("".join(lines[:at]) + checks + "".join(lines[at:]))
     return root
 
 
