@@ -1,5 +1,6 @@
 # Datasheet generator
 import pathlib
+import re
 import shutil
 
 import pytest
@@ -418,6 +419,15 @@ def project_copy(tmp_path):
     shutil.rmtree(tmp_path / "runs/ci")
     shutil.copytree(CASES / "ci", tmp_path / "runs/ci")
 
+    # Put the typed-out project rows in place of the configuration's own, so that the typed-out
+    # tables hold every project row whichever rows signoff/auris.toml holds today.
+    config = tmp_path / "signoff/auris.toml"
+    blocks = re.split(r"(?m)^(?=\[)", config.read_text())
+    kept = "".join(block for block in blocks if not block.startswith("[[spec]]"))
+    config.write_text(kept.rstrip() + "\n\n" + (CASES / "auris_project.toml").read_text())
+    names = [spec["name"] for spec in datasheet.read_toml(config)["spec"]]
+    assert names == ["boost_overstress", "comparator_clock_order"]
+
     # Stand in for the ladder's picture, which arrives with the ladder's layout.
     shutil.copy(ROOT / "doc/comparator_layout.png", tmp_path / "doc/ladder_layout.png")
 
@@ -443,7 +453,8 @@ def test_the_datasheet_builds_from_the_fixture_tables(tmp_path):
     assert all(port in ports for port in MODE_PORTS)
     project = text.split("## Project rows")[1].split("## Capacitor array")[0]
     assert "| `boost_overstress` |" in project and "| `comparator_clock_order` |" in project
-    assert "| 76.41 | +23.6 | met | schematic cells, extracted array and comparator |" in project
+    stage = datasheet.extracted_words(datasheet.Project(root).extracted_in("stage"))
+    assert f"| 76.41 | +23.6 | met | schematic cells, extracted {stage} |" in project
     specification = text.split("## Specification")[1].split("## Project rows")[0]
     assert "boost_overstress" not in specification and "| `residue_tt` |" in specification
     subadc = text.split("## Sub-ADC")[1].split("## Recorded runs")[0]
