@@ -27,7 +27,7 @@ vclock clk_source 0 pulse(0 {vdd} {0.4725/fclk} 100p 100p {0.5275/fclk - 100p} {
 rclock clk_source clk 100
 
 * Ladder and comparators
-xladder refp refn t3 t5 0 ladder
+xladder refp refn t3 t5 0 vdd 0 ladder
 xhigh inp inn t5 t3 clk qh qhb vdd 0 comparator
 xlow inp inn t3 t5 clk ql qlb vdd 0 comparator
 

@@ -27,7 +27,8 @@ xswitches vdd vss k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 k16 k17 
 * sub-ADC
 xcomp_high vinp vinn t5 t3 clkc qh qhb vdd vss comparator
 xcomp_low vinp vinn t3 t5 clkc ql qlb vdd vss comparator
-xladder refp refn t3 t5 vss ladder
+* The ladder is held on (pd at vss, pdb at vdd) until the stage has its power-down input.
+xladder refp refn t3 t5 vss vdd vss ladder
 
 * phases and decision
 xlogic ph1 ph1e ph2 force_d0 qh qhb ql qlb s1 s1b s1e s2 s2b rp rpb rm rmb rz rzb clkc dp dm

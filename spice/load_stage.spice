@@ -28,7 +28,8 @@ xswitches vdd vss vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vd
 * sub-ADC
 xcomp_high vinp vinn t5 t3 clkc qh qhb vdd vss comparator
 xcomp_low vinp vinn t3 t5 clkc ql qlb vdd vss comparator
-xladder refp refn t3 t5 vss ladder
+* The ladder is held on (pd at vss, pdb at vdd) until the stage has its power-down input.
+xladder refp refn t3 t5 vss vdd vss ladder
 
 * phases and decision
 xlogic ph1 ph1e ph2 vss qh qhb ql qlb s1 s1b s1e s2 s2b rp rpb rm rmb rz rzb clkc dp dm vdd vss
