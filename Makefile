@@ -159,6 +159,23 @@ lvs: netlists layout
 pex: lvs
 	signoff validate signoff/auris.toml
 
+# drawn ladder, with the same own checks, matched and extracted in the sub-ADC configuration
+LADDER_GDS := build/layout/ladder.gds
+
+.PHONY: ladder-layout ladder-lvs
+layout: ladder-layout
+lvs: ladder-lvs
+
+ladder-layout: $(LADDER_GDS)
+	$(PYTHON_EXE) layout/rules/latchup.py $(LADDER_GDS) ladder
+	$(PYTHON_EXE) layout/rules/wide_space.py $(LADDER_GDS) ladder
+
+$(LADDER_GDS): layout/ladder.py
+	$(PYTHON_EXE) layout/ladder.py
+
+ladder-lvs: netlists ladder-layout
+	signoff extract signoff/subadc.toml ladder
+
 # datasheet and the curves it shows
 CURVES := $(RUNS).curves
 CURVE_JOBS ?= 2
