@@ -50,6 +50,7 @@ C {lab_pin.sym} -40 -660 0 0 {name=l22 lab=pd}
 C {lab_pin.sym} 0 -630 0 0 {name=l23 lab=t8}
 C {lab_pin.sym} 0 -660 2 0 {name=l24 lab=refp}
 T {160u in 32 fingers, 27 ohm at ss_cold, 0.2 mV of tap error} 40 -670 0 0 0.2 0.2 {}
+T {well on refp, since the cell has no vdd} 40 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 100 0 0 {name=M2 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 70 0 0 {name=l25 lab=t0}
 C {lab_pin.sym} -40 100 0 0 {name=l26 lab=pdb}
