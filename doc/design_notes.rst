@@ -95,6 +95,14 @@ Threshold sigma of 11.9 mV
    Input devices of 2 um by 0.5 um and minimum-length latch devices. The input devices are now
    4 um wide and the latch devices 0.3 um and 0.2 um long, which the speed margin allowed.
 
+Tap error from the first power-down switches
+   With a 40u PMOS at refp and a 20u NMOS at refn, both 0.13 um long, the switches added about
+   280 ohm to the ladder at ss_cold. The tap pair read -2.15 mV from Vref/4 and its common
+   mode sat 1.0 mV above vcm, which took 43 % of the ladder's 5 mV. The PMOS is now 160u and
+   the NMOS 120u, 27 and 28 ohm at ss_cold, and the pair reads -0.43 mV with its common mode
+   within 0.03 mV. Both switches are off with a negative gate-source voltage, so the wider
+   devices still leak only 0.4 nA at ff_hot.
+
 Vectors lost between transients
    ngspice drops a vector made after a transient at the next transient, so the comparator
    testbench makes every result it keeps before the first ``tran``.

@@ -119,6 +119,62 @@ worst wide-line margin of 0.36 um on Metal5.
 
 ![Layout of the capacitor array](doc/cap_array_layout.png)
 
+### Drawn ladder
+
+The threshold ladder is eight rppd segments of 2 um by 14 um in one row between two dummies
+tied to vss. The segments are joined as a serpentine, so t3 and t5 are taken from the top
+ends of the two pairs beside the row's centre and mirror each other, and a linear gradient
+along the row leaves t5 - t3 unchanged. Each tap has a 36 um by 36 um MIM capacitor (about
+2 pF) to vss, and the two capacitors sit above the row, mirrored about its axis. The cell is
+89.4 um by 65.6 um (5865 um2), most of it the capacitors.
+
+A PMOS switch at the refp end (gate pd) and an NMOS switch at the refn end (gate pdb) open the
+ladder when pd is high. Each is off with a negative gate-source voltage, because the PMOS well
+is on refp and the NMOS source on refn, so the wide switches still leak less than 1 nA. The
+stage and `load_stage` hold pd at vss and pdb at vdd until the stage has its power-down input.
+
+| port | function |
+|---|---|
+| refp, refn | references, 34 uA through the ladder at tt |
+| t3, t5 | taps at vcm - Vref/8 and vcm + Vref/8, for the comparators |
+| pd, pdb | power-down and its complement, full-swing, pd high opens the ladder |
+| vss | substrate, dummies and capacitor bottom plates |
+
+| switch | size | on resistance at ss_cold | reason |
+|---|---|---|---|
+| PMOS at refp | 160u/0.13u, 32 fingers | 27 ohm | 0.2 mV of tap error |
+| NMOS at refn | 120u/0.13u, 24 fingers | 28 ohm | equal to the PMOS, so that the taps stay centred on vcm |
+
+The sub-ADC configuration (`signoff/subadc.toml`) finds no DRC error in the ladder and matches
+it in LVS (`signoff run signoff/subadc.toml --only drc,lvs`), and the own checks give a worst
+LU.b distance of 7.5 um and a worst wide-line margin of 0.58 um on Metal1. The testbench
+`ladder_taps` holds the extracted ladder between ideal references, and `ladder_wake` releases
+pd after a start with every node at 0 V and gives the time until the tap pair and its common
+mode are both within 0.1 mV of their final values. The mismatch figures are 3 sigma about the
+mean of 20 samples, and the nominal figures come from runs without mismatch.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| tap error, nominal (mV) | -0.28 | -0.43 | -0.39 | -0.23 |
+| tap error, mean +-3 sigma of 20 samples (mV), limit +-60 at tt and ss_cold | -1.03 to +0.41 | -1.18 to +0.27 | -1.14 to +0.30 | -0.98 to +0.46 |
+| tap common mode against vcm, nominal (mV) | -0.17 | +0.03 | -0.06 | -0.16 |
+| ladder current (uA) | 33.8 | 31.0 | 30.5 | 37.1 |
+| ladder current with pd high (nA) | 0.058 | 0.006 | 0.027 | 0.40 |
+| wake-up after pd falls (ns) | 95 | 113 | 116 | 78 |
+
+You can repeat these with `signoff sim signoff/subadc.toml ladder_taps --corner
+tt,ss_cold,ss_hot,ff_hot --samples 20 -j 2` (`--samples 0` for the nominal rows) and
+`signoff sim signoff/subadc.toml ladder_wake` at the same corners. The stage now takes the extracted ladder through the `extracted` key of
+`signoff/auris.toml`, after the CI run above. With it, the comparator testbench at tt on 20 samples
+(`signoff sim signoff/auris.toml comparator --corner tt --samples 20 -j 2`) gives -30.1 to
++30.7 mV on the high threshold and -28.3 to +22.5 mV on the low one at 3 sigma, against
++-60 mV. These are other draws than those of the CI run, because the extracted ladder's 56
+transistors stand before the comparators in the netlist, so sample by sample the thresholds
+do not correlate with the schematic runs. Without mismatch both ladders give +-1.89 mV, and
+the schematic ladder with its two switches gives 24.7 and -18.2 mV on its own draws.
+
+![Layout of the threshold ladder](doc/ladder_layout.png)
+
 ### Runs recorded outside CI
 
 Each file under `runs/` names the command that made it on its first lines. The trim, mismatch,
@@ -263,8 +319,8 @@ You need the tools on this machine's image: ngspice, xschem, KLayout with its Py
 sign-off command that judges every figure. Only a last line of `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
-Run the stage at the typical corner (it draws and extracts the array first, then prints D and
-the residue of every sample):
+Run the stage at the typical corner (it draws and extracts the array and the ladder first, then
+prints D and the residue of every sample):
 
     make stage CORNER=tt
 
@@ -273,7 +329,7 @@ Run the tests:
     python3 -m pytest -q tests
 
 `bash .ci/run` installs the Python packages, builds the netlists, draws and extracts the array
-(`make layout lvs`), runs `signoff run` whole on `signoff/cap_array.toml` and
+and the ladder (`make layout lvs`), runs `signoff run` whole on `signoff/cap_array.toml` and
 `signoff/auris.toml`, runs the tests and prints `signoff/pending`.
 
 ## Layout of the project
@@ -285,7 +341,7 @@ Run the tests:
 | `model/` | the behavioural model `auris_model` and the ideal back end, real-number SystemVerilog |
 | `rtl/` | `auris_ctrl`, the trim search and decision registers in SystemVerilog |
 | `flow/` | the stock flow's configuration, constraints and track settings for `auris_ctrl` |
-| `layout/` | `cap_array.py`, the KLayout script of the drawn array, `report.py` on its extraction, and `rules/` with the own checks of LU.b and the wide-line spacing |
+| `layout/` | `cap_array.py` and `ladder.py`, the KLayout scripts of the drawn array and ladder, `report.py` on the array's extraction, and `rules/` with the own checks of LU.b and the wide-line spacing |
 | `benches/` | ngspice testbenches and their stimulus (`stimulus.py` types out the `input_*` and `clocks_step` files), and the configurations of the recorded runs (`crossings.toml`, `records.toml`) |
 | `auris/` | measurement code: residue, offset, gain, settling, power, start-up, the production trim, the model, logic and flow testbenches, converter figures, the datasheet generator and tables of recorded runs |
 | `tests/` | pytest tests, with their own cases in `tests/cases/` and the planted faults in `tests/faults/` |
@@ -298,8 +354,8 @@ Run the tests:
 | target | what it does |
 |---|---|
 | `make netlists` | netlists every leaf with xschem into `build/xschem/` |
-| `make layout` | draws `build/layout/cap_array.gds` and runs the own checks of LU.b and the wide-line spacing on it |
-| `make lvs` | `signoff extract`, the LVS match and the extraction into `build/extracted/cap_array.spice`, then `layout/report.py` |
+| `make layout` | draws `build/layout/cap_array.gds` and `build/layout/ladder.gds` and runs the own checks of LU.b and the wide-line spacing on each |
+| `make lvs` | `signoff extract`, the LVS match and the extraction into `build/extracted/cap_array.spice` and `build/extracted/ladder.spice`, then `layout/report.py` on the array |
 | `make pex` | the same, then validates `signoff/auris.toml`, which takes that extraction through its `extracted` key |
 | `make stage CORNER=tt` | the stage on full-scale steps up and down and a 32-sample ramp at 5 MS/s |
 | `make corners` | the same at every corner, in one `signoff sim` call after one extraction |
