@@ -75,33 +75,35 @@ def cut(layer, x, y):
             square(layer, x + dx, y + dy, 0.19)
 
 
-def stack(x, y, upper=METAL5):
-    """Pads from Metal1 up to the given metal, with four cuts a level."""
-    metals = [METAL1, METAL2, METAL3, METAL4, METAL5]
-    cuts = [VIA1, VIA2, VIA3, VIA4]
-    for level, metal in enumerate(metals[:metals.index(upper) + 1]):
+def stack(x, y):
+    """Pads from Metal1 up to Metal5, with four cuts a level."""
+    for level, metal in enumerate((METAL1, METAL2, METAL3, METAL4, METAL5)):
         square(metal, x, y, 1.2)
         if level:
-            cut(cuts[level - 1], x, y)
+            cut((VIA1, VIA2, VIA3, VIA4)[level - 1], x, y)
+
+
+def join_x(left, right):
+    return (left + right) * PITCH / 2 + SEGMENT_W / 2
 
 
 def head_y(end):
     return RESISTOR_Y - 0.28 if end == "bottom" else RESISTOR_Y + SEGMENT_L + 0.28
 
 
-# Resistor row: eight segments between two dummies, all of one orientation
+# place eight segments between two dummies, all in one orientation
 for column in range(COLUMNS):
     place("rppd", column * PITCH, RESISTOR_Y, w=SEGMENT_W * 1e-6, l=SEGMENT_L * 1e-6, b=0, ps=0.18e-6)
 
-# Join the segments as a serpentine, so that t3 and t5 land on the top ends of mirrored pairs
+# join the segments as a serpentine, so that t3 and t5 land on the top ends of mirrored pairs
 joins = [(1, 2, "top", "t1"), (2, 3, "bottom", "t2"), (3, 4, "top", "t3"), (4, 5, "bottom", "t4"),
          (5, 6, "top", "t5"), (6, 7, "bottom", "t6"), (7, 8, "top", "t7")]
 for left, right, end, name in joins:
     y = head_y(end)
     box(METAL1, left * PITCH + 0.02, y - 0.15, right * PITCH + SEGMENT_W - 0.02, y + 0.15)
-    label(METAL1, name, (left + right) * PITCH / 2 + SEGMENT_W / 2, y)
+    label(METAL1, name, join_x(left, right), y)
 
-# Short each dummy to vss with a strap on its outer side
+# short each dummy to vss with a strap on its outer side
 for column, strap in ((0, -1.4), (COLUMNS - 1, mirror(-1.4) - 0.5)):
     x = column * PITCH
     box(METAL1, strap, 0, strap + 0.5, head_y("top") + 0.15)
@@ -109,7 +111,7 @@ for column, strap in ((0, -1.4), (COLUMNS - 1, mirror(-1.4) - 0.5)):
         y = head_y(end)
         box(METAL1, min(strap, x + 0.02), y - 0.15, max(strap + 0.5, x + SEGMENT_W - 0.02), y + 0.15)
 
-# Substrate ties under both rails
+# tie the substrate under both rails
 for y in (0.0, TOP_RAIL_Y):
     box(METAL1, LEFT, y, RIGHT, y + RAIL)
     place("ptap1", LEFT + 0.7, y + 0.5, w=(RIGHT - LEFT - 1.4) * 1e-6, l=1e-6)
@@ -145,7 +147,7 @@ def switch(kind, x0, y0):
     return (x0 - 0.8, y0 + 5.68), y0 - 0.95, y0 + 6.45
 
 
-# NMOS switch at the refn end
+# place the NMOS switch at the refn end
 (gate_x, gate_y), source_y, drain_y = switch("nmos", *NMOS_ORIGIN)
 label(METAL1, "pdb", gate_x, gate_y)
 label(METAL1, "refn", NMOS_ORIGIN[0] + 1.0, source_y)
@@ -160,7 +162,7 @@ for x, y in ((route_x, drain_y), (PITCH + 1.0, bottom)):
 box(METAL2, route_x - 0.15, bottom - 0.15, route_x + 0.15, drain_y + 0.15)
 box(METAL2, route_x - 0.15, bottom - 0.15, PITCH + 1.3, bottom + 0.15)
 
-# PMOS switch at the refp end, its well on refp through a tap row under the sources
+# place the PMOS switch at the refp end, its well on refp through a tap row under the sources
 x0, y0 = PMOS_ORIGIN
 (gate_x, gate_y), source_y, drain_y = switch("pmos", x0, y0)
 span = FINGER_PITCH * SWITCHES["pmos"][1] + 0.3
@@ -181,14 +183,14 @@ box(METAL2, route_x - 0.15, bottom - 0.15, route_x + 0.15, drain_y + 0.15)
 box(METAL2, 8 * PITCH + 0.7, bottom - 0.15, route_x + 0.15, bottom + 0.15)
 box(METAL2, route_x - 0.15, drain_y - 0.15, via_x + 0.15, drain_y + 0.15)
 
-# Decoupling MIMs above the row, mirrored about its axis
+# place the decoupling MIMs above the row, mirrored about its axis
 left_cap = AXIS - CAP_GAP / 2 - 0.6 - CAP
 right_cap = AXIS + CAP_GAP / 2 + 0.6
 for x in (left_cap, right_cap):
     place("cmim", x, CAP_Y, w=CAP * 1e-6, l=CAP * 1e-6)
 
 # lift each tap from its pair's top join to Metal5 and reach its top plate on TopMetal1
-for name, tap_x, side in (("t3", 2 * PITCH + 2.5 + 3.0, -1), ("t5", mirror(2 * PITCH + 2.5 + 3.0), 1)):
+for name, tap_x, side in (("t3", join_x(3, 4), -1), ("t5", join_x(5, 6), 1)):
     y = head_y("top")
     box(METAL1, tap_x - 0.3, y, tap_x + 0.3, y + 2.0)
     stack(tap_x, y + 2.0)
