@@ -4,11 +4,11 @@
 .csparam vref_source = {vref}
 .csparam common = {vcm}
 
-* ideal references
+* drive the ladder from ideal references
 vrefp refp 0 {vcm + vref/2}
 vrefn refn 0 {vcm - vref/2}
 
-* power-down levels, running
+* hold pd low
 vpd pd 0 0
 vpdb pdb 0 {vdd}
 
@@ -25,7 +25,7 @@ let tap_common_mv = 0
 let ladder_ua = 0
 let ladder_off_ua = -1
 
-* running taps
+* read the taps with the ladder on
 echo "ladder_taps: operating point with pd low"
 op
 let tap_error_mv = 1000*((v(t5) - v(t3)) - vref_source/4)
@@ -35,7 +35,7 @@ if not (ladder_ua > 0)
   let failed = 1
 end
 
-* power down, the ladder nodes left to their leakage
+* power down, leaving the ladder nodes to their leakage
 echo "ladder_taps: operating point with pd high"
 alter vpd dc = $&supply
 alter vpdb dc = 0
@@ -45,6 +45,7 @@ if not (ladder_off_ua >= 0)
   let failed = 1
 end
 
+* print the figures
 if failed = 0
   echo "tap_error_mv = $&tap_error_mv"
   echo "tap_common_mv = $&tap_common_mv"

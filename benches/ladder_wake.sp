@@ -4,11 +4,11 @@
 .csparam common = {vcm}
 .csparam release = 20n
 
-* ideal references
+* drive the ladder from ideal references
 vrefp refp 0 {vcm + vref/2}
 vrefn refn 0 {vcm - vref/2}
 
-* pd falls at 20 ns
+* release pd at 20 ns
 vpd pd 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 vpdb pdb 0 pwl(0 0 20n 0 20.1n {vdd})
 
@@ -22,7 +22,7 @@ save v(t3) v(t5)
 echo "ladder_wake: taps from 0 V, pd falls at 20 ns"
 tran 0.1n 400n uic
 
-* error of the tap pair and of its common mode against the end of the run
+* compare the tap pair and its common mode with the end of the run
 let pair_mv = 1000*(v(t5) - v(t3))
 let common_mv = 1000*(v(t5) + v(t3))/2
 let last = length(pair_mv) - 1

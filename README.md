@@ -159,7 +159,7 @@ mean of 20 samples, and the nominal figures come from runs without mismatch.
 | tap error, mean +-3 sigma of 20 samples (mV), limit +-60 at tt and ss_cold | -1.03 to +0.41 | -1.18 to +0.27 | -1.14 to +0.30 | -0.98 to +0.46 |
 | tap common mode against vcm, nominal (mV) | -0.17 | +0.03 | -0.06 | -0.16 |
 | ladder current (uA) | 33.8 | 31.0 | 30.5 | 37.1 |
-| ladder current with pd high (nA) | 0.058 | 0.006 | 0.027 | 0.40 |
+| current from refp, refn, pd and pdb with pd high (nA) | 0.058 | 0.006 | 0.027 | 0.40 |
 | wake-up after pd falls (ns) | 95 | 113 | 116 | 78 |
 
 You can repeat these with `signoff sim signoff/subadc.toml ladder_taps --corner
