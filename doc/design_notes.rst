@@ -298,6 +298,20 @@ Comparator threshold against input common mode
    ``--at common_mode_shift=0.02,0,-0.02`` on the comparator testbench
    (``runs/comparator_common_mode_ss_cold.txt``).
 
+Time step at a ph1e fall with the extracted ladder
+   With the extracted ladder in the stage, the stage testbench at tt stopped with "timestep too
+   small" at the ph1e fall at 5.4945 us, with trouble at refp, while every node was quiet. In the
+   failed Newton steps the rppd models of the ladder and of the OTA's Rz reported voltages beyond
+   their vmax. The schematic ladder with the same switches ran through, and so did the schematic
+   ladder with 9.6 fF on each tap, the extracted ladder with every wiring capacitance scaled by
+   0.98, and the extracted ladder with only the two wiring capacitances across its switches.
+   The extracted ladder still stopped there without the wiring capacitances of its resistor
+   bodies, without those across its switches, or with the switch fingers merged into one device
+   each, and a 10 ps print step did not help. At ss_cold the stage with the extracted ladder ran
+   through (0.23 mV, no code error). The failure follows the exact time steps rather than one
+   element, so the stage keeps the schematic ladder until the testbench runs through a ph1e
+   fall with the extracted one.
+
 Time step at a ph1e fall with a 2 ns TMAX
    The 7-period sine at tt stopped with "timestep too small" at the start of the ph1e fall of
    cycle 10, with trouble at refn while that reference switch was off. A TMAX of 1 ns, trtol=1,

@@ -164,14 +164,18 @@ mean of 20 samples, and the nominal figures come from runs without mismatch.
 
 You can repeat these with `signoff sim signoff/subadc.toml ladder_taps --corner
 tt,ss_cold,ss_hot,ff_hot --samples 20 -j 2` (`--samples 0` for the nominal rows) and
-`signoff sim signoff/subadc.toml ladder_wake` at the same corners. The stage now takes the extracted ladder through the `extracted` key of
-`signoff/auris.toml`, after the CI run above. With it, the comparator testbench at tt on 20 samples
+`signoff sim signoff/subadc.toml ladder_wake` at the same corners. The stage still simulates the schematic ladder, with its two switches, because the stage
+testbench stops with the extracted one (see Open points in the design notes). With a
+`[[cell]]` entry for the ladder in `signoff/auris.toml` that gives its layout and
+`extracted = "build/extracted/ladder.spice"`, the comparator testbench at tt on 20 samples
 (`signoff sim signoff/auris.toml comparator --corner tt --samples 20 -j 2`) gives -30.1 to
 +30.7 mV on the high threshold and -28.3 to +22.5 mV on the low one at 3 sigma, against
 +-60 mV. These are other draws than those of the CI run, because the extracted ladder's 56
 transistors stand before the comparators in the netlist, so sample by sample the thresholds
 do not correlate with the schematic runs. Without mismatch both ladders give +-1.89 mV, and
-the schematic ladder with its two switches gives 24.7 and -18.2 mV on its own draws.
+the schematic ladder with its two switches gives 24.7 and -18.2 mV on its own draws. The stage
+testbench at tt with the schematic ladder gives a residue error of 0.29 mV, no code error and
+0.526 mW.
 
 ![Layout of the threshold ladder](doc/ladder_layout.png)
 
