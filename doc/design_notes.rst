@@ -95,6 +95,14 @@ Threshold sigma of 11.9 mV
    Input devices of 2 um by 0.5 um and minimum-length latch devices. The input devices are now
    4 um wide and the latch devices 0.3 um and 0.2 um long, which the speed margin allowed.
 
+Tap error from the first power-down switches
+   With a 40u PMOS at refp and a 20u NMOS at refn, both 0.13 um long, the switches added about
+   280 ohm to the ladder at ss_cold. The tap pair read -2.15 mV from Vref/4 and its common
+   mode sat 1.0 mV above vcm, which took 43 % of the ladder's 5 mV. The PMOS is now 160u and
+   the NMOS 120u, 27 and 28 ohm at ss_cold, and the pair reads -0.43 mV with its common mode
+   within 0.03 mV. Both switches are off with a negative gate-source voltage, so the wider
+   devices still leak only 0.4 nA at ff_hot.
+
 Vectors lost between transients
    ngspice drops a vector made after a transient at the next transient, so the comparator
    testbench makes every result it keeps before the first ``tran``.
@@ -333,6 +341,20 @@ Comparator threshold against input common mode
    ss_cold nearly doubles, so the cell is unchanged. You can repeat every attempt with
    ``--at common_mode_shift=0.02,0,-0.02`` on the comparator testbench
    (``runs/comparator_common_mode_ss_cold.txt``).
+
+Time step at a ph1e fall with the extracted ladder
+   With the extracted ladder in the stage, the stage testbench at tt stopped with "timestep too
+   small" at the ph1e fall at 5.4945 us, with trouble at refp, while every node was quiet. In the
+   failed Newton steps the rppd models of the ladder and of the OTA's Rz reported voltages beyond
+   their vmax. The schematic ladder with the same switches ran through, and so did the schematic
+   ladder with 9.6 fF on each tap, the extracted ladder with every wiring capacitance scaled by
+   0.98, and the extracted ladder with only the two wiring capacitances across its switches.
+   The extracted ladder still stopped there without the wiring capacitances of its resistor
+   bodies, without those across its switches, or with the switch fingers merged into one device
+   each, and a 10 ps print step did not help. At ss_cold the stage with the extracted ladder ran
+   through (0.23 mV, no code error). The failure follows the exact time steps rather than one
+   element, so the stage keeps the schematic ladder until the testbench runs through a ph1e
+   fall with the extracted one.
 
 Time step at a ph1e fall with a 2 ns TMAX
    The 7-period sine at tt stopped with "timestep too small" at the start of the ph1e fall of
