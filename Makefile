@@ -142,60 +142,34 @@ test:
 signoff: netlists lvs
 	signoff run signoff/auris.toml
 
-# drawn array
-ARRAY_GDS := build/layout/cap_array.gds
-
-# drawn comparator
-COMPARATOR_GDS := build/layout/comparator.gds
+# drawn blocks
+DRAWN := cap_array comparator ladder
+DRAWN_GDS := $(patsubst %,build/layout/%.gds,$(DRAWN))
 
 .PHONY: layout lvs pex
 
-# draw, then the own checks of LU.b and of the wide-line spacing
-layout: $(ARRAY_GDS)
-	$(PYTHON_EXE) layout/rules/latchup.py $(ARRAY_GDS) cap_array
-	$(PYTHON_EXE) layout/rules/wide_space.py $(ARRAY_GDS) cap_array
+# draw, then the own checks of LU.b and of the wide-line spacing on each block
+layout: $(DRAWN_GDS)
+	for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/rules/latchup.py build/layout/$$cell.gds $$cell && \
+	  $(PYTHON_EXE) layout/rules/wide_space.py build/layout/$$cell.gds $$cell || exit 1; \
+	done
 
-$(ARRAY_GDS): layout/cap_array.py xschem/cap_array.py
+build/layout/cap_array.gds: layout/cap_array.py xschem/cap_array.py
 	$(PYTHON_EXE) layout/cap_array.py
 
-layout: $(COMPARATOR_GDS)
-	$(PYTHON_EXE) layout/rules/latchup.py $(COMPARATOR_GDS) comparator
-	$(PYTHON_EXE) layout/rules/wide_space.py $(COMPARATOR_GDS) comparator
+build/layout/%.gds: layout/%.py
+	$(PYTHON_EXE) layout/$*.py
 
-$(COMPARATOR_GDS): layout/comparator.py
-	$(PYTHON_EXE) layout/comparator.py
-
-# match and extract once, then the report of coupling, asymmetry and bridge wiring
+# match and extract once, then the report of coupling, asymmetry and bridge wiring of the array
 lvs: netlists layout
 	signoff extract signoff/cap_array.toml cap_array
+	signoff extract signoff/subadc.toml comparator ladder
 	$(PYTHON) layout/report.py build/extracted/cap_array.spice
 
-lvs: lvs-comparator
-
-.PHONY: lvs-comparator
-lvs-comparator: netlists layout
-	signoff extract signoff/subadc.toml comparator
-
-# the stage takes this extraction through the extracted key of signoff/auris.toml
+# the stage takes these extractions through the extracted keys of signoff/auris.toml
 pex: lvs
 	signoff validate signoff/auris.toml
-
-# drawn ladder, with the same own checks, matched and extracted in the sub-ADC configuration
-LADDER_GDS := build/layout/ladder.gds
-
-.PHONY: ladder-layout ladder-lvs
-layout: ladder-layout
-lvs: ladder-lvs
-
-ladder-layout: $(LADDER_GDS)
-	$(PYTHON_EXE) layout/rules/latchup.py $(LADDER_GDS) ladder
-	$(PYTHON_EXE) layout/rules/wide_space.py $(LADDER_GDS) ladder
-
-$(LADDER_GDS): layout/ladder.py
-	$(PYTHON_EXE) layout/ladder.py
-
-ladder-lvs: netlists ladder-layout
-	signoff extract signoff/subadc.toml ladder
 
 # datasheet and the curves it shows
 CURVES := $(RUNS).curves
