@@ -56,8 +56,8 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
-xlogic ph1 ph1e ph2 force_d0 qh qhb ql qlb s1 s1b s1e s2 s2b rp rpb rm rmb rz rzb clkc dp dm vdd 0
-+ logic
+xlogic ph1 ph1e ph2 force_d0 0 0 qh qhb ql qlb s1 s1b s1e s2 s2b rp rpb rm rmb rz rzb clkc dp dm
++ fastb pdb vdd 0 logic
 
 xdecoder vdd 0 trim4 trim3 trim2 trim1 trim0 k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15
 + k16 k17 k18 k19 k20 k21 k22 k23 k24 k25 k26 k27 k28 k29 k30 k0b k1b k2b k3b k4b k5b k6b k7b k8b

@@ -33,12 +33,18 @@ vtrim1 trim1 0 {vdd*(floor(trimcode/2) - 2*floor(trimcode/4))}
 vtrim0 trim0 0 {vdd*(trimcode - 2*floor(trimcode/2))}
 vforce force_d0 0 {vdd*forced}
 
+* modes, both low unless a testbench sets them
+* pd stays at its level until the time wake, where it falls.
+.param fast=0 pd=0 wake=1
+vfast fast 0 {vdd*fast}
+vpd pd 0 pwl(0 {vdd*pd} {wake} {vdd*pd} {wake + 100p} 0)
+
 * pins written by pins.spice
 .save v(vinp) v(vinn) v(voutp) v(voutn) v(refp) v(refn) v(dp) v(dm) v(ph1e) v(ph2e) v(vdd) v(vcm)
 + v(refp_src) v(refn_src) v(vcm_src) i(vvdd) i(vrefp) i(vrefn) i(vvcm)
 
 * stage and the next stage's input network
-xdut vinp vinn voutp voutn refp refn vcm ibias ph1 ph1e ph2 force_d0
+xdut vinp vinn voutp voutn refp refn vcm ibias ph1 ph1e ph2 force_d0 fast pd
 + trim4 trim3 trim2 trim1 trim0 dp dm vdd 0 auris
 xload voutp voutn refpl refnl vcml ibiasl ph2 ph2e ph1 vddl 0 load_stage
 

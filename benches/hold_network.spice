@@ -41,6 +41,11 @@ rph2 ph2_source ph2 100
 vph2e ph2e_source 0 dc {vdd} pulse({vdd} 0 {early} 100p 100p {period - early - 100p} {period})
 rph2e ph2e_source ph2e 100
 
+* modes, fast from its parameter and power-down off
+.param fast=0
+vfast fast 0 {vdd*fast}
+vpd pd 0 0
+
 * D forced to 0, comparator outputs at rest
 vforce force_d0 0 {vdd}
 vqh qh 0 0
@@ -65,10 +70,10 @@ vcmfb2b cmfb_ph2b 0 0
 
 * amplifier, its common-mode loops and bias
 * As in the stage, xp feeds the inverting input and xn the non-inverting one.
-xota gaten gatep v1p v1n outp outn cm1 cm2 vbn vbcn vbp vbcp vdd 0 ota
-xcmfb_out outp outn mid vbref ctl2 cmfb_ph1 cmfb_ph1b cmfb_ph2 cmfb_ph2b vdd 0 cmfb
-xcmfb_first v1p v1n v1ref vbref ctl1 cmfb_ph1 cmfb_ph1b cmfb_ph2 cmfb_ph2b vdd 0 cmfb
-xbias bias_in vbn vbcn vbp vbcp vbref v1ref vcmi vdd 0 bias
+xota gaten gatep v1p v1n outp outn cm1 cm2 vbn vbcn vbp vbcp vdd 0 pdb ota
+xcmfb_out outp outn mid vbref2 ctl2 cmfb_ph1 cmfb_ph1b cmfb_ph2 cmfb_ph2b vdd 0 pdb cmfb
+xcmfb_first v1p v1n v1ref vbref ctl1 cmfb_ph1 cmfb_ph1b cmfb_ph2 cmfb_ph2b vdd 0 pdb cmfb
+xbias bias_in vbn vbcn vbp vbcp vbref v1ref vcmi vdd 0 fast fastb pd pdb vbref2 bias
 
 * sampling network of the stage
 xarray 0 xp xn tp tn plate_fp plate_fn plate_sp plate_sn bcp bcn u0p u1p u2p u3p u4p u5p u6p u7p u8p u9p u10p u11p
@@ -83,8 +88,8 @@ xswitches vdd 0 k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 k16 k17 k1
 + u27p u28p u29p u30p u0n u1n u2n u3n u4n u5n u6n u7n u8n u9n u10n u11n u12n u13n u14n u15n u16n
 + u17n u18n u19n u20n u21n u22n u23n u24n u25n u26n u27n u28n u29n u30n s1 s1b s1e s2 s2b rp rpb rm
 + rmb rz rzb switches
-xlogic ph1 ph1e ph2 force_d0 qh qhb ql qlb s1 s1b s1e s2 s2b rp rpb rm rmb rz rzb clkc dp dm vdd 0
-+ logic
+xlogic ph1 ph1e ph2 force_d0 fast pd qh qhb ql qlb s1 s1b s1e s2 s2b rp rpb rm rmb rz rzb clkc dp dm
++ fastb pdb vdd 0 logic
 xdecoder vdd 0 trim4 trim3 trim2 trim1 trim0 k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15
 + k16 k17 k18 k19 k20 k21 k22 k23 k24 k25 k26 k27 k28 k29 k30 k0b k1b k2b k3b k4b k5b k6b k7b k8b
 + k9b k10b k11b k12b k13b k14b k15b k16b k17b k18b k19b k20b k21b k22b k23b k24b k25b k26b k27b k28b
@@ -198,7 +203,7 @@ rpin7 pin7 xload.xladder.t7 1k noisy=0
 set num_threads=1
 
 * keep only what the checks and loops read
-save mid vcmi v1ref vbref vdd xp xn gatep gaten outp outn v1p v1n ctl1 ctl2 cm1 cm2
+save mid vcmi v1ref vbref vbref2 vdd xp xn gatep gaten outp outn v1p v1n ctl1 ctl2 cm1 cm2
 + s1e s2 rp rz xswitches.flip_p_top xswitches.flip_n_top xswitches.flip_p_gate
 + xswitches.flip_p_bottom xswitches.flip_n_bottom xload.xswitches.input_p_bottom
 + xload.xswitches.input_n_bottom xload.xswitches.input_p_top xload.xswitches.input_n_top
@@ -209,7 +214,7 @@ save mid vcmi v1ref vbref vdd xp xn gatep gaten outp outn v1p v1n ctl1 ctl2 cm1 
 * charge the boosters in one sample phase and read them early in the next hold
 * The bias levels are read at the start, from the operating point of the hold phase.
 setplot const
-let levels = vector(5)
+let levels = vector(6)
 let boost = vector(4)
 echo "hold: one sample phase for the boosted gates, and the bias levels"
 tran 0.1n $&booster_stop 0 1n
@@ -219,6 +224,7 @@ let levels[1] = v(mid)[0]
 let levels[2] = v(vcmi)[0]
 let levels[3] = v(v1ref)[0]
 let levels[4] = v(vbref)[0]
+let levels[5] = v(vbref2)[0]
 let boost[0] = v(xswitches.flip_p_top)[last] - v(xswitches.flip_p_bottom)[last]
 let boost[1] = v(xswitches.flip_n_top)[last] - v(xswitches.flip_n_bottom)[last]
 let boost[2] = v(xload.xswitches.input_p_top)[last] - v(xload.xswitches.input_p_bottom)[last]
@@ -241,7 +247,7 @@ end
 * set the held voltages
 let hold_sum = levels[1] - levels[2]
 let hold_first = levels[3] - levels[4]
-let hold_out = levels[1] - levels[4]
+let hold_out = levels[1] - levels[5]
 let flip_boost = (boost[0] + boost[1])/2
 let load_boost = (boost[2] + boost[3])/2
 echo "hold: boost of the flip gates $&flip_boost V, of the load stage's input gates $&load_boost V"

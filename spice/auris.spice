@@ -1,14 +1,18 @@
 * AURIS residue stage
 
-.subckt auris vinp vinn voutp voutn refp refn vcm ibias ph1 ph1e ph2 force_d0
+.subckt auris vinp vinn voutp voutn refp refn vcm ibias ph1 ph1e ph2 force_d0 fast pd
 + trim4 trim3 trim2 trim1 trim0 dp dm vdd vss
 
 * amplifier and its two common-mode loops
 * The summing node xp feeds the inverting input, so Cf from voutp closes a negative loop.
-xota xn xp v1p v1n voutp voutn cm1 cm2 vbn vbcn vbp vbcp vdd vss ota
-xcmfb_out voutp voutn vcm vbref cm2 s1 s1b s2 s2b vdd vss cmfb
-xcmfb_first v1p v1n v1ref vbref cm1 s1 s1b s2 s2b vdd vss cmfb
-xbias ibias vbn vbcn vbp vbcp vbref v1ref vcmi vdd vss bias
+xota xn xp v1p v1n voutp voutn cm1 cm2 vbn vbcn vbp vbcp vdd vss pdb ota
+xcmfb_out voutp voutn vcm vbref2 cm2 s1 s1b s2 s2b vdd vss pdb cmfb
+xcmfb_first v1p v1n v1ref vbref cm1 s1 s1b s2 s2b vdd vss pdb cmfb
+
+* bias, with the fast leg and the power-down switches
+* The output loop refreshes against vbref2, which follows the output stage's own current in
+* fast mode, while the first-stage loop keeps vbref.
+xbias ibias vbn vbcn vbp vbcp vbref v1ref vcmi vdd vss fast fastb pd pdb vbref2 bias
 
 * sampling network
 xarray vss xp xn tp tn bfp bfn bsp bsn bcp bcn u0p u1p u2p u3p u4p u5p u6p u7p u8p u9p u10p u11p
@@ -30,8 +34,9 @@ xcomp_low vinp vinn t3 t5 clkc ql qlb vdd vss comparator
 xladder refp refn t3 t5 vss ladder
 
 * phases and decision
-xlogic ph1 ph1e ph2 force_d0 qh qhb ql qlb s1 s1b s1e s2 s2b rp rpb rm rmb rz rzb clkc dp dm
-+ vdd vss logic
+* pd and pdb are full swing, for the ladder's own switch
+xlogic ph1 ph1e ph2 force_d0 fast pd qh qhb ql qlb s1 s1b s1e s2 s2b rp rpb rm rmb rz rzb clkc dp dm
++ fastb pdb vdd vss logic
 
 * trim code to 31 unit lines
 xdecoder vdd vss trim4 trim3 trim2 trim1 trim0 k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15

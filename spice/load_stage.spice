@@ -7,7 +7,7 @@
 
 * amplifier side held at vcm
 * No amplifier follows this network, so its flip and reset switches end on vcm.
-xbias ibias vbn vbcn vbp vbcp vbref v1ref vcmi vdd vss bias
+xbias ibias vbn vbcn vbp vbcp vbref v1ref vcmi vdd vss vss vdd vss vdd vbref2 bias
 
 * sampling network
 * The next stage's trim code is static, so its unit lines are tied at code 16 instead of
@@ -31,8 +31,8 @@ xcomp_low vinp vinn t3 t5 clkc ql qlb vdd vss comparator
 xladder refp refn t3 t5 vss ladder
 
 * phases and decision
-xlogic ph1 ph1e ph2 vss qh qhb ql qlb s1 s1b s1e s2 s2b rp rpb rm rmb rz rzb clkc dp dm vdd vss
-+ logic
+xlogic ph1 ph1e ph2 vss vss vss qh qhb ql qlb s1 s1b s1e s2 s2b rp rpb rm rmb rz rzb clkc dp dm
++ fastb pdb vdd vss logic
 
 * estimated wire loads
 cw_vinp vinp vss 15f

@@ -16,17 +16,17 @@ C {opin.sym} -300 -520 0 0 {name=p8 lab=vcmi}
 C {iopin.sym} -400 -670 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -640 0 0 {name=p10 lab=vss}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Min l=2u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mina l=2u w=7.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=vbn}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=Minc l=0.3u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 -200 0 0 {name=l5 lab=ibias}
-C {lab_pin.sym} 20 -230 0 0 {name=l6 lab=ibias}
+C {lab_pin.sym} -20 -200 0 0 {name=l5 lab=iin}
+C {lab_pin.sym} 20 -230 0 0 {name=l6 lab=iin}
 C {lab_pin.sym} 20 -170 0 0 {name=l7 lab=vbn}
 C {lab_pin.sym} 20 -200 0 0 {name=l8 lab=vss}
-T {10 uA at the sink density, 2.5 um fingers as in the OTA} 40 60 0 0 0.2 0.2 {}
+T {half of the 10 uA diode, always on, 2.5 um fingers as in the OTA} 40 60 0 0 0.2 0.2 {}
 T {stacked diode gives the leg cascodes without a start-up loop} 40 -260 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mtails l=2u w=7.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 220 -30 0 0 {name=l10 lab=legt}
 C {lab_pin.sym} 220 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=Mtailc l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 -200 0 0 {name=l13 lab=ibias}
+C {lab_pin.sym} 180 -200 0 0 {name=l13 lab=iin}
 C {lab_pin.sym} 220 -230 0 0 {name=l14 lab=vbp}
 C {lab_pin.sym} 220 -170 0 0 {name=l15 lab=legt}
 C {lab_pin.sym} 220 -200 0 0 {name=l16 lab=vss}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 420 -30 0 0 {name=l22 lab=legr}
 C {lab_pin.sym} 420 30 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l24 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=Mrefc l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 -200 0 0 {name=l25 lab=ibias}
+C {lab_pin.sym} 380 -200 0 0 {name=l25 lab=iin}
 C {lab_pin.sym} 420 -230 0 0 {name=l26 lab=vbref}
 C {lab_pin.sym} 420 -170 0 0 {name=l27 lab=legr}
 C {lab_pin.sym} 420 -200 0 0 {name=l28 lab=vss}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l38 lab=legc}
 C {lab_pin.sym} 620 30 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=Mcpc l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -200 0 0 {name=l41 lab=ibias}
+C {lab_pin.sym} 580 -200 0 0 {name=l41 lab=iin}
 C {lab_pin.sym} 620 -230 0 0 {name=l42 lab=vbcp}
 C {lab_pin.sym} 620 -170 0 0 {name=l43 lab=legc}
 C {lab_pin.sym} 620 -200 0 0 {name=l44 lab=vss}
@@ -108,13 +108,13 @@ C {lab_pin.sym} 1020 -230 0 0 {name=l62 lab=v1ref}
 C {lab_pin.sym} 1020 -170 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1020 -200 0 0 {name=l64 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=Mv1p l=0.5u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -400 0 0 {name=l65 lab=vbref}
+C {lab_pin.sym} 980 -400 0 0 {name=l65 lab=vbref2}
 C {lab_pin.sym} 1020 -430 0 0 {name=l66 lab=vdd}
 C {lab_pin.sym} 1020 -370 0 0 {name=l67 lab=v1ref}
 C {lab_pin.sym} 1020 -400 0 0 {name=l68 lab=vdd}
-T {one finger of the second stage at 10 uA} 1040 -140 0 0 0.2 0.2 {}
+T {one finger of the second stage at 10 uA, from vbref2 so that it follows the output stage} 1040 -140 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=Mcmip l=0.5u w=3.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=Mcmipa l=0.5u w=1.875u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -600 0 0 {name=l69 lab=vbref}
 C {lab_pin.sym} 1220 -630 0 0 {name=l70 lab=vdd}
 C {lab_pin.sym} 1220 -570 0 0 {name=l71 lab=midm}
@@ -132,3 +132,137 @@ C {lab_pin.sym} 1400 -230 0 0 {name=l79 lab=vcmi}
 C {lab_pin.sym} 1400 -170 0 0 {name=l80 lab=vss}
 T {5 uA into 60 kohm gives vcmi near 0.3 V} 1220 -120 0 0 0.2 0.2 {}
 T {4 pF holds vcmi while ph1e resets about 1.8 pF of summing nodes} 1420 -260 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -610 0 0 {name=p101 lab=fast}
+C {ipin.sym} -400 -580 0 0 {name=p102 lab=fastb}
+C {ipin.sym} -400 -550 0 0 {name=p103 lab=pd}
+C {ipin.sym} -400 -520 0 0 {name=p104 lab=pdb}
+C {opin.sym} -300 -490 0 0 {name=p105 lab=vbref2}
+
+T {fast mode} 0 400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Minb l=2u w=7.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 600 0 0 {name=l1001 lab=vbnx}
+C {lab_pin.sym} 20 570 0 0 {name=l1002 lab=vbn}
+C {lab_pin.sym} 20 630 0 0 {name=l1003 lab=vss}
+C {lab_pin.sym} 20 600 0 0 {name=l1004 lab=vss}
+T {other half, its gate grounded in fast mode, so every leg doubles} 40 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=Mfast_vbn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 600 0 0 {name=l1005 lab=fastb}
+C {lab_pin.sym} 220 570 0 0 {name=l1006 lab=vbn}
+C {lab_pin.sym} 220 630 0 0 {name=l1007 lab=vbnx}
+C {lab_pin.sym} 220 600 0 0 {name=l1008 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=Mfast_vbnx l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 600 0 0 {name=l1009 lab=fast}
+C {lab_pin.sym} 420 570 0 0 {name=l1010 lab=vbnx}
+C {lab_pin.sym} 420 630 0 0 {name=l1011 lab=vss}
+C {lab_pin.sym} 420 600 0 0 {name=l1012 lab=vss}
+T {gate switches carry no current, so minimum size} 240 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=Mcmipb l=0.5u w=1.875u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 600 0 0 {name=l1013 lab=vbrefx}
+C {lab_pin.sym} 620 570 0 0 {name=l1014 lab=vdd}
+C {lab_pin.sym} 620 630 0 0 {name=l1015 lab=midm}
+C {lab_pin.sym} 620 600 0 0 {name=l1016 lab=vdd}
+T {other half of the vcmi leg, off in fast mode, so vcmi keeps 5 uA} 640 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=Mfast_vbref l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 600 0 0 {name=l1017 lab=fast}
+C {lab_pin.sym} 820 570 0 0 {name=l1018 lab=vbref}
+C {lab_pin.sym} 820 630 0 0 {name=l1019 lab=vbrefx}
+C {lab_pin.sym} 820 600 0 0 {name=l1020 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=Mfast_vbrefx l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 600 0 0 {name=l1021 lab=fastb}
+C {lab_pin.sym} 1020 570 0 0 {name=l1022 lab=vdd}
+C {lab_pin.sym} 1020 630 0 0 {name=l1023 lab=vbrefx}
+C {lab_pin.sym} 1020 600 0 0 {name=l1024 lab=vdd}
+
+T {output-stage reference} 0 800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=Mr2s l=2u w=7.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1000 0 0 {name=l1025 lab=vbn}
+C {lab_pin.sym} 20 970 0 0 {name=l1026 lab=legr2}
+C {lab_pin.sym} 20 1030 0 0 {name=l1027 lab=vss}
+C {lab_pin.sym} 20 1000 0 0 {name=l1028 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=Mr2c l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 1000 0 0 {name=l1029 lab=iin}
+C {lab_pin.sym} 220 970 0 0 {name=l1030 lab=vbref2}
+C {lab_pin.sym} 220 1030 0 0 {name=l1031 lab=legr2}
+C {lab_pin.sym} 220 1000 0 0 {name=l1032 lab=vss}
+T {copy of the vbref leg, equal to it in normal mode} 40 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=Mr2pc l=0.5u w=3.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 1000 0 0 {name=l1033 lab=vbcp}
+C {lab_pin.sym} 420 970 0 0 {name=l1034 lab=midr2}
+C {lab_pin.sym} 420 1030 0 0 {name=l1035 lab=vbref2}
+C {lab_pin.sym} 420 1000 0 0 {name=l1036 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=Mr2p l=0.5u w=3.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 1000 0 0 {name=l1037 lab=vbref2}
+C {lab_pin.sym} 620 970 0 0 {name=l1038 lab=vdd}
+C {lab_pin.sym} 620 1030 0 0 {name=l1039 lab=midr2}
+C {lab_pin.sym} 620 1000 0 0 {name=l1040 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=Mr2px l=0.5u w=0.54u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 1000 0 0 {name=l1041 lab=vbref2x}
+C {lab_pin.sym} 820 970 0 0 {name=l1042 lab=vdd}
+C {lab_pin.sym} 820 1030 0 0 {name=l1043 lab=midr2}
+C {lab_pin.sym} 820 1000 0 0 {name=l1044 lab=vdd}
+T {added in fast mode: 10 uA into 4.29 um sets the output stage at 1.75 times} 840 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1000 0 0 {name=Mfast_vbref2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1000 0 0 {name=l1045 lab=fastb}
+C {lab_pin.sym} 1020 970 0 0 {name=l1046 lab=vbref2}
+C {lab_pin.sym} 1020 1030 0 0 {name=l1047 lab=vbref2x}
+C {lab_pin.sym} 1020 1000 0 0 {name=l1048 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=Mfast_vbref2x l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 1000 0 0 {name=l1049 lab=fast}
+C {lab_pin.sym} 1220 970 0 0 {name=l1050 lab=vdd}
+C {lab_pin.sym} 1220 1030 0 0 {name=l1051 lab=vbref2x}
+C {lab_pin.sym} 1220 1000 0 0 {name=l1052 lab=vdd}
+
+T {power-down} 0 1200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=Mpd_in l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1400 0 0 {name=l1053 lab=pd}
+C {lab_pin.sym} 20 1370 0 0 {name=l1054 lab=ibias}
+C {lab_pin.sym} 20 1430 0 0 {name=l1055 lab=iin}
+C {lab_pin.sym} 20 1400 0 0 {name=l1056 lab=vdd}
+T {series switch, a few mV at 10 uA} 40 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=Mpd_pin l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 1400 0 0 {name=l1057 lab=pdb}
+C {lab_pin.sym} 220 1370 0 0 {name=l1058 lab=vdd}
+C {lab_pin.sym} 220 1430 0 0 {name=l1059 lab=ibias}
+C {lab_pin.sym} 220 1400 0 0 {name=l1060 lab=vdd}
+T {holds the pin at vdd, where the bench source has no voltage to climb to} 240 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=Mpd_iin l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1400 0 0 {name=l1061 lab=pd}
+C {lab_pin.sym} 420 1370 0 0 {name=l1062 lab=iin}
+C {lab_pin.sym} 420 1430 0 0 {name=l1063 lab=vss}
+C {lab_pin.sym} 420 1400 0 0 {name=l1064 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1400 0 0 {name=Mpd_vbn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 1400 0 0 {name=l1065 lab=pd}
+C {lab_pin.sym} 620 1370 0 0 {name=l1066 lab=vbn}
+C {lab_pin.sym} 620 1430 0 0 {name=l1067 lab=vss}
+C {lab_pin.sym} 620 1400 0 0 {name=l1068 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=Mpd_vbcn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 1400 0 0 {name=l1069 lab=pd}
+C {lab_pin.sym} 820 1370 0 0 {name=l1070 lab=vbcn}
+C {lab_pin.sym} 820 1430 0 0 {name=l1071 lab=vss}
+C {lab_pin.sym} 820 1400 0 0 {name=l1072 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1400 0 0 {name=Mpd_v1ref l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1400 0 0 {name=l1073 lab=pd}
+C {lab_pin.sym} 1020 1370 0 0 {name=l1074 lab=v1ref}
+C {lab_pin.sym} 1020 1430 0 0 {name=l1075 lab=vss}
+C {lab_pin.sym} 1020 1400 0 0 {name=l1076 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1400 0 0 {name=Mpd_vbp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 1400 0 0 {name=l1077 lab=pdb}
+C {lab_pin.sym} 1220 1370 0 0 {name=l1078 lab=vdd}
+C {lab_pin.sym} 1220 1430 0 0 {name=l1079 lab=vbp}
+C {lab_pin.sym} 1220 1400 0 0 {name=l1080 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1400 0 0 {name=Mpd_vbcp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1400 0 0 {name=l1081 lab=pdb}
+C {lab_pin.sym} 1420 1370 0 0 {name=l1082 lab=vdd}
+C {lab_pin.sym} 1420 1430 0 0 {name=l1083 lab=vbcp}
+C {lab_pin.sym} 1420 1400 0 0 {name=l1084 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1400 0 0 {name=Mpd_vbref l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1400 0 0 {name=l1085 lab=pdb}
+C {lab_pin.sym} 1620 1370 0 0 {name=l1086 lab=vdd}
+C {lab_pin.sym} 1620 1430 0 0 {name=l1087 lab=vbref}
+C {lab_pin.sym} 1620 1400 0 0 {name=l1088 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=Mpd_vbref2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 1400 0 0 {name=l1089 lab=pdb}
+C {lab_pin.sym} 1820 1370 0 0 {name=l1090 lab=vdd}
+C {lab_pin.sym} 1820 1430 0 0 {name=l1091 lab=vbref2}
+C {lab_pin.sym} 1820 1400 0 0 {name=l1092 lab=vdd}
+T {every line to its off rail, minimum size since the legs are already off} 440 1460 0 0 0.2 0.2 {}

@@ -9,6 +9,8 @@ C {ipin.sym} -200 0 0 0 {name=p1 lab=ph1}
 C {ipin.sym} -200 20 0 0 {name=p2 lab=ph1e}
 C {ipin.sym} -200 40 0 0 {name=p3 lab=ph2}
 C {ipin.sym} -200 60 0 0 {name=p4 lab=force_d0}
+C {ipin.sym} -200 80 0 0 {name=p62 lab=fast}
+C {ipin.sym} -200 100 0 0 {name=p63 lab=pd}
 C {ipin.sym} -200 180 0 0 {name=p10 lab=qh}
 C {ipin.sym} -200 200 0 0 {name=p11 lab=qhb}
 C {ipin.sym} -200 220 0 0 {name=p12 lab=ql}
@@ -27,25 +29,27 @@ C {opin.sym} 0 460 0 0 {name=p24 lab=rzb}
 C {opin.sym} 0 1120 0 0 {name=p57 lab=clkc}
 C {opin.sym} 0 1140 0 0 {name=p58 lab=dp}
 C {opin.sym} 0 1160 0 0 {name=p59 lab=dm}
+C {opin.sym} 0 1180 0 0 {name=p64 lab=fastb}
+C {opin.sym} 0 1200 0 0 {name=p65 lab=pdb}
 C {iopin.sym} -200 1180 0 0 {name=p60 lab=vdd}
 C {iopin.sym} -200 1200 0 0 {name=p61 lab=vss}
 C {sg13g2_stdcells/sg13g2_buf_4.sym} 400 0 0 0 {name=xs1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 440 0 0 0 {name=l1 lab=s1}
-C {lab_pin.sym} 360 0 0 0 {name=l2 lab=ph1}
+C {lab_pin.sym} 360 0 0 0 {name=l2 lab=ph1g}
 T {drives both input boosters} 440 40 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 700 0 0 0 {name=xs1b VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 740 0 0 0 {name=l3 lab=s1b}
-C {lab_pin.sym} 660 0 0 0 {name=l4 lab=ph1}
+C {lab_pin.sym} 660 0 0 0 {name=l4 lab=ph1g}
 C {sg13g2_stdcells/sg13g2_buf_2.sym} 1000 0 0 0 {name=xs1e VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1040 0 0 0 {name=l5 lab=s1e}
-C {lab_pin.sym} 960 0 0 0 {name=l6 lab=ph1e}
+C {lab_pin.sym} 960 0 0 0 {name=l6 lab=ph1eg}
 C {sg13g2_stdcells/sg13g2_buf_4.sym} 1300 0 0 0 {name=xs2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1340 0 0 0 {name=l7 lab=s2}
-C {lab_pin.sym} 1260 0 0 0 {name=l8 lab=ph2}
+C {lab_pin.sym} 1260 0 0 0 {name=l8 lab=ph2g}
 T {drives the flip and reset switches} 1340 40 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 1600 0 0 0 {name=xs2b VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1640 0 0 0 {name=l9 lab=s2b}
-C {lab_pin.sym} 1560 0 0 0 {name=l10 lab=ph2}
+C {lab_pin.sym} 1560 0 0 0 {name=l10 lab=ph2g}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 1900 0 0 0 {name=xclkc VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1940 0 0 0 {name=l11 lab=clkc}
 C {lab_pin.sym} 1860 0 0 0 {name=l12 lab=s1e}
@@ -114,3 +118,28 @@ T {two 96u vcm PMOS gates} 1640 440 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 1900 400 0 0 {name=xrz VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1940 400 0 0 {name=l56 lab=rz}
 C {lab_pin.sym} 1860 400 0 0 {name=l57 lab=rzb}
+
+T {mode lines} 0 -560 0 0 0.3 0.3 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 400 -400 0 0 {name=xpdb VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 440 -400 0 0 {name=l78 lab=pdb}
+C {lab_pin.sym} 360 -400 0 0 {name=l79 lab=pd}
+T {full swing, also meant for the ladder's switch} 440 -360 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 700 -400 0 0 {name=xfastb VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 740 -400 0 0 {name=l80 lab=fastb}
+C {lab_pin.sym} 660 -400 0 0 {name=l81 lab=fast}
+
+T {phases gated by pd} 0 -300 0 0 0.3 0.3 {}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 400 -200 0 0 {name=xph1g VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 460 -200 0 0 {name=l82 lab=ph1g}
+C {lab_pin.sym} 340 -220 0 0 {name=l83 lab=ph1}
+C {lab_pin.sym} 340 -180 0 0 {name=l84 lab=pdb}
+T {every phase passes one gate, so their order is kept} 440 -160 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_or2_1.sym} 1000 -200 0 0 {name=xph1eg VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1060 -200 0 0 {name=l85 lab=ph1eg}
+C {lab_pin.sym} 940 -220 0 0 {name=l86 lab=ph1e}
+C {lab_pin.sym} 940 -180 0 0 {name=l87 lab=pd}
+T {s1e held high in power-down, which holds clkc low} 1040 -160 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 1300 -200 0 0 {name=xph2g VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1360 -200 0 0 {name=l88 lab=ph2g}
+C {lab_pin.sym} 1240 -220 0 0 {name=l89 lab=ph2}
+C {lab_pin.sym} 1240 -180 0 0 {name=l90 lab=pdb}
