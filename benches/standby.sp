@@ -17,6 +17,7 @@ vsrcn srcn 0 {vcm - 0.15}
 * power-down for the whole run, read over the last two of three cycles
 .param forced=0
 .param pd=1
+.save v(pd)
 .param tsample={1/fclk}
 .csparam tsample={tsample}
 
@@ -34,7 +35,7 @@ meas tran ivdd avg i(vvdd) from=$&from to=$&to
 meas tran irefp avg i(vrefp) from=$&from to=$&to
 meas tran irefn avg i(vrefn) from=$&from to=$&to
 meas tran ivcm avg i(vvcm) from=$&from to=$&to
-meas tran pdlevel min v(xdut.pd) from=$&from to=$&to
+meas tran pdlevel min v(pd) from=$&from to=$&to
 if not (pdlevel > 0.9*v(vdd)[0])
   echo "standby: pd is not high"
   quit 1

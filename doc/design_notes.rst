@@ -306,3 +306,27 @@ A0 margin at tt
    conductance at its low Vds. The second-stage NMOS runs dense, with a Vdsat of 0.24 to 0.27 V,
    so the gain falls at a 0.35 V output.
 
+
+Modes
+-----
+
+Every bias line doubled for fast mode
+   Halving the bias mirror's input diode doubles every leg, the output stage's too. At ss_hot
+   the first-stage PMOS cascode loads then sat in triode (0.12 V across the cascode against a
+   saturation voltage of 0.24 V), A0 fell to 59 dB, and the top output of 0.87 V left only
+   0.21 V across the output PMOS. The 10 MS/s step still missed with 1.05 mV at ss_hot, after
+   an overshoot of about 50 mV that followed the slewing. Raising every line by 1.5 instead gave
+   1.66 mV at ss_hot and 2.42 mV at ss_cold. The output stage now takes its own reference
+   vbref2, a copy of the vbref leg whose diode gains a switched finger in fast mode, so the
+   first stage doubles while the output stage runs at 1.75 times its current.
+
+Output stage left at its normal current in fast mode
+   With the first stage doubled and the output stage unchanged, the output stage slewed 100 uA
+   into about 2.8 pF, the step missed with 4.0 mV at ss_hot, and the differential margin fell to
+   62 deg at ff_hot. 1.5 times gave 0.99 mV at ss_hot and 1.75 times 0.22 mV, with the smallest
+   ringing after the slew. The first stage at 2.4 times with the output stage at 1.5 times gave
+   0.41 mV and needs a finger width that the sinks do not use.
+
+Standby testbench read an unsaved node
+   The fixture saves only the vectors of the pins, so the check of pd inside the stage found no
+   vector and voided the run. The standby testbench saves the top-level pd itself.

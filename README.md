@@ -45,6 +45,8 @@ because a static decoder would only add devices to every time step.
 | ibias | in | 10 uA into the bias mirror |
 | ph1, ph1e, ph2 | in | clock phases (sample, early sample, hold) |
 | force_d0 | in | forces D = 0 for the trim |
+| fast | in | high for fast mode, the OTA bias raised for 10 MS/s |
+| pd | in | high for power-down |
 | trim4 ... trim0 | in | trim code, a higher code gives a larger Cs |
 | dp, dm | out | D = +1 raises dp, D = -1 raises dm |
 | vdd, vss | supply | |
