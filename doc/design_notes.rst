@@ -320,6 +320,17 @@ Every bias line doubled for fast mode
    vbref2, a copy of the vbref leg whose diode gains a switched finger in fast mode, so the
    first stage doubles while the output stage runs at 1.75 times its current.
 
+Extra bias leg drawn in normal mode
+   The first copy of the vbref leg ran in both modes and added 5 uA, which raised the stage's
+   power at tt and 5 MS/s from 0.5258 to 0.5296 mW. Its cascodes are now switched off with fast
+   low, and vbref2 is switched onto vbref.
+
+Phase margin lost to the power-down pull-ups
+   Short pull-ups on v1p, v1n and both control nodes cost 0.4 deg of differential margin at
+   ff_hot (69.17 deg without them, 68.77 deg with 0.15u by 0.13u devices), through their leakage
+   rather than their capacitance, since 0.5u by 0.5u devices lost less. They are now 0.15u by
+   1u.
+
 Output stage left at its normal current in fast mode
    With the first stage doubled and the output stage unchanged, the output stage slewed 100 uA
    into about 2.8 pF, the step missed with 4.0 mV at ss_hot, and the differential margin fell to

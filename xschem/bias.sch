@@ -180,13 +180,13 @@ C {lab_pin.sym} 20 970 0 0 {name=l1026 lab=legr2}
 C {lab_pin.sym} 20 1030 0 0 {name=l1027 lab=vss}
 C {lab_pin.sym} 20 1000 0 0 {name=l1028 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=Mr2c l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 1000 0 0 {name=l1029 lab=iin}
+C {lab_pin.sym} 180 1000 0 0 {name=l1029 lab=iin2}
 C {lab_pin.sym} 220 970 0 0 {name=l1030 lab=vbref2}
 C {lab_pin.sym} 220 1030 0 0 {name=l1031 lab=legr2}
 C {lab_pin.sym} 220 1000 0 0 {name=l1032 lab=vss}
-T {copy of the vbref leg, equal to it in normal mode} 40 1060 0 0 0.2 0.2 {}
+T {copy of the vbref leg, on in fast mode only} 40 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=Mr2pc l=0.5u w=3.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 1000 0 0 {name=l1033 lab=vbcp}
+C {lab_pin.sym} 380 1000 0 0 {name=l1033 lab=vbcp2}
 C {lab_pin.sym} 420 970 0 0 {name=l1034 lab=midr2}
 C {lab_pin.sym} 420 1030 0 0 {name=l1035 lab=vbref2}
 C {lab_pin.sym} 420 1000 0 0 {name=l1036 lab=vdd}
@@ -266,3 +266,60 @@ C {lab_pin.sym} 1820 1370 0 0 {name=l1090 lab=vdd}
 C {lab_pin.sym} 1820 1430 0 0 {name=l1091 lab=vbref2}
 C {lab_pin.sym} 1820 1400 0 0 {name=l1092 lab=vdd}
 T {every line to its off rail, minimum size since the legs are already off} 440 1460 0 0 0.2 0.2 {}
+
+T {output-stage reference switched off in normal mode} 0 1100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=Mfast_iin l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1300 0 0 {name=l2001 lab=fastb}
+C {lab_pin.sym} 20 1270 0 0 {name=l2002 lab=iin}
+C {lab_pin.sym} 20 1330 0 0 {name=l2003 lab=iin2}
+C {lab_pin.sym} 20 1300 0 0 {name=l2004 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1300 0 0 {name=Mfast_iinx l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 1300 0 0 {name=l2005 lab=fastb}
+C {lab_pin.sym} 220 1270 0 0 {name=l2006 lab=iin2}
+C {lab_pin.sym} 220 1330 0 0 {name=l2007 lab=vss}
+C {lab_pin.sym} 220 1300 0 0 {name=l2008 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=Mfast_vbcp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 1300 0 0 {name=l2009 lab=fastb}
+C {lab_pin.sym} 420 1270 0 0 {name=l2010 lab=vbcp}
+C {lab_pin.sym} 420 1330 0 0 {name=l2011 lab=vbcp2}
+C {lab_pin.sym} 420 1300 0 0 {name=l2012 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1300 0 0 {name=Mfast_vbcpx l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 1300 0 0 {name=l2013 lab=fast}
+C {lab_pin.sym} 620 1270 0 0 {name=l2014 lab=vdd}
+C {lab_pin.sym} 620 1330 0 0 {name=l2015 lab=vbcp2}
+C {lab_pin.sym} 620 1300 0 0 {name=l2016 lab=vdd}
+T {both cascodes of the copy off in normal mode, so it draws nothing there} 40 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1300 0 0 {name=Mfast_short l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 1300 0 0 {name=l2017 lab=fast}
+C {lab_pin.sym} 820 1270 0 0 {name=l2018 lab=vbref}
+C {lab_pin.sym} 820 1330 0 0 {name=l2019 lab=vbref2}
+C {lab_pin.sym} 820 1300 0 0 {name=l2020 lab=vdd}
+T {vbref2 is vbref itself in normal mode, no current flows through it} 840 1360 0 0 0.2 0.2 {}
+
+T {complements of the pass switches} 0 1700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=Mfast_vbnp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1900 0 0 {name=l3001 lab=fast}
+C {lab_pin.sym} 20 1870 0 0 {name=l3002 lab=vbn}
+C {lab_pin.sym} 20 1930 0 0 {name=l3003 lab=vbnx}
+C {lab_pin.sym} 20 1900 0 0 {name=l3004 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1900 0 0 {name=Mfast_vbrefn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 1900 0 0 {name=l3005 lab=fastb}
+C {lab_pin.sym} 220 1870 0 0 {name=l3006 lab=vbrefx}
+C {lab_pin.sym} 220 1930 0 0 {name=l3007 lab=vbref}
+C {lab_pin.sym} 220 1900 0 0 {name=l3008 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1900 0 0 {name=Mfast_vbref2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1900 0 0 {name=l3009 lab=fast}
+C {lab_pin.sym} 420 1870 0 0 {name=l3010 lab=vbref2x}
+C {lab_pin.sym} 420 1930 0 0 {name=l3011 lab=vbref2}
+C {lab_pin.sym} 420 1900 0 0 {name=l3012 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1900 0 0 {name=Mfast_vbcpn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 1900 0 0 {name=l3013 lab=fast}
+C {lab_pin.sym} 620 1870 0 0 {name=l3014 lab=vbcp2}
+C {lab_pin.sym} 620 1930 0 0 {name=l3015 lab=vbcp}
+C {lab_pin.sym} 620 1900 0 0 {name=l3016 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1900 0 0 {name=Mfast_shortn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 1900 0 0 {name=l3017 lab=fastb}
+C {lab_pin.sym} 820 1870 0 0 {name=l3018 lab=vbref2}
+C {lab_pin.sym} 820 1930 0 0 {name=l3019 lab=vbref}
+C {lab_pin.sym} 820 1900 0 0 {name=l3020 lab=vss}
+T {each pass is a TG, since at ss_cold a lone device passed 0.5 V lines too slowly} 40 1960 0 0 0.2 0.2 {}

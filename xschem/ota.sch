@@ -128,15 +128,15 @@ T {bottom plate on the output} 1220 -140 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -400 0 0 {name=p101 lab=pdb}
 
 T {power-down} 0 400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Mpd_v1p l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Mpd_v1p l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l1001 lab=pdb}
 C {lab_pin.sym} 20 570 0 0 {name=l1002 lab=vdd}
 C {lab_pin.sym} 20 630 0 0 {name=l1003 lab=v1p}
 C {lab_pin.sym} 20 600 0 0 {name=l1004 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=Mpd_v1n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=Mpd_v1n l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 600 0 0 {name=l1005 lab=pdb}
 C {lab_pin.sym} 220 570 0 0 {name=l1006 lab=vdd}
 C {lab_pin.sym} 220 630 0 0 {name=l1007 lab=v1n}
 C {lab_pin.sym} 220 600 0 0 {name=l1008 lab=vdd}
 T {v1 to vdd turns the drivers on and holds both outputs at vss with the loads off} 40 660 0 0 0.2 0.2 {}
-T {minimum size, so that v1 gains under 0.2 fF and the phase margin keeps its value} 40 690 0 0 0.2 0.2 {}
+T {0.15u by 1u, since the leakage of a short device cost 0.4 deg of margin at ff_hot} 40 690 0 0 0.2 0.2 {}

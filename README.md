@@ -162,6 +162,53 @@ model testbench starts once the noise runs are done, about 16 minutes in, and ru
 transients side by side (215 s), and the flow takes 170 s beside it. Each run's time is the span
 of the file times in its folder under `build/signoff/auris/spec/`.
 
+## Modes
+
+The stage has two mode inputs beside the specification's ports. Both are full-swing logic
+levels on the stage's supply, and both are low in every testbench unless it sets them.
+
+With fast high, the bias mirror's input diode loses its switched half, so every leg of the
+mirror doubles and the OTA's first stage runs at twice its current (140 uA in the tail). The
+output stage then follows its own reference vbref2, from a copy of the vbref leg whose diode
+has one more finger, so it runs at 1.75 times its current instead of twice. That keeps the
+first-stage loads and the output PMOS out of triode at ss_hot. The vcmi leg loses half of its
+PMOS at the same time, so vcmi keeps its level. With fast low the copy is off and vbref2 is
+switched onto vbref, so every device carries the current it carried before. No switch sits in
+the OTA's signal path.
+
+With pd high, a series PMOS opens the path from the ibias pin to the mirror and a second PMOS
+holds the pin at vdd, where the bench's 10 uA source can circulate without a voltage to climb
+to. Every bias line is held at its off rail, both CMFB control nodes and the first-stage
+outputs are held at vdd, so the output stage holds both outputs at vss with its loads off.
+The logic gates ph1 and ph2 low and holds ph1e high, so the input switches are open, the
+summing nodes sit at vcmi (0 V in power-down), the output and first-stage shorts are closed and
+the comparator clock stays low. The clocks may keep running. The logic also makes pdb, the
+full-swing complement of pd, for the ladder's own power-down switch.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| settling error at 10 MS/s, fast high (mV) | 0.9 | 0.0087 | 0.085 | 0.31 | 0.064 |
+| phase margin, differential loop, fast high (deg) | 60 | 80.1 | 93.0 | 78.9 | 71.5 |
+| phase margin, worse CMFB loop, fast high (deg) | 50 | 108.6 | 96.5 | 100.8 | 110.7 |
+| standby current with the ladder (uA) | 5 | 33.9 | 31.1 | 30.6 | 38.3 |
+| standby current without the ladder (uA) | 5 | 0.038 | 0.012 | 0.063 | 1.11 |
+| wake-up, from the fall of pd (cycles) | 10 | 6 | 7 | 4 | 5 |
+
+The standby current is the sum of the average currents that vdd, refp, refn and vcm deliver
+over two clock cycles with pd high. A source that takes current back counts as zero, because
+that current was drawn from another source. In power-down refp feeds only the ladder, so the
+ladder's share is the current of refp. The ladder keeps its current until its own power-down
+switch is wired to pd and pdb, and the row stays in `signoff/pending` until then.
+
+The wake-up testbench solves the operating point with pd high, which is the standby state,
+and lets pd fall 1 ns into the first cycle with the clocks running. It runs once with the input
+at -0.3 V and once at +0.3 V, and writes its records as the start-up testbench does, so that
+`python3 -m auris.post startup` counts the cycles.
+
+Run the fast rows with two `--at` options, because a comma makes a sweep of one parameter:
+
+    signoff sim signoff/auris.toml step --corner tt --at fclk=10e6 --at fast=1 --out build/signoff/step_fast
+
 ## Behavioural model
 
 `model/auris_model.sv` is a real-number SystemVerilog model of the stage for Icarus. At the
