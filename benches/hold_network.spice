@@ -41,10 +41,10 @@ rph2 ph2_source ph2 100
 vph2e ph2e_source 0 dc {vdd} pulse({vdd} 0 {early} 100p 100p {period - early - 100p} {period})
 rph2e ph2e_source ph2e 100
 
-* modes, fast from its parameter and power-down off
-.param fast=0
+* modes, both low unless a testbench sets them
+.param fast=0 pd=0
 vfast fast 0 {vdd*fast}
-vpd pd 0 0
+vpd pd 0 {vdd*pd}
 
 * D forced to 0, comparator outputs at rest
 vforce force_d0 0 {vdd}

@@ -331,6 +331,12 @@ Phase margin lost to the power-down pull-ups
    rather than their capacitance, since 0.5u by 0.5u devices lost less. They are now 0.15u by
    1u.
 
+Lone pass devices on bias lines at ss_cold
+   With the gate of the output-stage copy's cascode taken from vbcp through one PMOS, the fast
+   step at ss_cold rose from 0.085 to 1.40 mV, because vbcp sits near 0.5 V there and the PMOS
+   passed it too slowly for the operating point and warm-up. Every pass of a bias line is now a
+   TG, and the step reads 0.077 mV.
+
 Output stage left at its normal current in fast mode
    With the first stage doubled and the output stage unchanged, the output stage slewed 100 uA
    into about 2.8 pF, the step missed with 4.0 mV at ss_hot, and the differential margin fell to
