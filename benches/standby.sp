@@ -14,7 +14,7 @@ vvddl vddl 0 {vdd}
 vsrcp srcp 0 {vcm + 0.15}
 vsrcn srcn 0 {vcm - 0.15}
 
-* power-down for the whole run, read over the last two of three cycles
+* power-down for the whole run, read over the last two of four cycles
 .param forced=0
 .param pd=1
 .save v(pd)
@@ -25,10 +25,10 @@ vsrcn srcn 0 {vcm - 0.15}
 * The operating point is taken from a short transient with the clocks still, as in the other
 * testbenches of the stage, because the floating capacitor nodes defeat gmin stepping.
 optran 0 0 0 1n 0.3u 0
-let tstop = 3*tsample
+let tstop = 4*tsample
 tran 0.1n $&tstop 0 2n
-let from = tsample
-let to = 3*tsample
+let from = 2*tsample
+let to = 4*tsample
 
 * average current delivered by each source, in uA
 meas tran ivdd avg i(vvdd) from=$&from to=$&to

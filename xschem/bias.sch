@@ -289,12 +289,12 @@ C {lab_pin.sym} 620 1270 0 0 {name=l2014 lab=vdd}
 C {lab_pin.sym} 620 1330 0 0 {name=l2015 lab=vbcp2}
 C {lab_pin.sym} 620 1300 0 0 {name=l2016 lab=vdd}
 T {both cascodes of the copy off in normal mode, so it draws nothing there} 40 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1300 0 0 {name=Mfast_short l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1300 0 0 {name=Mfast_short l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 1300 0 0 {name=l2017 lab=fast}
 C {lab_pin.sym} 820 1270 0 0 {name=l2018 lab=vbref}
 C {lab_pin.sym} 820 1330 0 0 {name=l2019 lab=vbref2}
 C {lab_pin.sym} 820 1300 0 0 {name=l2020 lab=vdd}
-T {vbref2 is vbref itself in normal mode, no current flows through it} 840 1360 0 0 0.2 0.2 {}
+T {vbref2 is vbref itself in normal mode, 16u so that the refresh charge of the output loop settles as on vbref} 840 1360 0 0 0.2 0.2 {}
 
 T {complements of the pass switches} 0 1700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=Mfast_vbnp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -317,7 +317,7 @@ C {lab_pin.sym} 580 1900 0 0 {name=l3013 lab=fast}
 C {lab_pin.sym} 620 1870 0 0 {name=l3014 lab=vbcp2}
 C {lab_pin.sym} 620 1930 0 0 {name=l3015 lab=vbcp}
 C {lab_pin.sym} 620 1900 0 0 {name=l3016 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1900 0 0 {name=Mfast_shortn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1900 0 0 {name=Mfast_shortn l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 1900 0 0 {name=l3017 lab=fastb}
 C {lab_pin.sym} 820 1870 0 0 {name=l3018 lab=vbref2}
 C {lab_pin.sym} 820 1930 0 0 {name=l3019 lab=vbref}

@@ -119,9 +119,9 @@ T {1u and 2u TGs refresh 600 fF within a phase at ss_cold, and inject little com
 C {ipin.sym} -400 -340 0 0 {name=p102 lab=pdb}
 
 T {power-down} 0 400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Mpd_ctl l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Mpd_ctl l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l1009 lab=pdb}
 C {lab_pin.sym} 20 570 0 0 {name=l1010 lab=vdd}
 C {lab_pin.sym} 20 630 0 0 {name=l1011 lab=ctl}
 C {lab_pin.sym} 20 600 0 0 {name=l1012 lab=vdd}
-T {control to vdd turns its PMOS loads off, 0.15u by 1u to leak little onto ctl} 40 660 0 0 0.2 0.2 {}
+T {control to vdd turns its PMOS loads off, 0.5u by 0.5u so that the output loads are off within a cycle} 40 660 0 0 0.2 0.2 {}
