@@ -28,6 +28,10 @@ vsrcn srcn 0 {vcm - sign*0.15}
 .csparam supply={vdd}
 
 .control
+* The operating point comes from a short transient with the clocks still, because the plain
+* one failed at ss_cold for the positive input.
+optran 0 0 0 1n 0.3u 0
+
 * The record of each run is written as the start-up testbench writes its own, low for the
 * negative input and high for the positive one, so that the same script counts the cycles.
 let positive = 0

@@ -328,14 +328,28 @@ Extra bias leg drawn in normal mode
 Phase margin lost to the power-down pull-ups
    Short pull-ups on v1p, v1n and both control nodes cost 0.4 deg of differential margin at
    ff_hot (69.17 deg without them, 68.77 deg with 0.15u by 0.13u devices), through their leakage
-   rather than their capacitance, since 0.5u by 0.5u devices lost less. They are now 0.15u by
-   1u.
+   rather than their capacitance, since 0.5u by 0.5u devices lost less. The v1 pull-ups are now
+   0.15u by 1u and the control pull-ups 0.5u by 0.5u, which leaves 69.03 deg against 69.21 deg
+   before the modes.
 
 Lone pass devices on bias lines at ss_cold
    With the gate of the output-stage copy's cascode taken from vbcp through one PMOS, the fast
    step at ss_cold rose from 0.085 to 1.40 mV, because vbcp sits near 0.5 V there and the PMOS
    passed it too slowly for the operating point and warm-up. Every pass of a bias line is now a
    TG, and the step reads 0.077 mV.
+
+Output-loop reference behind a small switch
+   In normal mode vbref2 reaches vbref through a TG, and with 0.5u devices the 5 MS/s step at
+   ss_cold read 0.149 mV against 0.018 mV before the modes. Each refresh of the output loop's
+   600 fF capacitors pulled vbref2 through the switch's resistance and settled late in the hold
+   phase. A 1 ohm resistor in its place gave 0.018 mV and 4u devices 0.023 mV, so the TG is now
+   16u on each side.
+
+Standby current still falling at the read
+   With 0.15u by 1u pull-ups on both CMFB control nodes, cm2 rose so slowly at ss_hot that the
+   output PMOS still conducted. The supply current fell from 4.4 uA to 0.3 uA over three cycles
+   and the reading was 0.80 uA. The control pull-ups are now 0.5u by 0.5u, and the standby
+   testbench reads the third and fourth cycles, which gives 0.27 uA at ss_hot.
 
 Output stage left at its normal current in fast mode
    With the first stage doubled and the output stage unchanged, the output stage slewed 100 uA

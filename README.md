@@ -185,14 +185,18 @@ summing nodes sit at vcmi (0 V in power-down), the output and first-stage shorts
 the comparator clock stays low. The clocks may keep running. The logic also makes pdb, the
 full-swing complement of pd, for the ladder's own power-down switch.
 
+The figures below come from `signoff sim` runs of the mode rows on the schematic with the
+extracted array, outside CI. The power in fast mode at 10 MS/s and tt is recorded in
+`runs/power_fast_10msps_tt.txt`.
+
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| settling error at 10 MS/s, fast high (mV) | 0.9 | 0.0087 | 0.085 | 0.31 | 0.064 |
-| phase margin, differential loop, fast high (deg) | 60 | 80.1 | 93.0 | 78.9 | 71.5 |
-| phase margin, worse CMFB loop, fast high (deg) | 50 | 108.6 | 96.5 | 100.8 | 110.7 |
-| standby current with the ladder (uA) | 5 | 33.9 | 31.1 | 30.6 | 38.3 |
-| standby current without the ladder (uA) | 5 | 0.038 | 0.012 | 0.063 | 1.11 |
-| wake-up, from the fall of pd (cycles) | 10 | 6 | 7 | 4 | 5 |
+| settling error at 10 MS/s, fast high (mV) | 0.9 | 0.0088 | 0.077 | 0.31 | 0.065 |
+| phase margin, differential loop, fast high (deg) | 60 | 80.1 | 93.0 | 78.9 | 71.7 |
+| phase margin, worse CMFB loop, fast high (deg) | 50 | 108.6 | 96.5 | 100.8 | 110.6 |
+| standby current with the ladder (uA) | 5 | 33.9 | 31.1 | 30.8 | 38.3 |
+| standby current without the ladder (uA) | 5 | 0.042 | 0.028 | 0.27 | 1.11 |
+| wake-up, from the fall of pd (cycles) | 10 | WT | WSC | WSH | WFH |
 
 The standby current is the sum of the average currents that vdd, refp, refn and vcm deliver
 over two clock cycles with pd high. A source that takes current back counts as zero, because
@@ -204,6 +208,11 @@ The wake-up testbench solves the operating point with pd high, which is the stan
 and lets pd fall 1 ns into the first cycle with the clocks running. It runs once with the input
 at -0.3 V and once at +0.3 V, and writes its records as the start-up testbench does, so that
 `python3 -m auris.post startup` counts the cycles.
+
+The mode rows add about 90 minutes of CPU time to CI, most of it in the wake-up testbench (6 to
+10 minutes a corner on a loaded machine) and the fast step (about 4.5 minutes a corner, run
+again at every corner by its planted fault). On 8 cores that is about 11 minutes of wall time,
+which takes CI past the 30 minutes aimed at.
 
 Run the fast rows with two `--at` options, because a comma makes a sweep of one parameter:
 
