@@ -361,3 +361,8 @@ Output stage left at its normal current in fast mode
 Standby testbench read an unsaved node
    The fixture saves only the vectors of the pins, so the check of pd inside the stage found no
    vector and voided the run. The standby testbench saves the top-level pd itself.
+
+Wake-up operating point at ss_cold
+   After the bias passes became TGs, the wake-up testbench's plain operating point with pd high
+   failed at ss_cold for the positive input with "timestep too small". It now takes a short
+   transient operating point with the clocks still, as the standby and step testbenches do.

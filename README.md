@@ -196,7 +196,7 @@ extracted array, outside CI. The power in fast mode at 10 MS/s and tt is recorde
 | phase margin, worse CMFB loop, fast high (deg) | 50 | 108.6 | 96.5 | 100.8 | 110.6 |
 | standby current with the ladder (uA) | 5 | 33.9 | 31.1 | 30.8 | 38.3 |
 | standby current without the ladder (uA) | 5 | 0.042 | 0.028 | 0.27 | 1.11 |
-| wake-up, from the fall of pd (cycles) | 10 | WT | WSC | WSH | WFH |
+| wake-up, from the fall of pd (cycles) | 10 | 5 | 6 | 6 | 4 |
 
 The standby current is the sum of the average currents that vdd, refp, refn and vcm deliver
 over two clock cycles with pd high. A source that takes current back counts as zero, because
@@ -207,7 +207,8 @@ switch is wired to pd and pdb, and the row stays in `signoff/pending` until then
 The wake-up testbench solves the operating point with pd high, which is the standby state,
 and lets pd fall 1 ns into the first cycle with the clocks running. It runs once with the input
 at -0.3 V and once at +0.3 V, and writes its records as the start-up testbench does, so that
-`python3 -m auris.post startup` counts the cycles.
+`python3 -m auris.post startup` counts the cycles. The wake-up figures at ss_hot and ff_hot
+come from the testbench before it took a transient operating point.
 
 The mode rows add about 90 minutes of CPU time to CI, most of it in the wake-up testbench (6 to
 10 minutes a corner on a loaded machine) and the fast step (about 4.5 minutes a corner, run
