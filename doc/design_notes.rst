@@ -378,3 +378,63 @@ A0 margin at tt
    conductance at its low Vds. The second-stage NMOS runs dense, with a Vdsat of 0.24 to 0.27 V,
    so the gain falls at a 0.35 V output.
 
+
+Modes
+-----
+
+Every bias line doubled for fast mode
+   Halving the bias mirror's input diode doubles every leg, the output stage's too. At ss_hot
+   the first-stage PMOS cascode loads then sat in triode (0.12 V across the cascode against a
+   saturation voltage of 0.24 V), A0 fell to 59 dB, and the top output of 0.87 V left only
+   0.21 V across the output PMOS. The 10 MS/s step still missed with 1.05 mV at ss_hot, after
+   an overshoot of about 50 mV that followed the slewing. Raising every line by 1.5 instead gave
+   1.66 mV at ss_hot and 2.42 mV at ss_cold. The output stage now takes its own reference
+   vbref2, a copy of the vbref leg whose diode gains a switched finger in fast mode, so the
+   first stage doubles while the output stage runs at 1.75 times its current.
+
+Extra bias leg drawn in normal mode
+   The first copy of the vbref leg ran in both modes and added 5 uA, which raised the stage's
+   power at tt and 5 MS/s from 0.5258 to 0.5296 mW. Its cascodes are now switched off with fast
+   low, and vbref2 is switched onto vbref.
+
+Phase margin lost to the power-down pull-ups
+   Short pull-ups on v1p, v1n and both control nodes cost 0.4 deg of differential margin at
+   ff_hot (69.17 deg without them, 68.77 deg with 0.15u by 0.13u devices), through their leakage
+   rather than their capacitance, since 0.5u by 0.5u devices lost less. The v1 pull-ups are now
+   0.15u by 1u and the control pull-ups 0.5u by 0.5u, which leaves 69.03 deg against 69.21 deg
+   before the modes.
+
+Lone pass devices on bias lines at ss_cold
+   With the gate of the output-stage copy's cascode taken from vbcp through one PMOS, the fast
+   step at ss_cold rose from 0.085 to 1.40 mV, because vbcp sits near 0.5 V there and the PMOS
+   passed it too slowly for the operating point and warm-up. Every pass of a bias line is now a
+   TG, and the step reads 0.077 mV.
+
+Output-loop reference behind a small switch
+   In normal mode vbref2 reaches vbref through a TG, and with 0.5u devices the 5 MS/s step at
+   ss_cold read 0.149 mV against 0.018 mV before the modes. Each refresh of the output loop's
+   600 fF capacitors pulled vbref2 through the switch's resistance and settled late in the hold
+   phase. A 1 ohm resistor in its place gave 0.018 mV and 4u devices 0.023 mV, so the TG is now
+   16u on each side.
+
+Standby current still falling at the read
+   With 0.15u by 1u pull-ups on both CMFB control nodes, cm2 rose so slowly at ss_hot that the
+   output PMOS still conducted. The supply current fell from 4.4 uA to 0.3 uA over three cycles
+   and the reading was 0.80 uA. The control pull-ups are now 0.5u by 0.5u, and the standby
+   testbench reads the third and fourth cycles, which gives 0.27 uA at ss_hot.
+
+Output stage left at its normal current in fast mode
+   With the first stage doubled and the output stage unchanged, the output stage slewed 100 uA
+   into about 2.8 pF, the step missed with 4.0 mV at ss_hot, and the differential margin fell to
+   62 deg at ff_hot. 1.5 times gave 0.99 mV at ss_hot and 1.75 times 0.22 mV, with the smallest
+   ringing after the slew. The first stage at 2.4 times with the output stage at 1.5 times gave
+   0.41 mV and needs a finger width that the sinks do not use.
+
+Standby testbench read an unsaved node
+   The fixture saves only the vectors of the pins, so the check of pd inside the stage found no
+   vector and voided the run. The standby testbench saves the top-level pd itself.
+
+Wake-up operating point at ss_cold
+   After the bias passes became TGs, the wake-up testbench's plain operating point with pd high
+   failed at ss_cold for the positive input with "timestep too small". It now takes a short
+   transient operating point with the clocks still, as the standby and step testbenches do.

@@ -45,6 +45,8 @@ because a static decoder would only add devices to every time step.
 | ibias | in | 10 uA into the bias mirror |
 | ph1, ph1e, ph2 | in | clock phases (sample, early sample, hold) |
 | force_d0 | in | forces D = 0 for the trim |
+| fast | in | high for fast mode, the OTA bias raised for 10 MS/s |
+| pd | in | high for power-down |
 | trim4 ... trim0 | in | trim code, a higher code gives a larger Cs |
 | dp, dm | out | D = +1 raises dp, D = -1 raises dm |
 | vdd, vss | supply | |
@@ -231,6 +233,63 @@ start-up at ss_cold (337 s). signoff starts the testbenches in the order of the 
 model testbench starts once the noise runs are done, about 16 minutes in, and runs its eight
 transients side by side (215 s), and the flow takes 170 s beside it. Each run's time is the span
 of the file times in its folder under `build/signoff/auris/spec/`.
+
+## Modes
+
+The stage has two mode inputs beside the specification's ports. Both are full-swing logic
+levels on the stage's supply, and both are low in every testbench unless it sets them.
+
+With fast high, the bias mirror's input diode loses its switched half, so every leg of the
+mirror doubles and the OTA's first stage runs at twice its current (140 uA in the tail). The
+output stage then follows its own reference vbref2, from a copy of the vbref leg whose diode
+has one more finger, so it runs at 1.75 times its current instead of twice. That keeps the
+first-stage loads and the output PMOS out of triode at ss_hot. The vcmi leg loses half of its
+PMOS at the same time, so vcmi keeps its level. With fast low the copy is off and vbref2 is
+switched onto vbref, so every device carries the current it carried before. No switch sits in
+the OTA's signal path.
+
+With pd high, a series PMOS opens the path from the ibias pin to the mirror and a second PMOS
+holds the pin at vdd, where the bench's 10 uA source can circulate without a voltage to climb
+to. Every bias line is held at its off rail, both CMFB control nodes and the first-stage
+outputs are held at vdd, so the output stage holds both outputs at vss with its loads off.
+The logic gates ph1 and ph2 low and holds ph1e high, so the input switches are open, the
+summing nodes sit at vcmi (0 V in power-down), the output and first-stage shorts are closed and
+the comparator clock stays low. The clocks may keep running. The logic also makes pdb, the
+full-swing complement of pd, for the ladder's own power-down switch.
+
+The figures below come from `signoff sim` runs of the mode rows on the schematic with the
+extracted array, outside CI. The power in fast mode at 10 MS/s and tt is recorded in
+`runs/power_fast_10msps_tt.txt`.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| settling error at 10 MS/s, fast high (mV) | 0.9 | 0.0088 | 0.077 | 0.31 | 0.065 |
+| phase margin, differential loop, fast high (deg) | 60 | 80.1 | 93.0 | 78.9 | 71.7 |
+| phase margin, worse CMFB loop, fast high (deg) | 50 | 108.6 | 96.5 | 100.8 | 110.6 |
+| standby current with the ladder (uA) | 5 | 33.9 | 31.1 | 30.8 | 38.3 |
+| standby current without the ladder (uA) | 5 | 0.042 | 0.028 | 0.27 | 1.11 |
+| wake-up, from the fall of pd (cycles) | 10 | 5 | 6 | 6 | 4 |
+
+The standby current is the sum of the average currents that vdd, refp, refn and vcm deliver
+over two clock cycles with pd high. A source that takes current back counts as zero, because
+that current was drawn from another source. In power-down refp feeds only the ladder, so the
+ladder's share is the current of refp. The ladder keeps its current until its own power-down
+switch is wired to pd and pdb, and the row stays in `signoff/pending` until then.
+
+The wake-up testbench solves the operating point with pd high, which is the standby state,
+and lets pd fall 1 ns into the first cycle with the clocks running. It runs once with the input
+at -0.3 V and once at +0.3 V, and writes its records as the start-up testbench does, so that
+`python3 -m auris.post startup` counts the cycles. The wake-up figures at ss_hot and ff_hot
+come from the testbench before it took a transient operating point.
+
+The mode rows add about 90 minutes of CPU time to CI, most of it in the wake-up testbench (6 to
+10 minutes a corner on a loaded machine) and the fast step (about 4.5 minutes a corner, run
+again at every corner by its planted fault). On 8 cores that is about 11 minutes of wall time,
+which takes CI past the 30 minutes aimed at.
+
+Run the fast rows with two `--at` options, because a comma makes a sweep of one parameter:
+
+    signoff sim signoff/auris.toml step --corner tt --at fclk=10e6 --at fast=1 --out build/signoff/step_fast
 
 ## Behavioural model
 
