@@ -40,54 +40,7 @@ foreach start low high
   * input sign of this run
   let sign = 2*positive - 1
   alterparam sign = $&sign
-  reset
-  let cycle = 1
-  let older = 0
-  let old = 0
-  let rightolder = 0
-  let rightold = 0
-  let tstop = cycles*tsample
-  let pause = tsample - 7.5n
-  delete all
-  stop when time > $&pause
-  tran 0.1n $&tstop 0 2n
-
-  * judge each cycle and stop after three right ones
-  while cycle <= cycles
-    let last = length(time) - 1
-    let now = v(voutp)[last] - v(voutn)[last]
-    let common = (v(voutp)[last] + v(voutn)[last])/2 - v(vcm)[last]
-    let plus = v(dp)[last]/supply
-    let minus = v(dm)[last]/supply
-    let defined = ((plus lt 0.2) or (plus gt 0.8)) and ((minus lt 0.2) or (minus gt 0.8))
-    let defined = defined and ((plus lt 0.2) or (minus lt 0.2))
-    let right = (abs(common) lt 10e-3) and defined
-    let settled = (abs(old - now) lt 1.95e-3) and (abs(older - now) lt 1.95e-3)
-    if right and rightold and rightolder and settled
-      break
-    end
-    if cycle >= cycles
-      break
-    end
-    let rightolder = rightold
-    let rightold = right
-    let older = old
-    let old = now
-    let cycle = cycle + 1
-    let pause = cycle*tsample - 7.5n
-    delete all
-    stop when time > $&pause
-    resume
-  end
-
-  * run past the read of the last cycle and write it
-  let pause = cycle*tsample - 2n
-  delete all
-  stop when time > $&pause
-  resume
-  set pins = startup_{$start}.dat
-  .include pins.spice
-  destroy
+  .include cycles.spice
   let positive = 1
 end
 .endc

@@ -121,75 +121,50 @@ worst wide-line margin of 0.36 um on Metal5.
 
 ![Layout of the capacitor array](doc/cap_array_layout.png)
 
-The drawn comparator (`layout/comparator.py`) has no DRC error and matches its schematic in LVS,
-with its SR latch placed from the kit's standard-cell GDS. It is 12.4 um by 22.6 um (280 um2).
-Its figures come from runs outside CI on the extracted cell. Alone against ideal taps, on 20
-mismatch samples, the threshold error lies between -19.9 and +17.5 mV at 3 sigma at tt and
-between -18.3 and +16.2 mV at ss_cold, and 1 mV of overdrive is decided within 1.08 ns at
-ss_cold (`signoff sim signoff/subadc.toml comparator_alone --corner tt,ss_cold --samples 20`).
-In the stage's comparator testbench at tt the thresholds lie between -32.7 and +21.0 mV (high)
-and between -38.6 and +26.1 mV (low) at 3 sigma. The ladder in `signoff/subadc.toml` has no
-layout yet, so its DRC, LVS and extraction items fail.
+### Drawn sub-ADC
 
-![Layout of the comparator](doc/comparator_layout.png)
+The comparator and the threshold ladder are drawn too, each by its own KLayout script, and the
+stage takes both extractions through the `extracted` keys of `signoff/auris.toml`, so every
+stage row above holds with them. Their own configuration, `signoff/subadc.toml`, judges DRC,
+LVS and one row on each cell alone, on 20 mismatch samples at tt and ss_cold.
 
-### Drawn ladder
+| figure | limit | comparator | ladder |
+|---|---|---|---|
+| DRC errors | 0 | 0 | 0 |
+| LVS | match | 25 devices, 9 ports | 12 devices, 7 ports |
+| area (um2) | | 280 | 5865 |
+| extracted wiring (fF) | | 42.6 | 111.3 |
+| row, mean +-3 sigma at tt (mV) | +-60 | -19.9 to +17.5 | -1.0 to +0.4 |
+| row, mean +-3 sigma at ss_cold (mV) | +-60 | -18.3 to +16.2 | -1.2 to +0.3 |
+| LU.b, worst distance to a substrate tie (um) | 20 | 8.7 | 7.5 |
+| wide-line spacing, worst margin (um) | 0 | 0.46 | 0.58 |
 
-The threshold ladder is eight rppd segments of 2 um by 14 um in one row between two dummies
-tied to vss. The segments are joined as a serpentine, so t3 and t5 are taken from the top
-ends of the two pairs beside the row's centre and mirror each other, and a linear gradient
-along the row leaves t5 - t3 unchanged. Each tap has a 36 um by 36 um MIM capacitor (about
-2 pF) to vss, and the two capacitors sit above the row, mirrored about its axis. The cell is
-89.4 um by 65.6 um (5865 um2), most of it the capacitors.
+`comparator_alone` feeds the extracted comparator ideal thresholds at vcm +- Vref/8 and finds
+its trip point by bisection, so its row is the comparator's own offset against +Vref/4.
+`ladder_taps` holds the extracted ladder between ideal references and reads the error of the
+tap pair t5 - t3 against Vref/4. Both input pairs of the comparator are common-centroid rows
+(ABBA), the threshold row is the signal row turned by 180 degrees with left and right
+exchanged, the latch pairs are common-centroid rows with shared gates, and the paired tracks
+change places at the axis. A vss line shields the input tracks from the clock, which runs along
+the bottom and up the outer edges. The SR latch is the kit's own `sg13g2_inv_1` and
+`sg13g2_nor2_1`, placed from its standard-cell GDS.
 
-A PMOS switch at the refp end (gate pd) and an NMOS switch at the refn end (gate pdb) open the
-ladder when pd is high. Each is off with a negative gate-source voltage, because the PMOS well
-is on refp and the NMOS source on refn, so the wide switches still leak less than 1 nA. The
-stage and `load_stage` hold pd at vss and pdb at vdd until the stage has its power-down input.
-
-| port | function |
-|---|---|
-| refp, refn | references, 34 uA through the ladder at tt |
-| t3, t5 | taps at vcm - Vref/8 and vcm + Vref/8, for the comparators |
-| pd, pdb | power-down and its complement, full-swing, pd high opens the ladder |
-| vss | substrate, dummies and capacitor bottom plates |
+The ladder's eight rppd segments (2 um by 14 um) sit in one row between two dummies tied to
+vss and are joined as a serpentine, so t3 and t5 mirror each other about the row's centre and a
+linear gradient along the row leaves t5 - t3 unchanged. Each tap has a 36 um by 36 um MIM
+capacitor of about 2 pF, the two mirrored above the row. A PMOS switch at the refp end (gate
+pd, well on refp) and an NMOS switch at the refn end (gate pdb) open the ladder in power-down.
 
 | switch | size | on resistance at ss_cold | reason |
 |---|---|---|---|
 | PMOS at refp | 160u/0.13u, 32 fingers | 27 ohm | 0.2 mV of tap error |
 | NMOS at refn | 120u/0.13u, 24 fingers | 28 ohm | equal to the PMOS, so that the taps stay centred on vcm |
 
-The sub-ADC configuration (`signoff/subadc.toml`) finds no DRC error in the ladder and matches
-it in LVS (`signoff run signoff/subadc.toml --only drc,lvs`), and the own checks give a worst
-LU.b distance of 7.5 um and a worst wide-line margin of 0.58 um on Metal1. The testbench
-`ladder_taps` holds the extracted ladder between ideal references, and `ladder_wake` releases
-pd after a start with every node at 0 V and gives the time until the tap pair and its common
-mode are both within 0.1 mV of their final values. The mismatch figures are 3 sigma about the
-mean of 20 samples, and the nominal figures come from runs without mismatch.
+Both switches are off with a negative gate-source voltage, so together they leak 0.4 nA at
+ff_hot, and after pd falls the taps are within 0.1 mV of their final values in 78 to 116 ns
+(`ladder_wake`, a testbench of the sub-ADC configuration with no row).
 
-| figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| tap error, nominal (mV) | -0.28 | -0.43 | -0.39 | -0.23 |
-| tap error, mean +-3 sigma of 20 samples (mV), limit +-60 at tt and ss_cold | -1.03 to +0.41 | -1.18 to +0.27 | -1.14 to +0.30 | -0.98 to +0.46 |
-| tap common mode against vcm, nominal (mV) | -0.17 | +0.03 | -0.06 | -0.16 |
-| ladder current (uA) | 33.8 | 31.0 | 30.5 | 37.1 |
-| current from refp, refn, pd and pdb with pd high (nA) | 0.058 | 0.006 | 0.027 | 0.40 |
-| wake-up after pd falls (ns) | 95 | 113 | 116 | 78 |
-
-You can repeat these with `signoff sim signoff/subadc.toml ladder_taps --corner
-tt,ss_cold,ss_hot,ff_hot --samples 20 -j 2` (`--samples 0` for the nominal rows) and
-`signoff sim signoff/subadc.toml ladder_wake` at the same corners. The stage still simulates the schematic ladder, with its two switches, because the stage
-testbench stops with the extracted one (see Open points in the design notes). With a
-`[[cell]]` entry for the ladder in `signoff/auris.toml` that gives its layout and
-`extracted = "build/extracted/ladder.spice"`, the comparator testbench at tt on 20 samples
-(`signoff sim signoff/auris.toml comparator --corner tt --samples 20 -j 2`) gives -30.1 to
-+30.7 mV on the high threshold and -28.3 to +22.5 mV on the low one at 3 sigma, against
-+-60 mV. These are other draws than those of the CI run, because the extracted ladder's 56
-transistors stand before the comparators in the netlist, so sample by sample the thresholds
-do not correlate with the schematic runs. Without mismatch both ladders give +-1.89 mV, and
-the schematic ladder with its two switches gives 24.7 and -18.2 mV on its own draws. The stage
-testbench at tt with the schematic ladder gives a residue error of 0.29 mV, no code error and
-0.526 mW.
+![Layout of the comparator](doc/comparator_layout.png)
 
 ![Layout of the threshold ladder](doc/ladder_layout.png)
 
@@ -218,6 +193,9 @@ since. The model records use the parameters that `make model` took from the bloc
 | step at 10 MS/s from two starts | 0.017 and 0.012 mV | `runs/step_10msps_tt.txt` |
 | switch resistances and booster stress | gate-source and gate-drain at most 1.394 V on a 1.32 V supply at ff_hot | `runs/switch_corners.txt` |
 | bridge-node wiring of four layouts | 11.6 to 14.7 fF against 3 fF | `runs/bridge_wiring.txt` |
+| stage at tt with 200 ohm per side at the input, comparator clock from ph1e and from s1e | worst residue 0.346 mV from ph1e and 0.287 mV from s1e, and from s1e 200 ohm and 50 ohm agree within 0.001 mV | `runs/source_200_ohm_tt.txt` |
+| order of s1e and the comparator clock at tt, ss_cold and ff_hot | clkc rises 0.055, 0.089 and 0.039 ns after s1e falls | `runs/clock_order.txt` |
+| stage at tt and 10 MS/s with fast high | 0.856 mW, residue 0.35 mV | `runs/power_fast_10msps_tt.txt` |
 | comparator at vcm +-20 mV, ss_cold, and three attempts | the high threshold moves by -12.6 and +18.5 mV against 5 mV, at best -6.3 and +1.5 mV with a sigma twice today's | `runs/comparator_common_mode_ss_cold.txt` |
 
 The 10 MS/s stretch row is judged at tt only. `make mc-step` also runs the nominal step at
