@@ -12,7 +12,8 @@ def test_deck_takes_the_draw_and_absolute_includes(bench):
     assert lines[0].endswith("on a mismatch draw")
     assert lines[1:3] == [".include /draw/header.spice", ".include /draw/cells.spice"]
     included = [line.split()[1] for line in lines[3:] if line.strip().startswith(".include")]
-    assert any(path.endswith("benches/pins.spice") for path in included)
+    # the start-up testbench writes its pins through its shared cycle include
+    assert any(path.endswith(("benches/pins.spice", "benches/cycles.spice")) for path in included)
     assert all(pathlib.Path(path).is_file() for path in included)
 
 
