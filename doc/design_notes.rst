@@ -342,19 +342,21 @@ Comparator threshold against input common mode
    ``--at common_mode_shift=0.02,0,-0.02`` on the comparator testbench
    (``runs/comparator_common_mode_ss_cold.txt``).
 
-Time step at a ph1e fall with the extracted ladder
-   With the extracted ladder in the stage, the stage testbench at tt stopped with "timestep too
-   small" at the ph1e fall at 5.4945 us, with trouble at refp, while every node was quiet. In the
-   failed Newton steps the rppd models of the ladder and of the OTA's Rz reported voltages beyond
-   their vmax. The schematic ladder with the same switches ran through, and so did the schematic
-   ladder with 9.6 fF on each tap, the extracted ladder with every wiring capacitance scaled by
-   0.98, and the extracted ladder with only the two wiring capacitances across its switches.
-   The extracted ladder still stopped there without the wiring capacitances of its resistor
-   bodies, without those across its switches, or with the switch fingers merged into one device
-   each, and a 10 ps print step did not help. At ss_cold the stage with the extracted ladder ran
-   through (0.23 mV, no code error). The failure follows the exact time steps rather than one
-   element, so the stage keeps the schematic ladder until the testbench runs through a ph1e
-   fall with the extracted one.
+Operating point and time step with the extracted ladder
+   With the extracted ladder in the stage, the stage testbench at tt first stopped with
+   "timestep too small" at a ph1e fall (5.4945 us, trouble at refp) while the comparator was
+   still schematic. Once the comparator was extracted too it ran through at tt, but after the
+   modes were merged the stage at ff, 1.32 V and -40 C stopped the same way at the ph2 rise at
+   4.5 us, and the noise testbench at ff_hot and 85 C found no operating point at all: gmin
+   stepping, source stepping and the transient fallback failed, with the rppd models of the
+   ladder and of the OTA's Rz reporting voltages beyond their vmax. On the same noise deck,
+   deleting the two shorted dummy segments from the extraction, deleting the floating
+   resistor-body nets, or merging each switch's fingers into one device each gave an operating
+   point and 225.2 uV. With the schematic ladder the same deck gives 225.2 uV in 44 s, and a
+   TMAX of 1 ns or trtol=1 let the ff, -40 C stage run through with the extracted ladder. The
+   failure follows small changes of the matrix rather than one element, so the stage keeps the
+   schematic ladder, with its switches, and the extracted ladder is judged alone in the sub-ADC
+   configuration. It stands in ``signoff/pending`` as ``ladder_in_stage``.
 
 Time step at a ph1e fall with a 2 ns TMAX
    The 7-period sine at tt stopped with "timestep too small" at the start of the ph1e fall of

@@ -53,29 +53,42 @@ because a static decoder would only add devices to every time step.
 
 ## Results
 
-Every figure in the first three tables comes from one run of `.ci/run` on a clean clone, with an
-empty HOME, on 8 cores, of revision ced1a6e, whose tables are kept in `runs/ci/` (`make
+Every figure in the first four tables comes from one run of `.ci/run` on a clean clone, with an
+empty HOME, on 8 cores, of revision a3f505d, whose tables are kept in `runs/ci/` (`make
 ci-tables`). The commit after it changes only the documents and those tables. ngspice
-simulated the schematic netlists of every cell except `cap_array`, which is the drawn array
-extracted by Magic (`make lvs`) and taken into the stage through the `extracted` key of
-`signoff/auris.toml`. signoff labels these rows "schematic", because the other cells have
-no layout, and the tables say "schematic, extracted array". The limits are the specification's.
-The datasheet, `doc/datasheet.md`, gives every row at every corner with its margin, built by
-`make datasheet` from those tables and the records under `runs/`.
+simulated the schematic netlists of every cell except `cap_array` and `comparator`, which are
+the drawn blocks extracted by Magic (`make lvs`) and taken into the stage through the
+`extracted` keys of `signoff/auris.toml`. signoff labels these rows "schematic", because the
+other cells have no layout, and the tables say "schematic, extracted array and comparator". The
+limits are the specification's, except in the table of project rows. The datasheet,
+`doc/datasheet.md`, gives every row at every corner with its margin, built by `make datasheet`
+from those tables and the records under `runs/`.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| residue error, steps and 32-sample ramp (mV) | 1.95 at tt | 0.33 | 0.23 | 0.38 | 0.49 | schematic, extracted array |
-| code errors (samples) | 0 | 0 | 0 | 0 | 0 | schematic, extracted array |
-| settling error, full-scale step (mV) | 0.9 | 0.013 | 0.013 | 0.019 | 0.013 | schematic, extracted array |
-| static error, eight ramp samples at fclk, trim code 15 (mV) | 1.0 | 0.33 | 0.24 | 0.39 | 0.50 | schematic, extracted array |
-| phase margin, differential loop (deg) | 60 | 75.3 | 85.0 | 74.4 | 69.2 | schematic, extracted array |
-| phase margin, worse CMFB loop (deg) | 50 | 105.2 | 87.5 | 102.3 | 104.6 | schematic, extracted array |
-| start-up, worse of both CMFB starts (cycles) | 10 | 6 | 5 | 4 | 7 | schematic, extracted array |
-| noise at 85 C, estimate from .noise plus kT/C (uV rms) | 250 | 216 | 212 | 212 | 226 | schematic, extracted array |
-| trim step (%) | 0.1 | 0.0981 | 0.0981 | 0.0981 | 0.0982 | schematic, extracted array |
-| trim reach down / up about the part's centre (%) | 1.5 | 1.518 / 1.518 | 1.517 / 1.517 | 1.518 / 1.517 | 1.518 / 1.518 | schematic, extracted array |
-| power at 5 MS/s (mW) | 1.0 at tt | 0.53 | 0.45 | 0.44 | 0.59 | schematic, extracted array |
+| residue error, steps and 32-sample ramp (mV) | 1.95 at tt | 0.29 | 0.23 | 0.37 | 0.35 | schematic, extracted array and comparator |
+| code errors (samples) | 0 | 0 | 0 | 0 | 0 | schematic, extracted array and comparator |
+| settling error, full-scale step (mV) | 0.9 | 0.005 | 0.020 | 0.024 | 0.002 | schematic, extracted array and comparator |
+| static error, eight ramp samples at fclk, trim code 15 (mV) | 1.0 | 0.29 | 0.24 | 0.39 | 0.36 | schematic, extracted array and comparator |
+| phase margin, differential loop (deg) | 60 | 75.2 | 85.0 | 74.5 | 69.0 | schematic, extracted array and comparator |
+| phase margin, worse CMFB loop (deg) | 50 | 105.2 | 87.4 | 102.2 | 104.6 | schematic, extracted array and comparator |
+| start-up, worse of both CMFB starts (cycles) | 10 | 6 | 5 | 4 | 7 | schematic, extracted array and comparator |
+| noise at 85 C, estimate from .noise plus kT/C (uV rms) | 250 | 216 | 212 | 212 | 225 | schematic, extracted array and comparator |
+| trim step (%) | 0.1 | 0.0981 | 0.0981 | 0.0981 | 0.0982 | schematic, extracted array and comparator |
+| trim reach down / up about the part's centre (%) | 1.5 | 1.518 / 1.518 | 1.517 / 1.517 | 1.518 / 1.517 | 1.518 / 1.518 | schematic, extracted array and comparator |
+| power at 5 MS/s (mW) | 1.0 at tt | 0.53 | 0.45 | 0.44 | 0.59 | schematic, extracted array and comparator |
+
+The project's own rows, judged in the same run at every corner:
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| settling error at 10 MS/s, fast high (mV) | 0.9 | 0.009 | 0.078 | 0.32 | 0.064 |
+| phase margin, differential loop, fast high (deg) | 60 | 80.0 | 92.9 | 78.9 | 71.6 |
+| phase margin, worse CMFB loop, fast high (deg) | 50 | 108.6 | 96.5 | 100.8 | 110.6 |
+| standby current from vdd, refp, refn and vcm, pd high (uA) | 5 | 0.044 | 0.029 | 0.27 | 1.15 |
+| wake-up from the fall of pd (cycles) | 10 | 5 | 6 | 6 | 4 |
+| booster gate-source or gate-drain voltage above the supply (mV) | 100 | 62.4 | 76.5 | 63.8 | 55.9 |
+| comparator clock after the fall of s1e (ns) | 0 | 0.058 | 0.094 | 0.094 | 0.041 |
 
 The stage testbench holds -Vref for two warm-up cycles, steps to +Vref and back to -Vref, and
 then runs up the rest of the 32-sample ramp, so the two ends of the ramp are its full-scale
@@ -89,15 +102,15 @@ The loop and noise testbenches hold the stage's own array, switches, logic and d
 hold phase, with the OTA, both CMFB cells, the bias and `load_stage` as the load
 (`benches/hold_network.spice`). The loop testbench measures each CMFB loop with the cells in
 both phase states and prints the worse, and the differential loop's feedback factor is 0.365
-to 0.389. The stretch row, settling at 10 MS/s at tt, is 0.017 mV.
+to 0.389. The stretch row, settling at 10 MS/s at tt with fast low, is 0.039 mV.
 
 | figure | limit | result | source |
 |---|---|---|---|
-| threshold error at 3 sigma, 20 samples (mV) | +-60 at tt and ss_cold | high -21.8 to +25.4, low -23.7 to +22.6 | schematic |
-| gain error after trim, eight mismatch seeds at tt (%) | +-0.1 | -0.023 to +0.024 | schematic, extracted array |
-| gain error at code 16 before trim, same seeds (%) | reported | +0.010 to +0.072 | schematic, extracted array |
-| output offset at tt, nominal (mV) | reported | -0.0005 | schematic, extracted array |
-| model against transistors, 32-sample ramp at tt (mV) | 0.5 | 0.043 | model, schematic, extracted array |
+| threshold error at 3 sigma, 20 samples (mV) | +-60 at tt and ss_cold | high -29.7 to +23.0, low -29.7 to +21.9 | schematic ladder, extracted comparator |
+| gain error after trim, eight mismatch seeds at tt (%) | +-0.1 | -0.022 to +0.023 | schematic, extracted array |
+| gain error at code 16 before trim, same seeds (%) | reported | -0.045 to +0.108 | schematic, extracted array |
+| output offset at tt, nominal (mV) | reported | -0.0002 | schematic, extracted array |
+| model against transistors, 32-sample ramp at tt (mV) | 0.5 | 0.019 | model, schematic, extracted array |
 | failed checks of the logic testbench | 0 | 0 | Icarus |
 | outputs unknown after reset | 0 | 0 | Icarus |
 | violations after detailed routing | 0 | 0 | OpenROAD |
@@ -105,11 +118,12 @@ to 0.389. The stretch row, settling at 10 MS/s at tt, is 0.017 mV.
 | setup / hold slack at the fast corner, 5 % derate (ns) | 0 | 44.94 / 0.095 | OpenROAD, routed block |
 
 Every planted fault is caught in that run. A Miller capacitor taken to the wrong output gives a
-differential phase margin of -27.5 deg at ff_hot. Trim unit 19 of side p on the decoder lines of
+differential phase margin of -27.2 deg at ff_hot. Trim unit 19 of side p on the decoder lines of
 unit 20 gives a trim step of 0.196 % at every corner, and `runs/fault_trim_unit_tt.txt` shows the
 r(code) that the model takes from that array run. A search that keeps a bit on the wrong sign
-fails 18 checks of the logic testbench. A summing-node route over a trim unit gives 0.132 % on
-the array's own trim-step row.
+fails 18 checks of the logic testbench. The fast leg's switch tied off leaves 4.10 mV on the
+settling_fast row at ss_hot. A summing-node route over a trim unit gives 0.132 % on the array's
+own trim-step row.
 
 The drawn array (`signoff/cap_array.toml`) has no DRC error, matches its schematic in LVS, and
 meets its trim-step row at every corner (0.0981 to 0.0983 % on the array alone), and its planted
@@ -123,10 +137,13 @@ worst wide-line margin of 0.36 um on Metal5.
 
 ### Drawn sub-ADC
 
-The comparator and the threshold ladder are drawn too, each by its own KLayout script, and the
-stage takes both extractions through the `extracted` keys of `signoff/auris.toml`, so every
-stage row above holds with them. Their own configuration, `signoff/subadc.toml`, judges DRC,
-LVS and one row on each cell alone, on 20 mismatch samples at tt and ss_cold.
+The comparator and the threshold ladder are drawn too, each by its own KLayout script. The
+stage takes the extracted comparator through the `extracted` key of `signoff/auris.toml`, so
+every stage row above holds with it. The stage still simulates the schematic ladder, with its
+switches, because with the extracted ladder the noise testbench at ff_hot found no operating
+point and the stage at ff, 1.32 V and -40 C stopped on a time step (listed in `signoff/pending`
+and in the design notes). Their own configuration, `signoff/subadc.toml`, judges DRC, LVS and
+one row on each cell alone, on 20 mismatch samples at tt and ss_cold.
 
 | figure | limit | comparator | ladder |
 |---|---|---|---|
@@ -161,8 +178,10 @@ pd, well on refp) and an NMOS switch at the refn end (gate pdb) open the ladder 
 | NMOS at refn | 120u/0.13u, 24 fingers | 28 ohm | equal to the PMOS, so that the taps stay centred on vcm |
 
 Both switches are off with a negative gate-source voltage, so together they leak 0.4 nA at
-ff_hot, and after pd falls the taps are within 0.1 mV of their final values in 78 to 116 ns
-(`ladder_wake`, a testbench of the sub-ADC configuration with no row).
+ff_hot (`signoff sim signoff/subadc.toml ladder_taps --corner ff_hot`), and after pd falls the
+taps are within 0.1 mV of their final values in 78 to 116 ns over the four corners (`signoff
+sim signoff/subadc.toml ladder_wake --corner tt,ss_cold,ss_hot,ff_hot`, a testbench with no
+row). Both runs were made outside CI.
 
 ![Layout of the comparator](doc/comparator_layout.png)
 
@@ -171,9 +190,11 @@ ff_hot, and after pd falls the taps are within 0.1 mV of their final values in 7
 ### Runs recorded outside CI
 
 Each file under `runs/` names the command that made it on its first lines. The trim, mismatch,
-crossing, sine, 10 MS/s and model runs were made on the circuit of this revision, with the
-extracted array and schematic cells. The switch record is older, and its cells have not changed
-since. The model records use the parameters that `make model` took from the block runs at tt.
+crossing, sine, 10 MS/s, model and curve records were made before the comparator clock was
+taken from s1e and before the modes, on the extracted array and schematic cells, and have not
+been made again on this circuit. The records of the clock order, the 200 ohm input and the fast
+mode were made on this circuit's cells. The model records use the parameters that `make model`
+took from the block runs at tt.
 
 | run | result | file |
 |---|---|---|
@@ -203,14 +224,12 @@ The 10 MS/s stretch row is judged at tt only. `make mc-step` also runs the nomin
 
 ### CI time
 
-That CI run took 1334 s of wall time on 8 cores, within the 30 minutes aimed at. The Python
-packages, the netlists and the drawing, extraction and sign-off of the array took 12 s, the rows
-of the stage 1178 s and its three planted faults 120 s, and the tests 23 s. The largest runs
-were the stage at ss_cold (665 s), tt (628 s), ss_hot (617 s) and ff_hot (599 s), then the
-start-up at ss_cold (337 s). signoff starts the testbenches in the order of the rows, so the
-model testbench starts once the noise runs are done, about 16 minutes in, and runs its eight
-transients side by side (215 s), and the flow takes 170 s beside it. Each run's time is the span
-of the file times in its folder under `build/signoff/auris/spec/`.
+That CI run took 1862 s of wall time on 8 cores, a minute past the 30 minutes aimed at. The
+rows of the stage took 1587 s and its four planted faults 215 s, the array's and the sub-ADC's
+configurations about half a minute each, and the tests 26 s. The stage runs at the four corners
+are the longest single runs, and the mode rows add the wake-up testbench (two records of up to
+twelve cycles at each corner) and the fast step, which its planted fault runs again at every
+corner.
 
 ## Modes
 
@@ -235,35 +254,23 @@ summing nodes sit at vcmi (0 V in power-down), the output and first-stage shorts
 the comparator clock stays low. The clocks may keep running. The logic also makes pdb, the
 full-swing complement of pd, for the ladder's own power-down switch.
 
-The figures below come from `signoff sim` runs of the mode rows on the schematic with the
-extracted array, outside CI. The power in fast mode at 10 MS/s and tt is recorded in
-`runs/power_fast_10msps_tt.txt`.
+The mode rows are project rows of `signoff/auris.toml`, beside the specification's, and CI
+judges them at every corner. The figures below come from the CI run named under Results.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| settling error at 10 MS/s, fast high (mV) | 0.9 | 0.0088 | 0.077 | 0.31 | 0.065 |
-| phase margin, differential loop, fast high (deg) | 60 | 80.1 | 93.0 | 78.9 | 71.7 |
-| phase margin, worse CMFB loop, fast high (deg) | 50 | 108.6 | 96.5 | 100.8 | 110.6 |
-| standby current with the ladder (uA) | 5 | 33.9 | 31.1 | 30.8 | 38.3 |
-| standby current without the ladder (uA) | 5 | 0.042 | 0.028 | 0.27 | 1.11 |
-| wake-up, from the fall of pd (cycles) | 10 | 5 | 6 | 6 | 4 |
+The mode rows are in the table of project rows under Results.
 
 The standby current is the sum of the average currents that vdd, refp, refn and vcm deliver
-over two clock cycles with pd high. A source that takes current back counts as zero, because
-that current was drawn from another source. In power-down refp feeds only the ladder, so the
-ladder's share is the current of refp. The ladder keeps its current until its own power-down
-switch is wired to pd and pdb, and the row stays in `signoff/pending` until then.
+over the third and fourth clock cycles with pd high and the clocks running. A source that takes
+current back counts as zero, because that current was drawn from another source. The ladder's
+switches open with pd, so refp and refn carry only leakage.
 
 The wake-up testbench solves the operating point with pd high, which is the standby state,
 and lets pd fall 1 ns into the first cycle with the clocks running. It runs once with the input
-at -0.3 V and once at +0.3 V, and writes its records as the start-up testbench does, so that
-`python3 -m auris.post startup` counts the cycles. The wake-up figures at ss_hot and ff_hot
-come from the testbench before it took a transient operating point.
-
-The mode rows add about 90 minutes of CPU time to CI, most of it in the wake-up testbench (6 to
-10 minutes a corner on a loaded machine) and the fast step (about 4.5 minutes a corner, run
-again at every corner by its planted fault). On 8 cores that is about 11 minutes of wall time,
-which takes CI past the 30 minutes aimed at.
+at -0.3 V and once at +0.3 V and judges every cycle as the start-up testbench does, through the
+same include (`benches/cycles.spice`) and the same script. The power in fast mode at 10 MS/s
+and tt, 0.856 mW, is recorded in `runs/power_fast_10msps_tt.txt`, from a run made before the ladder's switches were wired to pd, which adds two on switches of about 27 ohm in series with the ladder. The planted fault
+`tests/faults/fast_leg_tied_off.patch` ties the fast leg's switch off and is caught by
+`settling_fast`.
 
 Run the fast rows with two `--at` options, because a comma makes a sweep of one parameter:
 
@@ -381,9 +388,10 @@ Run the tests:
 
     python3 -m pytest -q tests
 
-`bash .ci/run` installs the Python packages, builds the netlists, draws and extracts the array
-and the ladder (`make layout lvs`), runs `signoff run` whole on `signoff/cap_array.toml` and
-`signoff/auris.toml`, runs the tests and prints `signoff/pending`.
+`bash .ci/run` installs the Python packages, builds the netlists, draws and extracts the array,
+the comparator and the ladder (`make layout lvs`), runs `signoff run` whole on
+`signoff/cap_array.toml`, `signoff/subadc.toml` and `signoff/auris.toml`, runs the tests and
+prints `signoff/pending`.
 
 ## Layout of the project
 

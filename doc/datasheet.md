@@ -24,6 +24,8 @@ capacitor ratio and the finite OTA gain together.
 | ibias | in | 10 uA into the bias mirror |
 | ph1, ph1e, ph2 | in | clock phases (sample, early sample, hold) |
 | force_d0 | in | forces D = 0 for the trim |
+| fast | in | high for fast mode, the OTA bias raised for 10 MS/s |
+| pd | in | high for power-down |
 | trim4 ... trim0 | in | trim code, a higher code gives a larger Cs |
 | dp, dm | out | D = +1 raises dp, D = -1 raises dm |
 | vdd, vss | supply |  |
@@ -74,31 +76,31 @@ In the testbenches the input comes from 50 ohm per side with 1 ns edges, the clo
 
 ## Specification
 
-Every value in this table comes from one CI run, `bash .ci/run` on a clean clone of revision ced1a6e, which took 1334 s of wall time (`runs/ci/auris_table.md` and `runs/ci/auris_values.csv`). The limits are the specification's. The margin is the distance of the worst value from its limit in the row's unit, positive when the limit is met. A row with mismatch samples shows the range over its samples at each corner, and a 3-sigma row shows the mean minus and plus three sigma. A blank cell is a corner at which the row is not judged.
+Every value in this table comes from one CI run, `bash .ci/run` on a clean clone of revision a3f505d, which took 1862 s of wall time (`runs/ci/auris_table.md` and `runs/ci/auris_values.csv`). The limits are the specification's. The margin is the distance of the worst value from its limit in the row's unit, positive when the limit is met. A row with mismatch samples shows the range over its samples at each corner, and a 3-sigma row shows the mean minus and plus three sigma. A blank cell is a corner at which the row is not judged.
 
-The source says what was simulated. "Schematic cells, extracted array" means the xschem netlists of every cell with the drawn capacitor array as Magic extracted it. The model row compares the behavioural model with the transistors, the logic rows run in Icarus and the flow rows come from the OpenROAD flow.
+The source says what was simulated. "Schematic cells, extracted array" means the xschem netlists of every cell with the drawn capacitor array as Magic extracted it, and every drawn cell named after "extracted" is taken from its extraction in the same way. The model row compares the behavioural model with the transistors, the logic rows run in Icarus and the flow rows come from the OpenROAD flow.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `residue_tt` | worst residue error against 2*Vin - D*Vref, offset removed, over the full-scale ramp and step at 5 MS/s (mV) | at most 1.95 | 0.3259 |  |  |  | 0.3259 | +1.62 | met | schematic cells, extracted array |
-| `function` | samples whose decision lies outside the redundancy or is undefined, or whose residue, offset removed, leaves +-(Vref + 1.95 mV) (samples) | at most 0 | 0 | 0 | 0 | 0 | 0 | +0 | met | schematic cells, extracted array |
-| `offset` | untrimmed output offset, reported and left to the redundancy (mV) | no limit | -0.0005042 | -0.0001723 | 0.0001862 | -0.009119 |  |  | reported (stretch) | schematic cells, extracted array |
-| `settling` | differential settling error at the end of hold on a full-scale step, against the fully settled value (mV) | at most 0.9 | 0.01274 | 0.01315 | 0.01876 | 0.0127 | 0.01876 | +0.881 | met | schematic cells, extracted array |
-| `settling_10msps` | the same settling error at 10 MS/s (mV) | at most 0.9 | 0.01693 |  |  |  | 0.01693 | +0.883 | met (stretch) | schematic cells, extracted array |
-| `static` | worst static residue error over the full ramp with the typical trim code held, offset removed (mV) | at most 1 | 0.3262 | 0.2394 | 0.3923 | 0.4975 | 0.4975 | +0.502 | met | schematic cells, extracted array |
-| `gain_trimmed` | gain error after the production trim, on each mismatch seed (%) | at least -0.1, at most 0.1 | -0.02251 to 0.0241 |  |  |  | 0.0241 | +0.0759 | met | schematic cells, extracted array |
-| `gain_untrimmed` | gain error at the middle trim code, before the trim (%) | no limit | 0.009557 to 0.07224 |  |  |  |  |  | reported (stretch) | schematic cells, extracted array |
+| `residue_tt` | worst residue error against 2*Vin - D*Vref, offset removed, over the full-scale ramp and step at 5 MS/s (mV) | at most 1.95 | 0.2873 |  |  |  | 0.2873 | +1.66 | met | schematic cells, extracted array and comparator |
+| `function` | samples whose decision lies outside the redundancy or is undefined, or whose residue, offset removed, leaves +-(Vref + 1.95 mV) (samples) | at most 0 | 0 | 0 | 0 | 0 | 0 | +0 | met | schematic cells, extracted array and comparator |
+| `offset` | untrimmed output offset, reported and left to the redundancy (mV) | no limit | -0.0002222 | -0.0006119 | -3.315e-05 | -0.007338 |  |  | reported (stretch) | schematic cells, extracted array and comparator |
+| `settling` | differential settling error at the end of hold on a full-scale step, against the fully settled value (mV) | at most 0.9 | 0.004653 | 0.0197 | 0.02405 | 0.001512 | 0.02405 | +0.876 | met | schematic cells, extracted array and comparator |
+| `settling_10msps` | the same settling error at 10 MS/s (mV), at fclk = 10000000 | at most 0.9 | 0.03902 |  |  |  | 0.03902 | +0.861 | met (stretch) | schematic cells, extracted array and comparator |
+| `static` | worst static residue error over the full ramp with the typical trim code held, offset removed (mV) | at most 1 | 0.2866 | 0.2353 | 0.3862 | 0.3553 | 0.3862 | +0.614 | met | schematic cells, extracted array and comparator |
+| `gain_trimmed` | gain error after the production trim, on each mismatch seed (%) | at least -0.1, at most 0.1 | -0.02162 to 0.02346 |  |  |  | 0.02346 | +0.0765 | met | schematic cells, extracted array and comparator |
+| `gain_untrimmed` | gain error at the middle trim code, before the trim (%) | no limit | -0.04527 to 0.108 |  |  |  |  |  | reported (stretch) | schematic cells, extracted array and comparator |
 | `trim_step` | largest change of the sampling capacitor between adjacent trim codes (%) | at most 0.1 | 0.09813 | 0.09808 | 0.09807 | 0.09817 | 0.09817 | +0.00183 | met | schematic cells, extracted array |
 | `trim_down` | how far code 0 lowers the sampling capacitor below the centre of the code range, in percent of Cf (%) | at least 1.5 | 1.518 | 1.517 | 1.518 | 1.518 | 1.517 | +0.0174 | met | schematic cells, extracted array |
 | `trim_up` | how far code 31 raises the sampling capacitor above the centre of the code range, in percent of Cf (%) | at least 1.5 | 1.518 | 1.517 | 1.517 | 1.518 | 1.517 | +0.0172 | met | schematic cells, extracted array |
-| `pm_diff` | phase margin of the differential loop at the hold-phase feedback factor (deg) | at least 60 | 75.26 | 84.96 | 74.44 | 69.21 | 69.21 | +9.21 | met | schematic cells, extracted array |
-| `pm_cmfb` | phase margin of the worse of the two common-mode feedback loops (deg) | at least 50 | 105.2 | 87.47 | 102.3 | 104.6 | 87.47 | +37.5 | met | schematic cells, extracted array |
-| `startup` | clock cycles from the supply ramp until the output common mode and the residue are right (cycles) | at most 10 | 6 | 5 | 4 | 7 | 7 | +3 | met | schematic cells, extracted array |
-| `threshold_high` | error of the +Vref/4 threshold, comparator and ladder, at 3 sigma (mV) | at least -60, at most 60 | -21.76 to 25.35 | -20.5 to 23.94 |  |  | 25.35 | +34.6 | met | schematic |
-| `threshold_low` | error of the -Vref/4 threshold, comparator and ladder, at 3 sigma (mV) | at least -60, at most 60 | -23.67 to 21.78 | -22.82 to 22.64 |  |  | -23.67 | +36.3 | met | schematic |
-| `noise` | input-referred noise at 85 C, an estimate from .noise plus kT/C (uV rms) | at most 250 | 215.9 | 212 | 212 | 225.5 | 225.6 | +24.4 | met | schematic cells, extracted array |
-| `power` | power at 5 MS/s from every supply and reference, ladder and bias included (mW) | at most 1 | 0.5258 |  |  |  | 0.5258 | +0.474 | met | schematic cells, extracted array |
-| `model` | worst residue difference between the model and the transistors on a 32-sample ramp (mV) | at most 0.5 | 0.04322 |  |  |  | 0.04322 | +0.457 | met | model against transistors |
+| `pm_diff` | phase margin of the differential loop at the hold-phase feedback factor (deg) | at least 60 | 75.23 | 85.03 | 74.5 | 68.98 | 68.98 | +8.98 | met | schematic cells, extracted array and comparator |
+| `pm_cmfb` | phase margin of the worse of the two common-mode feedback loops (deg) | at least 50 | 105.2 | 87.44 | 102.2 | 104.6 | 87.44 | +37.4 | met | schematic cells, extracted array and comparator |
+| `startup` | clock cycles from the supply ramp until the output common mode and the residue are right (cycles) | at most 10 | 6 | 5 | 4 | 7 | 7 | +3 | met | schematic cells, extracted array and comparator |
+| `threshold_high` | error of the +Vref/4 threshold, comparator and ladder, at 3 sigma (mV) | at least -60, at most 60 | -29.7 to 22.97 | -27.83 to 20.91 |  |  | -29.7 | +30.3 | met | schematic cells, extracted comparator |
+| `threshold_low` | error of the -Vref/4 threshold, comparator and ladder, at 3 sigma (mV) | at least -60, at most 60 | -29.66 to 20.68 | -27.88 to 21.93 |  |  | -29.66 | +30.3 | met | schematic cells, extracted comparator |
+| `noise` | input-referred noise at 85 C, an estimate from .noise plus kT/C (uV rms), at temp = 85 | at most 250 | 215.6 | 211.7 | 211.7 | 225.2 | 225.2 | +24.8 | met | schematic cells, extracted array and comparator |
+| `power` | power at 5 MS/s from every supply and reference, ladder and bias included (mW) | at most 1 | 0.5262 |  |  |  | 0.5262 | +0.474 | met | schematic cells, extracted array and comparator |
+| `model` | worst residue difference between the model and the transistors on a 32-sample ramp (mV) | at most 0.5 | 0.01948 |  |  |  | 0.01948 | +0.481 | met | model against transistors |
 | `logic_bench` | failed checks of the self-checking bench around the model (checks) | at most 0 | 0 |  |  |  | 0 | +0 | met | Icarus |
 | `logic_reset` | outputs still unknown after reset (outputs) | at most 0 | 0 |  |  |  | 0 | +0 | met | Icarus |
 | `flow_routed` | violations left by the kit's stock flow after detailed routing (violations) | at most 0 | 0 |  |  |  | 0 | +0 | met | OpenROAD |
@@ -127,9 +129,23 @@ These rows are judged at fewer corners:
 | `setup_fast` | tt | the flow runs once and times its own slow and fast corners |
 | `hold_fast` | tt | the flow runs once and times its own slow and fast corners |
 
+## Project rows
+
+These rows are the project's own, set beside the specification's limits in `signoff/auris.toml`. They are not part of the specification. They come from the same CI run and tables as the specification's rows, and their margin and source read the same way.
+
+| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst | Margin | Status | Source |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `settling_fast` | settling error on a full-scale step at 10 MS/s with fast high (mV), at fclk = 10000000, fast = 1 | at most 0.9 | 0.008881 | 0.07788 | 0.3163 | 0.06363 | 0.3163 | +0.584 | met | schematic cells, extracted array and comparator |
+| `pm_diff_fast` | phase margin of the differential loop with fast high (deg), at fast = 1 | at least 60 | 80.03 | 92.93 | 78.85 | 71.65 | 71.65 | +11.6 | met | schematic cells, extracted array and comparator |
+| `pm_cmfb_fast` | phase margin of the worse common-mode loop with fast high (deg), at fast = 1 | at least 50 | 108.6 | 96.51 | 100.8 | 110.6 | 96.51 | +46.5 | met | schematic cells, extracted array and comparator |
+| `standby_ua` | current drawn from vdd, refp, refn and vcm with pd high and the clocks running (uA) | at most 5 | 0.04422 | 0.02904 | 0.2705 | 1.15 | 1.15 | +3.85 | met | schematic cells, extracted array and comparator |
+| `wakeup_cycles` | clock cycles from the fall of pd until the output common mode and the residue are right (cycles) | at most 10 | 5 | 6 | 6 | 4 | 6 | +4 | met | schematic cells, extracted array and comparator |
+| `boost_overstress` | largest gate-source or gate-drain voltage of any boosted device over the stage run, less the supply (mV) | at most 100 | 62.38 | 76.51 | 63.76 | 55.87 | 76.51 | +23.5 | met | schematic cells, extracted array and comparator |
+| `comparator_clock_order` | least time from the fall of s1e, which opens the summing nodes, to the rise of the comparator clock (ns) | at least 0 | 0.05832 | 0.09438 | 0.09398 | 0.04088 | 0.04088 | +0.0409 | met | schematic cells, extracted array and comparator |
+
 ## Capacitor array
 
-The capacitor array is the drawn core. Its own configuration (`signoff/cap_array.toml`) judges DRC, LVS and the trim step of the extracted array alone, with every other terminal held. These figures come from the same CI run of revision ced1a6e (`runs/ci/cap_array.txt`, `runs/ci/cap_array_table.md`, `runs/ci/cap_array_values.csv`), whose verdict was PASS.
+The capacitor array is the drawn core. Its own configuration (`signoff/cap_array.toml`) judges DRC, LVS and the trim step of the extracted array alone, with every other terminal held. These figures come from the same CI run of revision a3f505d (`runs/ci/cap_array.txt`, `runs/ci/cap_array_table.md`, `runs/ci/cap_array_values.csv`), whose verdict was PASS.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -152,6 +168,27 @@ The capacitor array is the drawn core. Its own configuration (`signoff/cap_array
 | wide-line spacing violations | at most 0 | 0 |
 
 The bridge-node figure is an open item: layout/report.py: non-MIM capacitance of each bridge node 12.7 fF (tn) against 3 fF, almost all of it the edge fringe of the unit top plates and their TopMetal2 strips, which Magic takes to the substrate through the gaps between units; the best of four layouts gave 11.6 fF (runs/bridge_wiring.txt), and the capacitance row holds at every corner (steps 0.0981 to 0.0983 %).
+
+## Sub-ADC
+
+The comparator and the ladder are drawn, and each is judged alone on its extracted layout by its own configuration (`signoff/subadc.toml`). The comparator is fed ideal +-Vref/4 threshold voltages, and the ladder lies between ideal references. Both rows are 3-sigma rows on mismatch samples. These figures come from the same CI run of revision a3f505d (`runs/ci/subadc.txt`, `runs/ci/subadc_table.md`, `runs/ci/subadc_values.csv`), whose verdict was PASS.
+
+| Row | Figure | Limit | tt | ss_cold | Worst | Margin | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| `threshold_comparator` | error of the +Vref/4 threshold of the extracted comparator alone, from ideal ladder voltages, at 3 sigma (mV) | at least -60, at most 60 | -19.86 to 17.45 | -18.31 to 16.17 | -19.86 | +40.1 | met | extracted comparator |
+| `threshold_ladder` | error of the differential +Vref/4 tap pair of the extracted ladder alone, between ideal references, at 3 sigma (mV) | at least -60, at most 60 | -1.031 to 0.4116 | -1.179 to 0.2646 | -1.179 | +58.8 | met | extracted ladder |
+
+These rows are judged at fewer corners:
+
+| row | corners | reason |
+|---|---|---|
+| `threshold_comparator` | tt, ss_cold | the specification sets the thresholds at the typical and slow corners |
+| `threshold_ladder` | tt, ss_cold | the specification sets the thresholds at the typical and slow corners |
+
+| cell | DRC | LVS | extraction | area (um2) |
+|---|---|---|---|---|
+| `comparator` | pass, no violation | pass, 25 devices and 9 ports match | pass, 42.64 fF and 0 resistors of wiring in build/signoff/subadc/netlists/comparator.spice | 280.116 |
+| `ladder` | pass, no violation | pass, 12 devices and 7 ports match | pass, 111.3 fF and 0 resistors of wiring in build/signoff/subadc/netlists/ladder.spice | 5864.64 |
 
 ## Recorded runs
 
@@ -217,6 +254,14 @@ Cs/Cf - 1 of the array testbench at every code, the mean of both sides (`runs/cu
 
 The drawn capacitor array, from `layout/cap_array.py`.
 
+![Layout of the comparator](comparator_layout.png)
+
+The drawn comparator, from `layout/comparator.py`. The stage places it twice.
+
+![Layout of the threshold ladder](ladder_layout.png)
+
+The drawn threshold ladder, from `layout/ladder.py`.
+
 ![Layout of auris_ctrl](auris_ctrl_layout.png)
 
 The trim controller as routed by the stock OpenROAD flow (`make flow`).
@@ -229,3 +274,4 @@ These items stand in `signoff/pending`:
 |---|---|
 | `comparator_common_mode` | benches/comparator.sp at ss_cold with the input common mode moved by 20 mV from the ladder's: the high threshold moves by -12.6 mV (vcm + 20 mV) and +18.5 mV (vcm - 20 mV) against 5 mV; the best attempt (a tail for each pair, 0.5u/0.13u, pairs 8u/1u) gives -6.3 and +1.5 mV (-3.3 and +4.5 mV from its nominal threshold) but 51.0 mV at 3 sigma at ss_cold against 25.4 mV today, so it was not adopted; three attempts recorded in runs/comparator_common_mode_ss_cold.txt |
 | `bridge_wiring` | layout/report.py: non-MIM capacitance of each bridge node 12.7 fF (tn) against 3 fF, almost all of it the edge fringe of the unit top plates and their TopMetal2 strips, which Magic takes to the substrate through the gaps between units; the best of four layouts gave 11.6 fF (runs/bridge_wiring.txt), and the capacitance row holds at every corner (steps 0.0981 to 0.0983 %) |
+| `ladder_in_stage` | the stage simulates the schematic ladder with its switches, not the drawn one: with build/extracted/ladder.spice through the extracted key, benches/noise.sp at ff_hot and 85 C found no operating point (gmin, source stepping and the transient fallback failed, trouble at refp) and benches/stage.sp at ff, 1.32 V, -40 C stopped with timestep too small at 4.5 us (trouble at refp), while every other row held at the four corners; deleting the two shorted dummy segments, the floating resistor-body nets or merging the switch fingers each let the noise run through, so the cause is numerical and not one element; the ladder itself is drawn, DRC and LVS clean, and judged extracted in signoff/subadc.toml |
