@@ -61,6 +61,11 @@ def ideal_decisions(vin, vref):
     return np.where(vin > vref / 4, 1, np.where(vin < -vref / 4, -1, 0))
 
 
+def ideal_residue(vin, decision, vref):
+    """2 vin - D vref, with an undefined D taken as 0."""
+    return 2 * vin - np.where(np.isfinite(decision), decision, 0) * vref
+
+
 def residue_figures(vin, vout, decision, vref):
     """Worst residue error with offset removed, the offset, and the count of code errors.
 
@@ -74,7 +79,7 @@ def residue_figures(vin, vout, decision, vref):
     if not defined.any():
         raise MeasureError("no sample has a defined decision")
 
-    error = vout - (2 * vin - np.where(defined, decision, 0) * vref)
+    error = vout - ideal_residue(vin, decision, vref)
     offset = error[defined].mean()
     centred = error - offset
 

@@ -249,7 +249,7 @@ def sine_record(data, cycles, table):
     trial = np.interp(instants, data["time"], data["vin"])
 
     # least-squares spread of the defined samples, offset removed
-    ideal = 2 * trial - np.where(defined, cycles["decision"], 0) * cycles["vref"]
+    ideal = measure.ideal_residue(trial, cycles["decision"], cycles["vref"])
     error = (cycles["vout"] - ideal)[:, defined]
     spread = np.mean((error - error.mean(axis=1, keepdims=True)) ** 2, axis=1)
 
@@ -302,7 +302,7 @@ def startup_run(path, limit=STARTUP_CYCLES, tolerance=0.01, confirm=3):
     vocm = np.interp(cycles["read_at"], data["time"], data["vocm"])
     vcm = np.interp(cycles["read_at"], data["time"], data["v(vcm)"])
     defined = np.isfinite(cycles["decision"])
-    ideal = 2 * cycles["vin"] - np.where(defined, cycles["decision"], 0) * cycles["vref"]
+    ideal = measure.ideal_residue(cycles["vin"], cycles["decision"], cycles["vref"])
     right = (np.abs(vocm - vcm) < tolerance) & (np.abs(cycles["vout"] - ideal) < measure.RESIDUE_BUDGET)
     right &= defined
     judged = np.zeros(last, dtype=bool)
