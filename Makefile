@@ -64,22 +64,22 @@ mc: mc-trim mc-step mc-array
 
 mc-trim: netlists lvs
 	@echo "make mc-trim: the production trim at tt on $(SEEDS) draws (about 5 minutes on 8 cores), then the stage on the first draw (about 12 minutes)"
-	{ echo "make mc SEEDS=$(SEEDS): the production trim at tt on $(SEEDS) mismatch draws, extracted array and schematic cells"; \
+	{ echo "make mc SEEDS=$(SEEDS): the production trim at tt on $(SEEDS) mismatch draws, extracted array, comparator and ladder, schematic cells"; \
 	  $(SIM) trim --corner tt --samples $(SEEDS) -j $(JOBS) --out $(RUNS).mc; } | tee runs/mc_trim_tt.txt
-	{ echo "make mc: the stage at tt on mismatch draw 1 of the trim runs, extracted array and schematic cells"; \
+	{ echo "make mc: the stage at tt on mismatch draw 1 of the trim runs, extracted array, comparator and ladder, schematic cells"; \
 	  $(PYTHON) -m auris.seeded stage $(RUNS).mc/spec/trim/tt_sample_1 build/mc/stage_seed_1 && \
 	  cat build/mc/stage_seed_1/stage_samples.txt; } | tee runs/stage_seed_1_tt.txt
 
 mc-step: netlists lvs
 	@echo "make mc-step: the step testbench at tt and ss_hot on $(SEEDS) draws, at 5 and 10 MS/s, about 2 minutes a run and 10 minutes on 8 cores"
-	{ echo "make mc SEEDS=$(SEEDS): the step bench at tt and ss_hot on $(SEEDS) mismatch draws, extracted array and schematic cells"; \
+	{ echo "make mc SEEDS=$(SEEDS): the step bench at tt and ss_hot on $(SEEDS) mismatch draws, extracted array, comparator and ladder, schematic cells"; \
 	  signoff sim benches/records.toml step --corner tt,ss_hot --samples $(SEEDS) -j $(JOBS) \
 	  --out $(RUNS).mc_step; } | tee runs/mc_step.txt
 
 ARRAY_FIGURES := trim_step_pct trim_down_pct trim_up_pct gain_window_low_pct gain_window_high_pct
 mc-array: netlists lvs
 	@echo "make mc-array: the array testbench at ss_cold and ff_hot on $(SEEDS) draws, about 35 s a run"
-	{ echo "make mc SEEDS=$(SEEDS): the array bench at ss_cold and ff_hot on $(SEEDS) mismatch draws, extracted array and schematic cells"; \
+	{ echo "make mc SEEDS=$(SEEDS): the array bench at ss_cold and ff_hot on $(SEEDS) mismatch draws, extracted array, comparator and ladder, schematic cells"; \
 	  signoff sim benches/records.toml array --corner ss_cold --samples $(SEEDS) -j $(JOBS) \
 	  --at loop_gain=$(LOOP_GAIN_SS_COLD) --out $(RUNS).mc_array_ss_cold && \
 	  signoff sim benches/records.toml array --corner ff_hot --samples $(SEEDS) -j $(JOBS) \
@@ -95,7 +95,7 @@ trim: netlists lvs
 # each block's shortest bench once at the crossings of the ranges
 CROSSINGS := ff_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 crossings: netlists lvs
-	{ echo "make crossings: benches/crossings.toml with signoff sim at $(CROSSINGS), extracted array and schematic cells"; \
+	{ echo "make crossings: benches/crossings.toml with signoff sim at $(CROSSINGS), extracted array, comparator and ladder, schematic cells"; \
 	  signoff sim benches/crossings.toml loop switch array startup stage --corner $(CROSSINGS) \
 	  -j $(JOBS) --out $(RUNS).crossings; \
 	  signoff sim benches/crossings.toml comparator --corner $(CROSSINGS) --samples 2 \
@@ -103,7 +103,7 @@ crossings: netlists lvs
 
 # full-scale sines near 1.1 and 2.3 MHz, where input tracking shows
 sine: netlists lvs
-	{ echo "make sine: benches/records.toml with signoff sim at tt and ss_cold, extracted array"; \
+	{ echo "make sine: benches/records.toml with signoff sim at tt and ss_cold, extracted array, comparator and ladder"; \
 	  signoff sim benches/records.toml sine --corner tt,ss_cold -j $(JOBS) --out $(RUNS).sine; } \
 	  | tee runs/sine.txt
 
@@ -111,7 +111,7 @@ sine: netlists lvs
 MODEL_RUN := $(RUNS).model
 MODEL_PARAMETERS := $(MODEL_RUN)/spec/model/tt/auris_model.params
 model: netlists lvs
-	{ echo "make model: signoff sim signoff/auris.toml model --corner tt, extracted array and schematic cells"; \
+	{ echo "make model: signoff sim signoff/auris.toml model --corner tt, extracted array, comparator and ladder, schematic cells"; \
 	  $(SIM) model --corner tt --out $(MODEL_RUN) && \
 	  cat $(MODEL_RUN)/spec/model/tt/model_samples.txt; } | tee runs/model_tt.txt
 	{ echo "make model: the model parameters from the block runs at tt ($(MODEL_PARAMETERS))"; \
@@ -161,15 +161,26 @@ build/layout/cap_array.gds: layout/cap_array.py xschem/cap_array.py
 build/layout/%.gds: layout/%.py
 	$(PYTHON_EXE) layout/$*.py
 
-# match and extract once, then the report of coupling, asymmetry and bridge wiring of the array
+# match and extract once, take the floating resistor-body nets out of the ladder's extraction for
+# the stage, then the report of coupling, asymmetry and bridge wiring of the array
 lvs: netlists layout
 	signoff extract signoff/cap_array.toml cap_array
 	signoff extract signoff/subadc.toml comparator ladder
+	$(PYTHON) layout/floating_nets.py build/extracted/ladder.spice build/extracted/ladder_stage.spice
 	$(PYTHON) layout/report.py build/extracted/cap_array.spice
 
 # the stage takes these extractions through the extracted keys of signoff/auris.toml
 pex: lvs
 	signoff validate signoff/auris.toml
+
+# the datasheet's pictures of the drawn blocks, in pixels
+.PHONY: pictures
+PICTURE_SIZE_cap_array := 1000 500
+PICTURE_SIZE_comparator := 400 640
+PICTURE_SIZE_ladder := 600 480
+pictures: layout
+	$(foreach cell,$(DRAWN),$(PYTHON_EXE) layout/picture.py build/layout/$(cell).gds doc/$(cell)_layout.png \
+	  $(PICTURE_SIZE_$(cell)) && ) true
 
 # datasheet and the curves it shows
 CURVES := $(RUNS).curves
@@ -192,7 +203,7 @@ ci-tables:
 # record the datasheet's curves at tt from the stage, step, loop and array testbenches
 curves: netlists lvs
 	@mkdir -p runs/curves_tt
-	{ echo "make curves: $(SIM) stage step loop array --corner tt -j $(CURVE_JOBS), extracted array and schematic cells"; \
+	{ echo "make curves: $(SIM) stage step loop array --corner tt -j $(CURVE_JOBS), extracted array, comparator and ladder, schematic cells"; \
 	  $(SIM) stage step loop array --corner tt -j $(CURVE_JOBS) --out $(CURVES); } | tee runs/curves_tt/figures.txt
 	$(PYTHON) -m auris.datasheet curves $(CURVES)
 
@@ -201,4 +212,5 @@ curves: netlists lvs
 
 flow:
 	$(PYTHON) -m auris.flow build/flow
-	$(PYTHON_EXE) flow/picture.py build/flow/results/ihp-sg13g2/auris_ctrl/base/6_final.gds doc/auris_ctrl_layout.png
+	$(PYTHON_EXE) layout/picture.py build/flow/results/ihp-sg13g2/auris_ctrl/base/6_final.gds doc/auris_ctrl_layout.png \
+	  400 400 $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp

@@ -19,7 +19,10 @@ vvddl vddl 0 {vdd}
 .param samples=32
 .param tstop={twarm + samples*tsample}
 
-.tran 0.1n {tstop} 0 2n
+* TMAX of 2 ns, which benches/crossings.toml lowers to 1 ns at ff, 1.32 V and -40 C, where the
+* stage with the extracted ladder stopped with "timestep too small" at 4.5 us (design notes)
+.param tmax=2n
+.tran 0.1n {tstop} 0 {tmax}
 
 * booster nodes and both comparator clock edges
 .save v(xdut.bfn) v(xdut.bfp) v(xdut.bsn) v(xdut.bsp)

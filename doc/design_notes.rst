@@ -343,20 +343,29 @@ Comparator threshold against input common mode
    (``runs/comparator_common_mode_ss_cold.txt``).
 
 Operating point and time step with the extracted ladder
-   With the extracted ladder in the stage, the stage testbench at tt first stopped with
-   "timestep too small" at a ph1e fall (5.4945 us, trouble at refp) while the comparator was
-   still schematic. Once the comparator was extracted too it ran through at tt, but after the
-   modes were merged the stage at ff, 1.32 V and -40 C stopped the same way at the ph2 rise at
-   4.5 us, and the noise testbench at ff_hot and 85 C found no operating point at all: gmin
-   stepping, source stepping and the transient fallback failed, with the rppd models of the
-   ladder and of the OTA's Rz reporting voltages beyond their vmax. On the same noise deck,
-   deleting the two shorted dummy segments from the extraction, deleting the floating
-   resistor-body nets, or merging each switch's fingers into one device each gave an operating
-   point and 225.2 uV. With the schematic ladder the same deck gives 225.2 uV in 44 s, and a
-   TMAX of 1 ns or trtol=1 let the ff, -40 C stage run through with the extracted ladder. The
-   failure follows small changes of the matrix rather than one element, so the stage keeps the
-   schematic ladder, with its switches, and the extracted ladder is judged alone in the sub-ADC
-   configuration. It stands in ``signoff/pending`` as ``ladder_in_stage``.
+   With Magic's extraction of the ladder in the stage, the noise testbench at ff_hot and 85 C
+   found no operating point in the sample phase: gmin stepping, source stepping and the
+   transient fallback failed, with the rppd models of the ladder and of the OTA's Rz reporting
+   voltages beyond their vmax. Pinning t0 and t8 of the load stage's ladder as well as its
+   taps let ff_hot run through, but then tt failed the same way. Magic writes the body of each
+   rppd segment as a net of its own, which only wiring capacitors reach (net_0_7 to net_27_7,
+   3.3 fF to vss and 0.1 to 0.2 fF to the neighbours each), and signoff extract ties each to
+   ground through 1e15 ohm. A node that only capacitors reach carries no current, so
+   ``layout/floating_nets.py`` removes the ten exactly by the star-mesh transform and writes
+   ``build/extracted/ladder_stage.spice``, 75.6 of the 111.3 fF of Magic's wiring; the kit's
+   rppd model already loads both ends of each segment with its own area and perimeter
+   capacitance. With that netlist the noise testbench gives the same 215.6, 211.7, 211.7 and
+   225.2 uV as with the schematic ladder, at all four corners and with no pins added.
+
+   It did not cure the stage at ff, 1.32 V and -40 C: with a 2 ns TMAX it stops with
+   "timestep too small" at the ph2 rise at 4.5 us (trouble at refp) with Magic's netlist, with
+   the reduced one and with the two shorted dummies deleted, and runs through with the body nets
+   deleted, with rshunt=1e10 or with a 1 ns TMAX. The 1 ns run and the one without body nets
+   agree within 0.002 mV on the residue (0.224 and 0.225 mV) and within 0.3 mV on the booster
+   stress (60.9 and 60.7 mV), while rshunt=1e10 moved the residue by 0.016 mV. So the crossing
+   run takes a TMAX of 1 ns at that corner, as the sine testbench does at every corner. The
+   failure follows small changes of the matrix rather than one element, and its deeper cause
+   was not found.
 
 Time step at a ph1e fall with a 2 ns TMAX
    The 7-period sine at tt stopped with "timestep too small" at the start of the ph1e fall of

@@ -205,19 +205,8 @@ for side in ("p", "n"):
             kind, _, index = sites[column(local, "p"), row]
             label(METAL4, ("bc" if kind == "bc" else "u%d" % index) + side, x, -0.4, side)
 
-# write the GDS and, when asked, a picture
+# write the GDS
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
 print("cap_array: %d capacitors on a %.1f um pitch, %.1f x %.1f um, written to %s" % (
     sum(kind != "via" for kind, _, _ in sites.values()), PITCH, COLUMNS * PITCH - GAP, ROWS * PITCH - GAP, OUT))
-if "--picture" in sys.argv:
-    import klayout.lay as lay
-
-    picture = sys.argv[sys.argv.index("--picture") + 1]
-    view = lay.LayoutView()
-    view.load_layout(OUT, 0)
-    view.load_layer_props(os.path.join(PCELLS, "..", "tech", "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(picture, 1000, 500)
-    print("cap_array: picture written to %s" % picture)

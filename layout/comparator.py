@@ -329,21 +329,8 @@ vline(METAL2, 1.415, LOGIC_Y + 1.685, cross_y, 0.2)
 hline(METAL2, -1.41, 1.415, cross_y, 0.2)
 label(METAL2, "qb", 0, cross_y)
 
-# write the GDS and, when asked, a picture
+# write the GDS
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
 bbox = top.dbbox()
 print("comparator: %.2f x %.2f um, %.1f um2, written to %s" % (bbox.width(), bbox.height(), bbox.area(), OUT))
-if "--picture" in sys.argv:
-    import klayout.lay as lay
-
-    picture = sys.argv[sys.argv.index("--picture") + 1]
-    view = lay.LayoutView()
-    view.load_layout(OUT, 0)
-    view.load_layer_props(os.path.join(PCELLS, "..", "tech", "sg13g2.lyp"))
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(picture, 400, 640)
-    print("comparator: picture written to %s" % picture)

@@ -207,22 +207,9 @@ for strap, cap_edge in ((LEFT, left_cap - 0.6), (RIGHT - 1.2, right_cap + CAP + 
         stack(strap + 0.6, y)
         box(METAL5, strap, y - 0.6, cap_edge + (1.0 if strap < AXIS else -1.0), y + 0.6)
 
-# write the GDS and, when asked, a picture
+# write the GDS
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
 bounds = top.dbbox()
 print("ladder: %d segments and 2 dummies, %.1f x %.1f um (%.0f um2), written to %s" % (
     COLUMNS - 2, bounds.width(), bounds.height(), bounds.width() * bounds.height(), OUT))
-if "--picture" in sys.argv:
-    import klayout.lay as lay
-
-    picture = sys.argv[sys.argv.index("--picture") + 1]
-    view = lay.LayoutView()
-    view.load_layout(OUT, 0)
-    view.load_layer_props(os.path.join(PCELLS, "..", "tech", "sg13g2.lyp"))
-    view.set_config("background-color", "#ffffff")
-    view.set_config("text-visible", "false")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(picture, 600, 480)
-    print("ladder: picture written to %s" % picture)

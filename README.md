@@ -402,7 +402,7 @@ prints `signoff/pending`.
 | `model/` | the behavioural model `auris_model` and the ideal back end, real-number SystemVerilog |
 | `rtl/` | `auris_ctrl`, the trim search and decision registers in SystemVerilog |
 | `flow/` | the stock flow's configuration, constraints and track settings for `auris_ctrl` |
-| `layout/` | `cap_array.py`, `comparator.py` and `ladder.py`, the KLayout scripts of the drawn blocks, `report.py` on the array's extraction, and `rules/` with the own checks of LU.b and the wide-line spacing |
+| `layout/` | `cap_array.py`, `comparator.py` and `ladder.py`, the KLayout scripts of the drawn blocks, `picture.py`, which draws their pictures and that of `auris_ctrl`, `report.py` on the array's extraction, and `rules/` with the own checks of LU.b and the wide-line spacing |
 | `benches/` | ngspice testbenches and their stimulus (`stimulus.py` types out the `input_*` and `clocks_step` files), and the configurations of the recorded runs (`crossings.toml`, `records.toml`) |
 | `auris/` | measurement code: residue, offset, gain, settling, power, start-up, the production trim, the model, logic and flow testbenches, converter figures, the datasheet generator and tables of recorded runs |
 | `tests/` | pytest tests, with their own cases in `tests/cases/` and the planted faults in `tests/faults/` |
@@ -418,6 +418,7 @@ prints `signoff/pending`.
 | `make layout` | draws `build/layout/cap_array.gds`, `comparator.gds` and `ladder.gds` and runs the own checks of LU.b and the wide-line spacing on each |
 | `make lvs` | `signoff extract`, the LVS match and the extraction into `build/extracted/` of the array, the comparator and the ladder, then `layout/report.py` on the array |
 | `make pex` | the same, then validates `signoff/auris.toml`, which takes that extraction through its `extracted` key |
+| `make pictures` | the pictures of the drawn blocks in `doc/`, through `layout/picture.py` |
 | `make stage CORNER=tt` | the stage on full-scale steps up and down and a 32-sample ramp at 5 MS/s |
 | `make corners` | the same at every corner, in one `signoff sim` call after one extraction |
 | `make mc SEEDS=8` | the trim at tt, the stage on one draw, the step bench at tt and ss_hot and the array bench at ss_cold and ff_hot, on mismatch draws (`mc-trim`, `mc-step`, `mc-array`) |
