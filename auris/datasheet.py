@@ -16,7 +16,7 @@ from . import measure, post, records, waveform
 
 CORNER = "tt"
 CURVE_FOLDER = "runs/curves_tt"
-CURVE_COMMAND = "make curves: signoff sim signoff/auris.toml stage step loop array --corner tt -j 2"
+CURVE_COMMAND = "make curves: signoff sim signoff/auris.toml stage step loop array --corner tt"
 PNG_LIMIT = 60_000
 STEP_ROWS = 300
 PHASE_REFERENCE_HZ = 3e5
@@ -756,10 +756,18 @@ def collect_ci(clone, log, output):
     print(f"datasheet: wrote the tables of the CI run of {revision} into {output}")
 
 
+DRAWN_WORDS = ("extracted array, comparator and ladder", "extracted array and comparator", "extracted array")
+
+
+def drawn_words(text):
+    """The drawn blocks that a heading names as extracted, the longest list first."""
+    return next((words for words in DRAWN_WORDS if words in text), None)
+
+
 def source_of(record):
     """What a recorded run simulated, from the words of its opening lines."""
-    if "extracted array" in record.heading:
-        return "schematic cells, extracted array"
+    if drawn_words(record.heading):
+        return f"schematic cells, {drawn_words(record.heading)}"
     if "schematic" in record.heading:
         return "schematic"
     raise DatasheetError(f"{record.path}: the opening lines do not say what was simulated")
@@ -817,6 +825,14 @@ def recorded_runs(root):
             f"delay of {number(-figure('sine_15_delay_ns'), 3)} ns, code errors "
             f"{number(figure('sine_7_code_errors'))} and {number(figure('sine_15_code_errors'))}",
             sine)
+
+    comparator = Record(root / "runs/comparator_crossing_ff_hot_low.txt")
+    thresholds = [comparator.rows[name] for name in ("threshold_high", "threshold_low")]
+    add("comparator thresholds at ff, 1.08 V and 85 C, 20 mismatch samples",
+        "; ".join(f"{name[10:]} {number(row['least'])} to {number(row['greatest'])} mV at 3 sigma, "
+                  f"{row['status']} ({row['limit']})"
+                  for name, row in zip(("threshold_high", "threshold_low"), thresholds)), comparator,
+        "extracted comparator and ladder")
 
     fast = Record(root / "runs/step_10msps_tt.txt")
     add("settling at 10 MS/s and tt from two starts",
@@ -1045,7 +1061,7 @@ def row_notes(corners, rows):
 
 
 def curve_section(root, figures_record, ci_rows, doc, vref_mv):
-    label = "tt, schematic cells, extracted array"
+    label = f"tt, {source_of(figures_record)}"
     folder = root / CURVE_FOLDER
     residue = read_curve(folder / "residue.txt", ["vin_mv", "D", "residue_mv", "error_mv"], 8, 64)
     step = read_curve(folder / "step.txt", ["time_ns", "vout_mv", "error_mv"], 20, 400)
@@ -1068,8 +1084,8 @@ def curve_section(root, figures_record, ci_rows, doc, vref_mv):
     settled = 1 + 1 / (10 ** (loop_figure("dc_gain_db") / 20) * loop_figure("feedback_factor"))
     window = [50 * ((2 + trim["ratio_pct"][code] / 100) / settled - 2) for code in (0, 31)]
     return [
-        f"The curves come from one run of `make curves` at tt on the schematic cells with the "
-        f"extracted array (`{CURVE_FOLDER}/`, figures in `{CURVE_FOLDER}/figures.txt`).",
+        f"The curves come from one run of `make curves` at tt, on the {source_of(figures_record)} "
+        f"(`{CURVE_FOLDER}/`, figures in `{CURVE_FOLDER}/figures.txt`).",
         "",
         "![Residue against input at tt](residue_tt.png)",
         "",

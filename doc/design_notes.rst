@@ -342,6 +342,14 @@ Comparator threshold against input common mode
    ``--at common_mode_shift=0.02,0,-0.02`` on the comparator testbench
    (``runs/comparator_common_mode_ss_cold.txt``).
 
+Low threshold at ff, 1.08 V and 85 C
+   ``make crossings`` gives threshold_low 80.6 mV at 3 sigma of its two samples there, which
+   misses 60 mV. On 20 samples the same corner gives -48.6 to +44.7 mV for the low threshold
+   and -27.0 to +17.2 mV for the high one (``runs/comparator_crossing_ff_hot_low.txt``), both
+   inside 60 mV, against about +-30 mV at tt and ss_cold. The low comparator spreads about twice
+   as wide as the high one at that corner; why was not found. The specification judges the
+   thresholds at tt and ss_cold only.
+
 Operating point and time step with the extracted ladder
    With Magic's extraction of the ladder in the stage, the noise testbench at ff_hot and 85 C
    found no operating point in the sample phase: gmin stepping, source stepping and the

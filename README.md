@@ -138,12 +138,15 @@ worst wide-line margin of 0.36 um on Metal5.
 ### Drawn sub-ADC
 
 The comparator and the threshold ladder are drawn too, each by its own KLayout script. The
-stage takes the extracted comparator through the `extracted` key of `signoff/auris.toml`, so
-every stage row above holds with it. The stage still simulates the schematic ladder, with its
-switches, because with the extracted ladder the noise testbench at ff_hot found no operating
-point and the stage at ff, 1.32 V and -40 C stopped on a time step (listed in `signoff/pending`
-and in the design notes). Their own configuration, `signoff/subadc.toml`, judges DRC, LVS and
-one row on each cell alone, on 20 mismatch samples at tt and ss_cold.
+stage takes both extracted blocks through the `extracted` keys of `signoff/auris.toml`, so
+every stage row above holds with them. The ladder enters the stage as
+`build/extracted/ladder_stage.spice`: Magic writes the body of each rppd segment as a net that
+only capacitors reach, and with those ten nets the noise testbench found no operating point in
+the sample phase at ff_hot. `layout/floating_nets.py` removes them by the star-mesh transform,
+which leaves the same network at every frequency (75.6 of the 111.3 fF of wiring remain as
+capacitors between the other nets; the design notes, and `ladder_body_nets` in
+`signoff/pending`). Their own configuration, `signoff/subadc.toml`, judges DRC, LVS and one row
+on each cell alone, on Magic's own netlists and 20 mismatch samples at tt and ss_cold.
 
 | figure | limit | comparator | ladder |
 |---|---|---|---|

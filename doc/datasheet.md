@@ -82,24 +82,24 @@ The source says what was simulated. "Schematic cells, extracted array" means the
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `residue_tt` | worst residue error against 2*Vin - D*Vref, offset removed, over the full-scale ramp and step at 5 MS/s (mV) | at most 1.95 | 0.2873 |  |  |  | 0.2873 | +1.66 | met | schematic cells, extracted array and comparator |
-| `function` | samples whose decision lies outside the redundancy or is undefined, or whose residue, offset removed, leaves +-(Vref + 1.95 mV) (samples) | at most 0 | 0 | 0 | 0 | 0 | 0 | +0 | met | schematic cells, extracted array and comparator |
-| `offset` | untrimmed output offset, reported and left to the redundancy (mV) | no limit | -0.0002222 | -0.0006119 | -3.315e-05 | -0.007338 |  |  | reported (stretch) | schematic cells, extracted array and comparator |
-| `settling` | differential settling error at the end of hold on a full-scale step, against the fully settled value (mV) | at most 0.9 | 0.004653 | 0.0197 | 0.02405 | 0.001512 | 0.02405 | +0.876 | met | schematic cells, extracted array and comparator |
-| `settling_10msps` | the same settling error at 10 MS/s (mV), at fclk = 10000000 | at most 0.9 | 0.03902 |  |  |  | 0.03902 | +0.861 | met (stretch) | schematic cells, extracted array and comparator |
-| `static` | worst static residue error over the full ramp with the typical trim code held, offset removed (mV) | at most 1 | 0.2866 | 0.2353 | 0.3862 | 0.3553 | 0.3862 | +0.614 | met | schematic cells, extracted array and comparator |
-| `gain_trimmed` | gain error after the production trim, on each mismatch seed (%) | at least -0.1, at most 0.1 | -0.02162 to 0.02346 |  |  |  | 0.02346 | +0.0765 | met | schematic cells, extracted array and comparator |
-| `gain_untrimmed` | gain error at the middle trim code, before the trim (%) | no limit | -0.04527 to 0.108 |  |  |  |  |  | reported (stretch) | schematic cells, extracted array and comparator |
+| `residue_tt` | worst residue error against 2*Vin - D*Vref, offset removed, over the full-scale ramp and step at 5 MS/s (mV) | at most 1.95 | 0.2873 |  |  |  | 0.2873 | +1.66 | met | schematic cells, extracted array, comparator and ladder |
+| `function` | samples whose decision lies outside the redundancy or is undefined, or whose residue, offset removed, leaves +-(Vref + 1.95 mV) (samples) | at most 0 | 0 | 0 | 0 | 0 | 0 | +0 | met | schematic cells, extracted array, comparator and ladder |
+| `offset` | untrimmed output offset, reported and left to the redundancy (mV) | no limit | -0.0002222 | -0.0006119 | -3.315e-05 | -0.007338 |  |  | reported (stretch) | schematic cells, extracted array, comparator and ladder |
+| `settling` | differential settling error at the end of hold on a full-scale step, against the fully settled value (mV) | at most 0.9 | 0.004653 | 0.0197 | 0.02405 | 0.001512 | 0.02405 | +0.876 | met | schematic cells, extracted array, comparator and ladder |
+| `settling_10msps` | the same settling error at 10 MS/s (mV), at fclk = 10000000 | at most 0.9 | 0.03902 |  |  |  | 0.03902 | +0.861 | met (stretch) | schematic cells, extracted array, comparator and ladder |
+| `static` | worst static residue error over the full ramp with the typical trim code held, offset removed (mV) | at most 1 | 0.2866 | 0.2353 | 0.3862 | 0.3553 | 0.3862 | +0.614 | met | schematic cells, extracted array, comparator and ladder |
+| `gain_trimmed` | gain error after the production trim, on each mismatch seed (%) | at least -0.1, at most 0.1 | -0.02162 to 0.02346 |  |  |  | 0.02346 | +0.0765 | met | schematic cells, extracted array, comparator and ladder |
+| `gain_untrimmed` | gain error at the middle trim code, before the trim (%) | no limit | -0.04527 to 0.108 |  |  |  |  |  | reported (stretch) | schematic cells, extracted array, comparator and ladder |
 | `trim_step` | largest change of the sampling capacitor between adjacent trim codes (%) | at most 0.1 | 0.09813 | 0.09808 | 0.09807 | 0.09817 | 0.09817 | +0.00183 | met | schematic cells, extracted array |
 | `trim_down` | how far code 0 lowers the sampling capacitor below the centre of the code range, in percent of Cf (%) | at least 1.5 | 1.518 | 1.517 | 1.518 | 1.518 | 1.517 | +0.0174 | met | schematic cells, extracted array |
 | `trim_up` | how far code 31 raises the sampling capacitor above the centre of the code range, in percent of Cf (%) | at least 1.5 | 1.518 | 1.517 | 1.517 | 1.518 | 1.517 | +0.0172 | met | schematic cells, extracted array |
-| `pm_diff` | phase margin of the differential loop at the hold-phase feedback factor (deg) | at least 60 | 75.23 | 85.03 | 74.5 | 68.98 | 68.98 | +8.98 | met | schematic cells, extracted array and comparator |
-| `pm_cmfb` | phase margin of the worse of the two common-mode feedback loops (deg) | at least 50 | 105.2 | 87.44 | 102.2 | 104.6 | 87.44 | +37.4 | met | schematic cells, extracted array and comparator |
-| `startup` | clock cycles from the supply ramp until the output common mode and the residue are right (cycles) | at most 10 | 6 | 5 | 4 | 7 | 7 | +3 | met | schematic cells, extracted array and comparator |
-| `threshold_high` | error of the +Vref/4 threshold, comparator and ladder, at 3 sigma (mV) | at least -60, at most 60 | -29.7 to 22.97 | -27.83 to 20.91 |  |  | -29.7 | +30.3 | met | schematic cells, extracted comparator |
-| `threshold_low` | error of the -Vref/4 threshold, comparator and ladder, at 3 sigma (mV) | at least -60, at most 60 | -29.66 to 20.68 | -27.88 to 21.93 |  |  | -29.66 | +30.3 | met | schematic cells, extracted comparator |
-| `noise` | input-referred noise at 85 C, an estimate from .noise plus kT/C (uV rms), at temp = 85 | at most 250 | 215.6 | 211.7 | 211.7 | 225.2 | 225.2 | +24.8 | met | schematic cells, extracted array and comparator |
-| `power` | power at 5 MS/s from every supply and reference, ladder and bias included (mW) | at most 1 | 0.5262 |  |  |  | 0.5262 | +0.474 | met | schematic cells, extracted array and comparator |
+| `pm_diff` | phase margin of the differential loop at the hold-phase feedback factor (deg) | at least 60 | 75.23 | 85.03 | 74.5 | 68.98 | 68.98 | +8.98 | met | schematic cells, extracted array, comparator and ladder |
+| `pm_cmfb` | phase margin of the worse of the two common-mode feedback loops (deg) | at least 50 | 105.2 | 87.44 | 102.2 | 104.6 | 87.44 | +37.4 | met | schematic cells, extracted array, comparator and ladder |
+| `startup` | clock cycles from the supply ramp until the output common mode and the residue are right (cycles) | at most 10 | 6 | 5 | 4 | 7 | 7 | +3 | met | schematic cells, extracted array, comparator and ladder |
+| `threshold_high` | error of the +Vref/4 threshold, comparator and ladder, at 3 sigma (mV) | at least -60, at most 60 | -29.7 to 22.97 | -27.83 to 20.91 |  |  | -29.7 | +30.3 | met | schematic cells, extracted comparator and ladder |
+| `threshold_low` | error of the -Vref/4 threshold, comparator and ladder, at 3 sigma (mV) | at least -60, at most 60 | -29.66 to 20.68 | -27.88 to 21.93 |  |  | -29.66 | +30.3 | met | schematic cells, extracted comparator and ladder |
+| `noise` | input-referred noise at 85 C, an estimate from .noise plus kT/C (uV rms), at temp = 85 | at most 250 | 215.6 | 211.7 | 211.7 | 225.2 | 225.2 | +24.8 | met | schematic cells, extracted array, comparator and ladder |
+| `power` | power at 5 MS/s from every supply and reference, ladder and bias included (mW) | at most 1 | 0.5262 |  |  |  | 0.5262 | +0.474 | met | schematic cells, extracted array, comparator and ladder |
 | `model` | worst residue difference between the model and the transistors on a 32-sample ramp (mV) | at most 0.5 | 0.01948 |  |  |  | 0.01948 | +0.481 | met | model against transistors |
 | `logic_bench` | failed checks of the self-checking bench around the model (checks) | at most 0 | 0 |  |  |  | 0 | +0 | met | Icarus |
 | `logic_reset` | outputs still unknown after reset (outputs) | at most 0 | 0 |  |  |  | 0 | +0 | met | Icarus |
@@ -135,13 +135,13 @@ These rows are the project's own, set beside the specification's limits in `sign
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `settling_fast` | settling error on a full-scale step at 10 MS/s with fast high (mV), at fclk = 10000000, fast = 1 | at most 0.9 | 0.008881 | 0.07788 | 0.3163 | 0.06363 | 0.3163 | +0.584 | met | schematic cells, extracted array and comparator |
-| `pm_diff_fast` | phase margin of the differential loop with fast high (deg), at fast = 1 | at least 60 | 80.03 | 92.93 | 78.85 | 71.65 | 71.65 | +11.6 | met | schematic cells, extracted array and comparator |
-| `pm_cmfb_fast` | phase margin of the worse common-mode loop with fast high (deg), at fast = 1 | at least 50 | 108.6 | 96.51 | 100.8 | 110.6 | 96.51 | +46.5 | met | schematic cells, extracted array and comparator |
-| `standby_ua` | current drawn from vdd, refp, refn and vcm with pd high and the clocks running (uA) | at most 5 | 0.04422 | 0.02904 | 0.2705 | 1.15 | 1.15 | +3.85 | met | schematic cells, extracted array and comparator |
-| `wakeup_cycles` | clock cycles from the fall of pd until the output common mode and the residue are right (cycles) | at most 10 | 5 | 6 | 6 | 4 | 6 | +4 | met | schematic cells, extracted array and comparator |
-| `boost_overstress` | largest gate-source or gate-drain voltage of any boosted device over the stage run, less the supply (mV) | at most 100 | 62.38 | 76.51 | 63.76 | 55.87 | 76.51 | +23.5 | met | schematic cells, extracted array and comparator |
-| `comparator_clock_order` | least time from the fall of s1e, which opens the summing nodes, to the rise of the comparator clock (ns) | at least 0 | 0.05832 | 0.09438 | 0.09398 | 0.04088 | 0.04088 | +0.0409 | met | schematic cells, extracted array and comparator |
+| `wakeup_cycles` | clock cycles from the fall of pd until the output common mode and the residue are right (cycles) | at most 10 | 5 | 6 | 6 | 4 | 6 | +4 | met | schematic cells, extracted array, comparator and ladder |
+| `settling_fast` | settling error on a full-scale step at 10 MS/s with fast high (mV), at fclk = 10000000, fast = 1 | at most 0.9 | 0.008881 | 0.07788 | 0.3163 | 0.06363 | 0.3163 | +0.584 | met | schematic cells, extracted array, comparator and ladder |
+| `standby_ua` | current drawn from vdd, refp, refn and vcm with pd high and the clocks running (uA) | at most 5 | 0.04422 | 0.02904 | 0.2705 | 1.15 | 1.15 | +3.85 | met | schematic cells, extracted array, comparator and ladder |
+| `pm_diff_fast` | phase margin of the differential loop with fast high (deg), at fast = 1 | at least 60 | 80.03 | 92.93 | 78.85 | 71.65 | 71.65 | +11.6 | met | schematic cells, extracted array, comparator and ladder |
+| `pm_cmfb_fast` | phase margin of the worse common-mode loop with fast high (deg), at fast = 1 | at least 50 | 108.6 | 96.51 | 100.8 | 110.6 | 96.51 | +46.5 | met | schematic cells, extracted array, comparator and ladder |
+| `boost_overstress` | largest gate-source or gate-drain voltage of any boosted device over the stage run, less the supply (mV) | at most 100 | 62.38 | 76.51 | 63.76 | 55.87 | 76.51 | +23.5 | met | schematic cells, extracted array, comparator and ladder |
+| `comparator_clock_order` | least time from the fall of s1e, which opens the summing nodes, to the rise of the comparator clock (ns) | at least 0 | 0.05832 | 0.09438 | 0.09398 | 0.04088 | 0.04088 | +0.0409 | met | schematic cells, extracted array, comparator and ladder |
 
 ## Capacitor array
 
@@ -204,6 +204,7 @@ These runs are too long for CI or lie outside its corners. Each file under `runs
 | trim array on mismatch draws at ss_cold and ff_hot | largest step 0.09938 %, reach at least 1.512 %, gain error correctable from at least -0.697 to +0.714 %, 18 runs with the nominal ones | schematic cells, extracted array | `runs/mc_array.txt` |
 | full-scale sines at tt | residue error 0.3343 mV at 7 periods and 0.3857 mV at 15 periods in 32 samples, after a fitted delay of 0.755 ns, code errors 0 and 0 | schematic cells, extracted array | `runs/sine.txt` |
 | full-scale sines at ss_cold | residue error 0.3698 mV at 7 periods and 0.7185 mV at 15 periods in 32 samples, after a fitted delay of 1.98 ns, code errors 0 and 0 | schematic cells, extracted array | `runs/sine.txt` |
+| comparator thresholds at ff, 1.08 V and 85 C, 20 mismatch samples | high -27.03 to 17.16 mV at 3 sigma, met (at least -60, at most 60); low -48.6 to 44.71 mV at 3 sigma, met (at least -60, at most 60) | extracted comparator and ladder | `runs/comparator_crossing_ff_hot_low.txt` |
 | settling at 10 MS/s and tt from two starts | 0.01693 mV from the operating point, 0.01158 mV from 0 V | schematic cells, extracted array | `runs/step_10msps_tt.txt` |
 | trim search on the model at tt | code 15 on the model against 15 on the transistors, gain error -0.00864 % after trim | model against transistors | `runs/model_trim_tt.txt` |
 | full linearity on the model at tt | DNL -0.003508 to 0.02788 LSB, INL -0.01965 to 0.01531 LSB, 0 missing codes in 65536 samples | model | `runs/linearity_tt.txt` |
@@ -211,42 +212,46 @@ These runs are too long for CI or lie outside its corners. Each file under `runs
 
 The model runs take their parameters from the model testbench at tt (`runs/model_parameters_tt.txt`) and feed an ideal 8-bit back end with digital correction. The model holds neither noise nor input tracking, so its spectrum shows the static errors alone and is the same at both tones. The transistor sine records above show the tracking.
 
-Each block's shortest testbench was run once at the crossings of the ranges (`runs/crossings.txt`, schematic cells, extracted array):
+Each block's shortest testbench was run once at the crossings of the ranges (`runs/crossings.txt`, schematic cells, extracted array, comparator and ladder):
 
 | row | result | worst | at | range |
 |---|---|---|---|---|
-| `residue_tt` | met (at most 1.95) | 0.4766 mV | ff_hot_low | 0.2533 to 0.4766 |
+| `residue_tt` | met (at most 1.95) | 0.4392 mV | ff_hot_low | 0.2236 to 0.4392 |
 | `function` | met (at most 0) | 0 samples | ff_cold | 0 to 0 |
-| `offset` | measured (no limit) | -0.0009406 mV | ff_cold | -0.009018 to -5.304e-06 |
+| `offset` | measured (no limit) | -0.000142 mV | ff_cold | -0.007215 to -0.0001421 |
 | `trim_step` | met (at most 0.1) | 0.09821 % | ss_cold_bcs | 0.09805 to 0.09821 |
 | `trim_down` | met (at least 1.5) | 1.517 % | ff_hot_wcs | 1.517 to 1.519 |
 | `trim_up` | met (at least 1.5) | 1.516 % | ff_hot_wcs | 1.516 to 1.519 |
-| `pm_diff` | met (at least 60) | 69.23 deg | ff_hot_low | 69.23 to 77.84 |
-| `pm_cmfb` | met (at least 50) | 80.6 deg | ss_cold_bcs | 80.6 to 108 |
+| `pm_diff` | met (at least 60) | 69.02 deg | ff_hot_low | 69.02 to 77.83 |
+| `pm_cmfb` | met (at least 50) | 80.56 deg | ss_cold_bcs | 80.56 to 108 |
 | `startup` | met (at most 10) | 7 cycles | ff_cold | 6 to 7 |
-| `power` | met (at most 1) | 0.6213 mW | ff_cold | 0.4649 to 0.6213 |
-| `threshold_high` | met (at least -60, at most 60) | 27.3 mV | ff_hot_low, 3sigma of 2 samples | -22.06 to 27.3 |
-| `threshold_low` | met (at least -60, at most 60) | -20.08 mV | ff_hot_wcs, 3sigma of 2 samples | -20.09 to 6.846 |
+| `power` | met (at most 1) | 0.6221 mW | ff_cold | 0.464 to 0.6221 |
+| `pm_diff_fast` | met (at least 60) | 71.73 deg | ff_hot_low fast=1 | 71.73 to 83.11 |
+| `pm_cmfb_fast` | met (at least 50) | 90.46 deg | ss_cold_bcs fast=1 | 90.47 to 115.9 |
+| `boost_overstress` | met (at most 100) | 74.79 mV | ss_cold_bcs | 49.35 to 74.79 |
+| `comparator_clock_order` | met (at least 0) | 0.03818 ns | ff_cold | 0.03818 to 0.09448 |
+| `threshold_high` | met (at least -60, at most 60) | -9.705 mV | ss_cold_bcs, 3sigma of 2 samples | -9.706 to 9.512 |
+| `threshold_low` | missed (at least -60, at most 60) | 80.56 mV | ff_hot_low, 3sigma of 2 samples | -50.37 to 80.56 |
 
 ## Curves
 
-The curves come from one run of `make curves` at tt on the schematic cells with the extracted array (`runs/curves_tt/`, figures in `runs/curves_tt/figures.txt`).
+The curves come from one run of `make curves` at tt, on the schematic cells, extracted array, comparator and ladder (`runs/curves_tt/`, figures in `runs/curves_tt/figures.txt`).
 
 ![Residue against input at tt](residue_tt.png)
 
-The residue of the 32 samples of the stage testbench, offset removed in the lower plot (`runs/curves_tt/residue.txt`). This run gave a residue error of 0.3259 mV, 0 code errors and 0.5258 mW.
+The residue of the 32 samples of the stage testbench, offset removed in the lower plot (`runs/curves_tt/residue.txt`). This run gave a residue error of 0.2873 mV, 0 code errors and 0.5262 mW.
 
 ![Settling of a full-scale step at tt](step_tt.png)
 
-The output during the hold phase of the measured full-scale step, and its error against the value settled with phases ten times longer (`runs/curves_tt/step.txt`). The error at the read is 0.01274 mV in this run.
+The output during the hold phase of the measured full-scale step, and its error against the value settled with phases ten times longer (`runs/curves_tt/step.txt`). The error at the read is 0.004647 mV in this run.
 
 ![Loop gain at tt](loop_tt.png)
 
-The differential loop gain in the hold phase, with the phase referred to 300 kHz as the loop testbench does (`runs/curves_tt/loop.txt`). This run gave 75.26 deg of phase margin at 25.36 MHz, 75.97 dB of amplifier gain and a feedback factor of 0.376. The dashed line marks the phase that would leave the specification's 60 deg of margin.
+The differential loop gain in the hold phase, with the phase referred to 300 kHz as the loop testbench does (`runs/curves_tt/loop.txt`). This run gave 75.23 deg of phase margin at 25.33 MHz, 76 dB of amplifier gain and a feedback factor of 0.376. The dashed line marks the phase that would leave the specification's 60 deg of margin.
 
 ![Trim ratio against code at tt](trim_ratio_tt.png)
 
-Cs/Cf - 1 of the array testbench at every code, the mean of both sides (`runs/curves_tt/trim_ratio.txt`). Its steps are 0.09782 to 0.09812 %. With the amplifier gain and feedback factor of the same run, the trim reaches a gain error of -0.741 % at code 0 and +0.776 % at code 31 about a closed-loop gain of 2.
+Cs/Cf - 1 of the array testbench at every code, the mean of both sides (`runs/curves_tt/trim_ratio.txt`). Its steps are 0.09782 to 0.09812 %. With the amplifier gain and feedback factor of the same run, the trim reaches a gain error of -0.741 % at code 0 and +0.777 % at code 31 about a closed-loop gain of 2.
 
 ## Layout
 
@@ -274,4 +279,4 @@ These items stand in `signoff/pending`:
 |---|---|
 | `comparator_common_mode` | benches/comparator.sp at ss_cold with the input common mode moved by 20 mV from the ladder's: the high threshold moves by -12.6 mV (vcm + 20 mV) and +18.5 mV (vcm - 20 mV) against 5 mV; the best attempt (a tail for each pair, 0.5u/0.13u, pairs 8u/1u) gives -6.3 and +1.5 mV (-3.3 and +4.5 mV from its nominal threshold) but 51.0 mV at 3 sigma at ss_cold against 25.4 mV today, so it was not adopted; three attempts recorded in runs/comparator_common_mode_ss_cold.txt |
 | `bridge_wiring` | layout/report.py: non-MIM capacitance of each bridge node 12.7 fF (tn) against 3 fF, almost all of it the edge fringe of the unit top plates and their TopMetal2 strips, which Magic takes to the substrate through the gaps between units; the best of four layouts gave 11.6 fF (runs/bridge_wiring.txt), and the capacitance row holds at every corner (steps 0.0981 to 0.0983 %) |
-| `ladder_in_stage` | the stage simulates the schematic ladder with its switches, not the drawn one: with build/extracted/ladder.spice through the extracted key, benches/noise.sp at ff_hot and 85 C found no operating point (gmin, source stepping and the transient fallback failed, trouble at refp) and benches/stage.sp at ff, 1.32 V, -40 C stopped with timestep too small at 4.5 us (trouble at refp), while every other row held at the four corners; deleting the two shorted dummy segments, the floating resistor-body nets or merging the switch fingers each let the noise run through, so the cause is numerical and not one element; the ladder itself is drawn, DRC and LVS clean, and judged extracted in signoff/subadc.toml |
+| `ladder_body_nets` | tool: signoff extract writes the body of each of the ladder's ten rppd segments as a net that only capacitors reach (net_0_7 to net_27_7 in build/extracted/ladder.spice, each tied to ground by 1e15 ohm), and with that netlist in the stage the noise testbench's sample-phase operating point failed at ff_hot (and at tt with t0 and t8 pinned); the stage takes build/extracted/ladder_stage.spice instead, the same network with those nets removed by star-mesh in layout/floating_nets.py, and signoff/subadc.toml judges Magic's own netlist |
