@@ -161,12 +161,15 @@ build/layout/cap_array.gds: layout/cap_array.py xschem/cap_array.py
 build/layout/%.gds: layout/%.py
 	$(PYTHON_EXE) layout/$*.py
 
-# match and extract once, take the floating resistor-body nets out of the ladder's extraction for
-# the stage, then the report of coupling, asymmetry and bridge wiring of the array
+# match and extract once, reduce the array's and the ladder's extractions for the stage (shorted
+# dummies, parallel fingers, the ladder's floating resistor-body nets), then the report of
+# coupling, asymmetry and bridge wiring of the array
+# The comparator keeps Magic's netlist, since its threshold rows draw mismatch for each finger.
 lvs: netlists layout
 	signoff extract signoff/cap_array.toml cap_array
 	signoff extract signoff/subadc.toml comparator ladder
-	$(PYTHON) layout/floating_nets.py build/extracted/ladder.spice build/extracted/ladder_stage.spice
+	$(PYTHON) layout/reduce.py build/extracted/cap_array.spice build/extracted/cap_array_stage.spice
+	$(PYTHON) layout/reduce.py build/extracted/ladder.spice build/extracted/ladder_stage.spice
 	$(PYTHON) layout/report.py build/extracted/cap_array.spice
 
 # the stage takes these extractions through the extracted keys of signoff/auris.toml

@@ -359,7 +359,7 @@ Operating point and time step with the extracted ladder
    rppd segment as a net of its own, which only wiring capacitors reach (net_0_7 to net_27_7,
    3.3 fF to vss and 0.1 to 0.2 fF to the neighbours each), and signoff extract ties each to
    ground through 1e15 ohm. A node that only capacitors reach carries no current, so
-   ``layout/floating_nets.py`` removes the ten exactly by the star-mesh transform and writes
+   ``layout/reduce.py`` removes the ten exactly by the star-mesh transform and writes
    ``build/extracted/ladder_stage.spice``, 75.6 of the 111.3 fF of Magic's wiring; the kit's
    rppd model already loads both ends of each segment with its own area and perimeter
    capacitance. With that netlist the noise testbench gives the same 215.6, 211.7, 211.7 and

@@ -1,13 +1,13 @@
-# Removal of the nets that only capacitors reach from an extracted netlist
+# Reduction of an extracted netlist for the stage
 import importlib.util
 import pathlib
 
 import pytest
 
-SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "layout" / "floating_nets.py"
-spec = importlib.util.spec_from_file_location("floating_nets", SCRIPT)
-floating_nets = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(floating_nets)
+SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "layout" / "reduce.py"
+spec = importlib.util.spec_from_file_location("reduce", SCRIPT)
+reduce_module = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(reduce_module)
 
 
 def netlist(*lines):
@@ -18,7 +18,7 @@ def netlist(*lines):
 def reduce(tmp_path, text):
     source, target = tmp_path / "in.spice", tmp_path / "out.spice"
     source.write_text(text)
-    status = floating_nets.main(str(source), str(target))
+    status = reduce_module.main(str(source), str(target))
     if status:
         return status, None
     caps = {}
@@ -65,3 +65,29 @@ def test_a_file_with_no_subcircuit_fails(tmp_path, capsys):
     status, _ = reduce(tmp_path, "Cw0 a b 1e-15\n")
     assert status == 1
     assert "no subcircuit" in capsys.readouterr().err
+
+
+def test_a_shorted_dummy_is_dropped(tmp_path):
+    status, (text, _) = reduce(tmp_path, netlist("X1 vss vss vss rppd l=14u w=2u b=0", "X2 vss vss cap_cmim l=3u w=3u",
+                                                 "Cw0 a vss 1e-15"))
+    assert status == 0
+    assert "X1 " not in text and "X2 " not in text and "X0 a b vss rppd" in text
+
+
+def test_fingers_of_one_transistor_become_one_device_whatever_their_orientation(tmp_path):
+    status, (text, _) = reduce(tmp_path, netlist(
+        "X1 d g s vss sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=5u l=0.13u pre_layout=0",
+        "X2 s g d vss sg13_lv_nmos ad=3p pd=8u as=4p ps=10u w=5u l=0.13u pre_layout=0",
+        "X3 d g2 s vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=5u l=0.13u pre_layout=0",
+        "Cw0 d vss 1e-15"))
+    assert status == 0
+    devices = [line for line in text.splitlines() if line.startswith("X")]
+    assert "X1 d g s vss sg13_lv_nmos ad=5e-12 pd=1.4e-05 as=5e-12 ps=1.4e-05 w=1e-05 l=0.13u ng=2 pre_layout=0" in devices
+    assert any(line.startswith("X3 d g2 s vss sg13_lv_nmos") and "ng=1" in line for line in devices)
+    assert len(devices) == 3
+
+
+def test_an_element_that_is_not_a_subcircuit_or_wiring_capacitor_fails(tmp_path, capsys):
+    status, _ = reduce(tmp_path, netlist("R1 a b 1k"))
+    assert status == 1
+    assert "does not know" in capsys.readouterr().err

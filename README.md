@@ -54,12 +54,13 @@ because a static decoder would only add devices to every time step.
 ## Results
 
 Every figure in the first four tables comes from one run of `.ci/run` on a clean clone, with an
-empty HOME, on 8 cores, of revision a3f505d, whose tables are kept in `runs/ci/` (`make
+empty HOME, on 8 cores, of revision d4d3fb7, whose tables are kept in `runs/ci/` (`make
 ci-tables`). The commit after it changes only the documents and those tables. ngspice
-simulated the schematic netlists of every cell except `cap_array` and `comparator`, which are
-the drawn blocks extracted by Magic (`make lvs`) and taken into the stage through the
-`extracted` keys of `signoff/auris.toml`. signoff labels these rows "schematic", because the
-other cells have no layout, and the tables say "schematic, extracted array and comparator". The
+simulated the schematic netlists of every cell except `cap_array`, `comparator` and `ladder`,
+which are the drawn blocks extracted by Magic (`make lvs`) and taken into the stage through the
+`extracted` keys of `signoff/auris.toml`, the array and the ladder reduced by `layout/reduce.py`
+(Drawn sub-ADC, below). signoff labels these rows "schematic", because the other cells have no
+layout, and the tables say "schematic, extracted array, comparator and ladder". The
 limits are the specification's, except in the table of project rows. The datasheet,
 `doc/datasheet.md`, gives every row at every corner with its margin, built by `make datasheet`
 from those tables and the records under `runs/`.
@@ -139,14 +140,18 @@ worst wide-line margin of 0.36 um on Metal5.
 
 The comparator and the threshold ladder are drawn too, each by its own KLayout script. The
 stage takes both extracted blocks through the `extracted` keys of `signoff/auris.toml`, so
-every stage row above holds with them. The ladder enters the stage as
-`build/extracted/ladder_stage.spice`: Magic writes the body of each rppd segment as a net that
-only capacitors reach, and with those ten nets the noise testbench found no operating point in
-the sample phase at ff_hot. `layout/floating_nets.py` removes them by the star-mesh transform,
-which leaves the same network at every frequency (75.6 of the 111.3 fF of wiring remain as
-capacitors between the other nets; the design notes, and `ladder_body_nets` in
-`signoff/pending`). Their own configuration, `signoff/subadc.toml`, judges DRC, LVS and one row
-on each cell alone, on Magic's own netlists and 20 mismatch samples at tt and ss_cold.
+every stage row above holds with them. The array and the ladder enter the
+stage as `build/extracted/cap_array_stage.spice` and `build/extracted/ladder_stage.spice`, which
+`layout/reduce.py` writes from Magic's netlists with three exact reductions: it drops the
+shorted dummies (152 MIM units of the array, two rppd segments of the ladder), joins the fingers
+of each ladder switch into one device of ng fingers with the summed width, areas and
+perimeters, and removes the ten nets of the ladder's resistor bodies, which only capacitors
+reach, by the star-mesh transform (75.6 of the 111.3 fF of wiring remain as capacitors between
+the other nets). With those ten nets the noise testbench found no operating point in the sample
+phase at ff_hot (the design notes, and `ladder_body_nets` in `signoff/pending`). The comparator
+keeps Magic's netlist, since its threshold rows draw mismatch for each finger. Their own
+configurations, `signoff/cap_array.toml` and `signoff/subadc.toml`, judge DRC, LVS and their
+rows on Magic's own netlists, the sub-ADC's on 20 mismatch samples at tt and ss_cold.
 
 | figure | limit | comparator | ladder |
 |---|---|---|---|
@@ -193,11 +198,13 @@ row). Both runs were made outside CI.
 ### Runs recorded outside CI
 
 Each file under `runs/` names the command that made it on its first lines. The trim, mismatch,
-crossing, sine, 10 MS/s, model and curve records were made before the comparator clock was
-taken from s1e and before the modes, on the extracted array and schematic cells, and have not
-been made again on this circuit. The records of the clock order, the 200 ohm input and the fast
-mode were made on this circuit's cells. The model records use the parameters that `make model`
-took from the block runs at tt.
+sine, 10 MS/s and model records were made before the comparator clock was taken from s1e and
+before the modes, on the extracted array and schematic cells, and have not been made again on
+this circuit. The crossing, curve and fast-mode power records and the 20-sample comparator run
+at ff, 1.08 V and 85 C were made on this circuit with the extracted array, comparator and
+ladder. The records of the clock order and the 200 ohm input were made on this circuit's cells
+before the stage took the extracted ladder. The model records use the parameters that `make
+model` took from the block runs at tt.
 
 | run | result | file |
 |---|---|---|
@@ -212,14 +219,15 @@ took from the block runs at tt.
 | stage on draw 1 at tt | residue 0.31 mV, offset -3.76 mV | `runs/stage_seed_1_tt.txt` |
 | `make mc-step`, eight draws at tt and ss_hot | settling at most 0.041 mV | `runs/mc_step.txt` |
 | `make mc-array`, eight draws at ss_cold and ff_hot | largest step 0.0994 %, reach at least 1.511 %, correctable gain error at least -0.70 to +0.71 % | `runs/mc_array.txt` |
-| `make crossings` | every row met at ff -40 C, ff 1.08 V 85 C, ss with bcs and ff with wcs, phase margins at least 69.2 and 80.6 deg, start-up at most 7 cycles | `runs/crossings.txt` |
+| `make crossings` | at ff -40 C, ff 1.08 V 85 C, ss with bcs and ff with wcs every row met except threshold_low at ff 1.08 V 85 C on its two samples (80.6 mV at 3 sigma); phase margins at least 69.0 and 80.6 deg (71.7 and 90.5 with fast high), start-up at most 7 cycles, booster stress at most 74.8 mV, and 60.9 mV at ff 1.32 V -40 C, which runs the stage with a 1 ns TMAX | `runs/crossings.txt` |
+| comparator at ff 1.08 V 85 C, 20 samples | high threshold -27.0 to +17.2 mV and low -48.6 to +44.7 mV at 3 sigma, against 60 mV | `runs/comparator_crossing_ff_hot_low.txt` |
 | `make sine` at tt and ss_cold | 0.39 and 0.72 mV against the 1.95 mV residue budget, after a fitted delay of 0.76 and 1.98 ns | `runs/sine.txt` |
 | step at 10 MS/s from two starts | 0.017 and 0.012 mV | `runs/step_10msps_tt.txt` |
 | switch resistances and booster stress | gate-source and gate-drain at most 1.394 V on a 1.32 V supply at ff_hot | `runs/switch_corners.txt` |
 | bridge-node wiring of four layouts | 11.6 to 14.7 fF against 3 fF | `runs/bridge_wiring.txt` |
 | stage at tt with 200 ohm per side at the input, comparator clock from ph1e and from s1e | worst residue 0.346 mV from ph1e and 0.287 mV from s1e, and from s1e 200 ohm and 50 ohm agree within 0.001 mV | `runs/source_200_ohm_tt.txt` |
 | order of s1e and the comparator clock at tt, ss_cold and ff_hot | clkc rises 0.055, 0.089 and 0.039 ns after s1e falls | `runs/clock_order.txt` |
-| stage at tt and 10 MS/s with fast high | 0.856 mW, residue 0.35 mV | `runs/power_fast_10msps_tt.txt` |
+| stage at tt and 10 MS/s with fast high | 0.857 mW, residue 0.35 mV | `runs/power_fast_10msps_tt.txt` |
 | comparator at vcm +-20 mV, ss_cold, and three attempts | the high threshold moves by -12.6 and +18.5 mV against 5 mV, at best -6.3 and +1.5 mV with a sigma twice today's | `runs/comparator_common_mode_ss_cold.txt` |
 
 The 10 MS/s stretch row is judged at tt only. `make mc-step` also runs the nominal step at
@@ -271,7 +279,8 @@ The wake-up testbench solves the operating point with pd high, which is the stan
 and lets pd fall 1 ns into the first cycle with the clocks running. It runs once with the input
 at -0.3 V and once at +0.3 V and judges every cycle as the start-up testbench does, through the
 same include (`benches/cycles.spice`) and the same script. The power in fast mode at 10 MS/s
-and tt, 0.856 mW, is recorded in `runs/power_fast_10msps_tt.txt`, from a run made before the ladder's switches were wired to pd, which adds two on switches of about 27 ohm in series with the ladder. The planted fault
+and tt, 0.857 mW, is recorded in `runs/power_fast_10msps_tt.txt`, from a run on the extracted
+array, comparator and ladder. The planted fault
 `tests/faults/fast_leg_tied_off.patch` ties the fast leg's switch off and is caught by
 `settling_fast`.
 
@@ -405,7 +414,7 @@ prints `signoff/pending`.
 | `model/` | the behavioural model `auris_model` and the ideal back end, real-number SystemVerilog |
 | `rtl/` | `auris_ctrl`, the trim search and decision registers in SystemVerilog |
 | `flow/` | the stock flow's configuration, constraints and track settings for `auris_ctrl` |
-| `layout/` | `cap_array.py`, `comparator.py` and `ladder.py`, the KLayout scripts of the drawn blocks, `picture.py`, which draws their pictures and that of `auris_ctrl`, `report.py` on the array's extraction, and `rules/` with the own checks of LU.b and the wide-line spacing |
+| `layout/` | `cap_array.py`, `comparator.py` and `ladder.py`, the KLayout scripts of the drawn blocks, `picture.py`, which draws their pictures and that of `auris_ctrl`, `reduce.py`, which reduces their extractions for the stage, `report.py` on the array's extraction, and `rules/` with the own checks of LU.b and the wide-line spacing |
 | `benches/` | ngspice testbenches and their stimulus (`stimulus.py` types out the `input_*` and `clocks_step` files), and the configurations of the recorded runs (`crossings.toml`, `records.toml`) |
 | `auris/` | measurement code: residue, offset, gain, settling, power, start-up, the production trim, the model, logic and flow testbenches, converter figures, the datasheet generator and tables of recorded runs |
 | `tests/` | pytest tests, with their own cases in `tests/cases/` and the planted faults in `tests/faults/` |
@@ -419,7 +428,7 @@ prints `signoff/pending`.
 |---|---|
 | `make netlists` | netlists every leaf with xschem into `build/xschem/` |
 | `make layout` | draws `build/layout/cap_array.gds`, `comparator.gds` and `ladder.gds` and runs the own checks of LU.b and the wide-line spacing on each |
-| `make lvs` | `signoff extract`, the LVS match and the extraction into `build/extracted/` of the array, the comparator and the ladder, then `layout/report.py` on the array |
+| `make lvs` | `signoff extract`, the LVS match and the extraction into `build/extracted/` of the array, the comparator and the ladder, the stage's reduced netlists of the array and the ladder through `layout/reduce.py`, then `layout/report.py` on the array |
 | `make pex` | the same, then validates `signoff/auris.toml`, which takes that extraction through its `extracted` key |
 | `make pictures` | the pictures of the drawn blocks in `doc/`, through `layout/picture.py` |
 | `make stage CORNER=tt` | the stage on full-scale steps up and down and a 32-sample ramp at 5 MS/s |
