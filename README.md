@@ -54,7 +54,7 @@ because a static decoder would only add devices to every time step.
 ## Results
 
 Every figure in the first four tables comes from one run of `.ci/run` on a clean clone, with an
-empty HOME, on 8 cores, of revision d4d3fb7, whose tables are kept in `runs/ci/` (`make
+empty HOME, on 8 cores, of revision 7c3d68f, whose tables are kept in `runs/ci/` (`make
 ci-tables`). The commit after it changes only the documents and those tables. ngspice
 simulated the schematic netlists of every cell except `cap_array`, `comparator` and `ladder`,
 which are the drawn blocks extracted by Magic (`make lvs`) and taken into the stage through the
@@ -67,17 +67,17 @@ from those tables and the records under `runs/`.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| residue error, steps and 32-sample ramp (mV) | 1.95 at tt | 0.29 | 0.23 | 0.37 | 0.35 | schematic, extracted array and comparator |
-| code errors (samples) | 0 | 0 | 0 | 0 | 0 | schematic, extracted array and comparator |
-| settling error, full-scale step (mV) | 0.9 | 0.005 | 0.020 | 0.024 | 0.002 | schematic, extracted array and comparator |
-| static error, eight ramp samples at fclk, trim code 15 (mV) | 1.0 | 0.29 | 0.24 | 0.39 | 0.36 | schematic, extracted array and comparator |
-| phase margin, differential loop (deg) | 60 | 75.2 | 85.0 | 74.5 | 69.0 | schematic, extracted array and comparator |
-| phase margin, worse CMFB loop (deg) | 50 | 105.2 | 87.4 | 102.2 | 104.6 | schematic, extracted array and comparator |
-| start-up, worse of both CMFB starts (cycles) | 10 | 6 | 5 | 4 | 7 | schematic, extracted array and comparator |
-| noise at 85 C, estimate from .noise plus kT/C (uV rms) | 250 | 216 | 212 | 212 | 225 | schematic, extracted array and comparator |
-| trim step (%) | 0.1 | 0.0981 | 0.0981 | 0.0981 | 0.0982 | schematic, extracted array and comparator |
-| trim reach down / up about the part's centre (%) | 1.5 | 1.518 / 1.518 | 1.517 / 1.517 | 1.518 / 1.517 | 1.518 / 1.518 | schematic, extracted array and comparator |
-| power at 5 MS/s (mW) | 1.0 at tt | 0.53 | 0.45 | 0.44 | 0.59 | schematic, extracted array and comparator |
+| residue error, steps and 32-sample ramp (mV) | 1.95 at tt | 0.29 | 0.23 | 0.37 | 0.35 | schematic, extracted array, comparator and ladder |
+| code errors (samples) | 0 | 0 | 0 | 0 | 0 | schematic, extracted array, comparator and ladder |
+| settling error, full-scale step (mV) | 0.9 | 0.005 | 0.020 | 0.024 | 0.003 | schematic, extracted array, comparator and ladder |
+| static error, eight ramp samples at fclk, trim code 15 (mV) | 1.0 | 0.29 | 0.24 | 0.39 | 0.36 | schematic, extracted array, comparator and ladder |
+| phase margin, differential loop (deg) | 60 | 75.2 | 85.0 | 74.5 | 69.0 | schematic, extracted array, comparator and ladder |
+| phase margin, worse CMFB loop (deg) | 50 | 105.2 | 87.4 | 102.2 | 104.6 | schematic, extracted array, comparator and ladder |
+| start-up, worse of both CMFB starts (cycles) | 10 | 6 | 5 | 4 | 7 | schematic, extracted array, comparator and ladder |
+| noise at 85 C, estimate from .noise plus kT/C (uV rms) | 250 | 216 | 212 | 212 | 225 | schematic, extracted array, comparator and ladder |
+| trim step (%) | 0.1 | 0.0981 | 0.0981 | 0.0981 | 0.0982 | schematic, extracted array, comparator and ladder |
+| trim reach down / up about the part's centre (%) | 1.5 | 1.518 / 1.518 | 1.517 / 1.517 | 1.518 / 1.517 | 1.518 / 1.518 | schematic, extracted array, comparator and ladder |
+| power at 5 MS/s (mW) | 1.0 at tt | 0.53 | 0.45 | 0.44 | 0.59 | schematic, extracted array, comparator and ladder |
 
 The project's own rows, judged in the same run at every corner:
 
@@ -88,7 +88,7 @@ The project's own rows, judged in the same run at every corner:
 | phase margin, worse CMFB loop, fast high (deg) | 50 | 108.6 | 96.5 | 100.8 | 110.6 |
 | standby current from vdd, refp, refn and vcm, pd high (uA) | 5 | 0.044 | 0.029 | 0.27 | 1.15 |
 | wake-up from the fall of pd (cycles) | 10 | 5 | 6 | 6 | 4 |
-| booster gate-source or gate-drain voltage above the supply (mV) | 100 | 62.4 | 76.5 | 63.8 | 55.9 |
+| booster gate-source or gate-drain voltage above the supply (mV) | 100 | 62.6 | 76.2 | 63.8 | 55.9 |
 | comparator clock after the fall of s1e (ns) | 0 | 0.058 | 0.094 | 0.094 | 0.041 |
 
 The stage testbench holds -Vref for two warm-up cycles, steps to +Vref and back to -Vref, and
@@ -107,22 +107,27 @@ to 0.389. The stretch row, settling at 10 MS/s at tt with fast low, is 0.039 mV.
 
 | figure | limit | result | source |
 |---|---|---|---|
-| threshold error at 3 sigma, 20 samples (mV) | +-60 at tt and ss_cold | high -29.7 to +23.0, low -29.7 to +21.9 | schematic ladder, extracted comparator |
-| gain error after trim, eight mismatch seeds at tt (%) | +-0.1 | -0.022 to +0.023 | schematic, extracted array |
-| gain error at code 16 before trim, same seeds (%) | reported | -0.045 to +0.108 | schematic, extracted array |
-| output offset at tt, nominal (mV) | reported | -0.0002 | schematic, extracted array |
-| model against transistors, 32-sample ramp at tt (mV) | 0.5 | 0.019 | model, schematic, extracted array |
+| threshold error at 3 sigma, 20 samples (mV) | +-60 at tt and ss_cold | high -29.2 to +22.5, low -29.8 to +21.8 | schematic, extracted comparator and ladder |
+| gain error after trim, eight mismatch seeds at tt (%) | +-0.1 | -0.024 to +0.018 | schematic, extracted array, comparator and ladder |
+| gain error at code 16 before trim, same seeds (%) | reported | +0.008 to +0.073 | schematic, extracted array, comparator and ladder |
+| output offset at tt, nominal (mV) | reported | -0.0002 | schematic, extracted array, comparator and ladder |
+| model against transistors, 32-sample ramp at tt (mV) | 0.5 | 0.019 | model, schematic, extracted array, comparator and ladder |
 | failed checks of the logic testbench | 0 | 0 | Icarus |
 | outputs unknown after reset | 0 | 0 | Icarus |
 | violations after detailed routing | 0 | 0 | OpenROAD |
 | setup / hold slack at the slow corner, 5 % derate (ns) | 0 | 44.97 / 0.371 | OpenROAD, routed block |
 | setup / hold slack at the fast corner, 5 % derate (ns) | 0 | 44.94 / 0.095 | OpenROAD, routed block |
 
+The eight mismatch draws are not those of the earlier runs: in the CI run of d4d3fb7, whose
+netlists still held the array's dummy units and the ladder's single fingers, the same seeds gave
+-0.021 to +0.023 % after trim and -0.045 to +0.108 % at code 16. The two runs differ only by
+that reduction, which changes the set of devices that take the seeded draws.
+
 Every planted fault is caught in that run. A Miller capacitor taken to the wrong output gives a
 differential phase margin of -27.2 deg at ff_hot. Trim unit 19 of side p on the decoder lines of
 unit 20 gives a trim step of 0.196 % at every corner, and `runs/fault_trim_unit_tt.txt` shows the
 r(code) that the model takes from that array run. A search that keeps a bit on the wrong sign
-fails 18 checks of the logic testbench. The fast leg's switch tied off leaves 4.10 mV on the
+fails 18 checks of the logic testbench. The fast leg's switch tied off leaves 4.09 mV on the
 settling_fast row at ss_hot. A summing-node route over a trim unit gives 0.132 % on the array's
 own trim-step row.
 
@@ -202,7 +207,8 @@ sine, 10 MS/s and model records were made before the comparator clock was taken 
 before the modes, on the extracted array and schematic cells, and have not been made again on
 this circuit. The crossing, curve and fast-mode power records and the 20-sample comparator run
 at ff, 1.08 V and 85 C were made on this circuit with the extracted array, comparator and
-ladder. The records of the clock order and the 200 ohm input were made on this circuit's cells
+ladder, at d4d3fb7, before `layout/reduce.py` dropped the array's dummy units and joined the
+ladder's switch fingers; the circuit is the same. The records of the clock order and the 200 ohm input were made on this circuit's cells
 before the stage took the extracted ladder. The model records use the parameters that `make
 model` took from the block runs at tt.
 
@@ -235,12 +241,16 @@ The 10 MS/s stretch row is judged at tt only. `make mc-step` also runs the nomin
 
 ### CI time
 
-That CI run took 1862 s of wall time on 8 cores, a minute past the 30 minutes aimed at. The
-rows of the stage took 1587 s and its four planted faults 215 s, the array's and the sub-ADC's
-configurations about half a minute each, and the tests 26 s. The stage runs at the four corners
-are the longest single runs, and the mode rows add the wake-up testbench (two records of up to
-twelve cycles at each corner) and the fast step, which its planted fault runs again at every
-corner.
+That CI run took 1762 s of wall time on 8 cores, within the 30 minutes aimed at. The rows of the
+stage took 1481 s and its four planted faults 223 s, the array's and the sub-ADC's
+configurations about half a minute together, and the tests 25 s. The run before it, of
+d4d3fb7, took 2002 s (1700 s for the rows): it simulated Magic's netlists of the array and the
+ladder, with the array's 152 dummy MIM units and each switch finger as a device of its own, in
+the stage and in its load stage. `layout/reduce.py` drops and joins those, which made the step
+testbench at tt about 9 % faster from the joined fingers alone, within 0.0002 mV of the same
+figures. signoff starts the runs row by row, the specification's rows first, so the project's
+rows in `signoff/auris.toml` stand with the longest runs first, the wake-up testbench (two
+records of up to twelve cycles at each corner) leading.
 
 ## Modes
 
