@@ -208,9 +208,9 @@ before the modes, on the extracted array and schematic cells, and have not been 
 this circuit. The crossing, curve and fast-mode power records and the 20-sample comparator run
 at ff, 1.08 V and 85 C were made on this circuit with the extracted array, comparator and
 ladder, at d4d3fb7, before `layout/reduce.py` dropped the array's dummy units and joined the
-ladder's switch fingers; the circuit is the same. The records of the clock order and the 200 ohm input were made on this circuit's cells
-before the stage took the extracted ladder. The model records use the parameters that `make
-model` took from the block runs at tt.
+ladder's switch fingers; the circuit is the same. The records of the clock order and the 200
+ohm input were made on this circuit's cells before the stage took the extracted ladder. The
+model records use the parameters that `make model` took from the block runs at tt.
 
 | run | result | file |
 |---|---|---|
