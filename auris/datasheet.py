@@ -766,8 +766,8 @@ def drawn_words(text):
 
 def source_of(record):
     """What a recorded run simulated, from the words of its opening lines."""
-    if drawn_words(record.heading):
-        return f"schematic cells, {drawn_words(record.heading)}"
+    if words := drawn_words(record.heading):
+        return f"schematic cells, {words}"
     if "schematic" in record.heading:
         return "schematic"
     raise DatasheetError(f"{record.path}: the opening lines do not say what was simulated")

@@ -17,22 +17,17 @@
 # With the ladder's ten body nets in the stage, the sample-phase operating point of the noise
 # testbench failed at ff_hot (design notes). The merged fingers made the step testbench at tt
 # about 9 % faster, within 0.0002 mV of the same figures.
+import pathlib
 import re
 import sys
 from collections import defaultdict
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from report import NetlistError, number  # noqa: E402  the array report's reader of SPICE numbers
+
 CAPACITOR = re.compile(r"(?i)c\w*$")
 TIE = re.compile(r"(?i)rfloat\d*$")
 TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def value(text):
-    """A SPICE number with an optional scale letter."""
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]?)", text)
-    if not match or match[2].lower() not in SCALE:
-        raise ValueError(f"not a number: {text}")
-    return float(match[1]) * SCALE[match[2].lower()]
 
 
 def split(line):
@@ -54,7 +49,7 @@ def read(text):
         elif words[0].lower() == ".ends":
             continue
         elif CAPACITOR.match(words[0]) and len(words) == 4:
-            caps[tuple(sorted(words[1:3]))] += float(words[3])
+            caps[tuple(sorted(words[1:3]))] += number(words[3])
         elif TIE.match(words[0]):
             ties.add(words[1])
         elif words[0][:1].lower() == "x":
@@ -86,11 +81,11 @@ def merged(devices):
         for line in lines:
             _, nets, _, finger = split(line)
             same = nets[0] == drain
-            total["w"] += value(finger["w"])
-            total["ad"] += value(finger["ad" if same else "as"])
-            total["as"] += value(finger["as" if same else "ad"])
-            total["pd"] += value(finger["pd" if same else "ps"])
-            total["ps"] += value(finger["ps" if same else "pd"])
+            total["w"] += number(finger["w"])
+            total["ad"] += number(finger["ad" if same else "as"])
+            total["as"] += number(finger["as" if same else "ad"])
+            total["pd"] += number(finger["pd" if same else "ps"])
+            total["ps"] += number(finger["ps" if same else "pd"])
             if int(float(finger.get("ng", "1"))) != 1:
                 raise ValueError(f"a finger that has fingers of its own: {line}")
         extra = " ".join(f"{key}={text}" for key, text in parameters.items()
@@ -126,7 +121,7 @@ def main(source, target):
         joined = merged(kept)
         before = sum(caps.values())
         gone = floating(subckt, joined, caps)
-    except ValueError as error:
+    except (ValueError, NetlistError) as error:
         print(f"reduce: {source}: {error}", file=sys.stderr)
         return 1
     if set(gone) != ties:
