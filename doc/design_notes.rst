@@ -363,12 +363,16 @@ Operating point and time step with the extracted ladder
    ``build/extracted/ladder_stage.spice``, 75.6 of the 111.3 fF of Magic's wiring; the kit's
    rppd model already loads both ends of each segment with its own area and perimeter
    capacitance. With that netlist the noise testbench gives the same 215.6, 211.7, 211.7 and
-   225.2 uV as with the schematic ladder, at all four corners and with no pins added.
+   225.2 uV as with the schematic ladder, at all four corners and with no pins added (``signoff
+   sim signoff/auris.toml noise --corner tt,ss_cold,ss_hot,ff_hot``, and the CI run named in the
+   README).
 
    It did not cure the stage at ff, 1.32 V and -40 C: with a 2 ns TMAX it stops with
    "timestep too small" at the ph2 rise at 4.5 us (trouble at refp) with Magic's netlist, with
    the reduced one and with the two shorted dummies deleted, and runs through with the body nets
-   deleted, with rshunt=1e10 or with a 1 ns TMAX. The 1 ns run and the one without body nets
+   deleted, with rshunt=1e10 or with a 1 ns TMAX (ngspice on copies of the crossing run's
+   stage deck, not kept, with the reduced netlist then holding only the star-mesh step). The
+   1 ns run, which ``runs/crossings.txt`` repeats, and the one without body nets
    agree within 0.002 mV on the residue (0.224 and 0.225 mV) and within 0.3 mV on the booster
    stress (60.9 and 60.7 mV), while rshunt=1e10 moved the residue by 0.016 mV. So the crossing
    run takes a TMAX of 1 ns at that corner, as the sine testbench does at every corner. The

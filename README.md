@@ -54,7 +54,7 @@ because a static decoder would only add devices to every time step.
 ## Results
 
 Every figure in the first four tables comes from one run of `.ci/run` on a clean clone, with an
-empty HOME, on 8 cores, of revision 7c3d68f, whose tables are kept in `runs/ci/` (`make
+empty HOME, on 8 cores, of revision 0b86c3e, whose tables are kept in `runs/ci/` (`make
 ci-tables`). The commit after it changes only the documents and those tables. ngspice
 simulated the schematic netlists of every cell except `cap_array`, `comparator` and `ladder`,
 which are the drawn blocks extracted by Magic (`make lvs`) and taken into the stage through the
@@ -152,7 +152,7 @@ shorted dummies (152 MIM units of the array, two rppd segments of the ladder), j
 of each ladder switch into one device of ng fingers with the summed width, areas and
 perimeters, and removes the ten nets of the ladder's resistor bodies, which only capacitors
 reach, by the star-mesh transform (75.6 of the 111.3 fF of wiring remain as capacitors between
-the other nets). With those ten nets the noise testbench found no operating point in the sample
+the other nets; `make lvs` prints these counts). With those ten nets the noise testbench found no operating point in the sample
 phase at ff_hot (the design notes, and `ladder_body_nets` in `signoff/pending`). The comparator
 keeps Magic's netlist, since its threshold rows draw mismatch for each finger. Their own
 configurations, `signoff/cap_array.toml` and `signoff/subadc.toml`, judge DRC, LVS and their
@@ -241,14 +241,18 @@ The 10 MS/s stretch row is judged at tt only. `make mc-step` also runs the nomin
 
 ### CI time
 
-That CI run took 1762 s of wall time on 8 cores, within the 30 minutes aimed at. The rows of the
-stage took 1481 s and its four planted faults 223 s, the array's and the sub-ADC's
-configurations about half a minute together, and the tests 25 s. The run before it, of
-d4d3fb7, took 2002 s (1700 s for the rows): it simulated Magic's netlists of the array and the
+That CI run took 1898 s of wall time on 8 cores, past the 30 minutes aimed at. The rows of the
+stage took 1610 s and its four planted faults 228 s, the array's and the sub-ADC's
+configurations about half a minute together, and the tests 26 s. The run before it, of
+7c3d68f, simulated the same netlists (`layout/reduce.py` wrote them byte for byte the same in
+both) and took 1762 s, with 1481 s for the rows and 223 s for the faults, so two runs of one
+circuit differed by 136 s on this machine. The run of d4d3fb7 took 2002 s (1700 s for the
+rows): it simulated Magic's netlists of the array and the
 ladder, with the array's 152 dummy MIM units and each switch finger as a device of its own, in
-the stage and in its load stage. `layout/reduce.py` drops and joins those, which made the step
-testbench at tt about 9 % faster from the joined fingers alone, within 0.0002 mV of the same
-figures. signoff starts the runs row by row, the specification's rows first, so the project's
+the stage and in its load stage. `layout/reduce.py` drops and joins those. Joining the fingers alone made
+the step testbench at tt about 9 % faster, within 0.0002 mV of the same figures (two scratch
+runs of `signoff sim signoff/auris.toml step --corner tt -j 1`, 364 s against 400 s, not kept
+under `runs/`). signoff starts the runs row by row, the specification's rows first, so the project's
 rows in `signoff/auris.toml` stand with the longest runs first, the wake-up testbench (two
 records of up to twelve cycles at each corner) leading.
 

@@ -76,7 +76,7 @@ In the testbenches the input comes from 50 ohm per side with 1 ns edges, the clo
 
 ## Specification
 
-Every value in this table comes from one CI run, `bash .ci/run` on a clean clone of revision 7c3d68f, which took 1762 s of wall time (`runs/ci/auris_table.md` and `runs/ci/auris_values.csv`). The limits are the specification's. The margin is the distance of the worst value from its limit in the row's unit, positive when the limit is met. A row with mismatch samples shows the range over its samples at each corner, and a 3-sigma row shows the mean minus and plus three sigma. A blank cell is a corner at which the row is not judged.
+Every value in this table comes from one CI run, `bash .ci/run` on a clean clone of revision 0b86c3e, which took 1898 s of wall time (`runs/ci/auris_table.md` and `runs/ci/auris_values.csv`). The limits are the specification's. The margin is the distance of the worst value from its limit in the row's unit, positive when the limit is met. A row with mismatch samples shows the range over its samples at each corner, and a 3-sigma row shows the mean minus and plus three sigma. A blank cell is a corner at which the row is not judged.
 
 The source says what was simulated. "Schematic cells, extracted array" means the xschem netlists of every cell with the drawn capacitor array as Magic extracted it, and every drawn cell named after "extracted" is taken from its extraction in the same way. The model row compares the behavioural model with the transistors, the logic rows run in Icarus and the flow rows come from the OpenROAD flow.
 
@@ -145,7 +145,7 @@ These rows are the project's own, set beside the specification's limits in `sign
 
 ## Capacitor array
 
-The capacitor array is the drawn core. Its own configuration (`signoff/cap_array.toml`) judges DRC, LVS and the trim step of the extracted array alone, with every other terminal held. These figures come from the same CI run of revision 7c3d68f (`runs/ci/cap_array.txt`, `runs/ci/cap_array_table.md`, `runs/ci/cap_array_values.csv`), whose verdict was PASS.
+The capacitor array is the drawn core. Its own configuration (`signoff/cap_array.toml`) judges DRC, LVS and the trim step of the extracted array alone, with every other terminal held. These figures come from the same CI run of revision 0b86c3e (`runs/ci/cap_array.txt`, `runs/ci/cap_array_table.md`, `runs/ci/cap_array_values.csv`), whose verdict was PASS.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -171,7 +171,7 @@ The bridge-node figure is an open item: layout/report.py: non-MIM capacitance of
 
 ## Sub-ADC
 
-The comparator and the ladder are drawn, and each is judged alone on its extracted layout by its own configuration (`signoff/subadc.toml`). The comparator is fed ideal +-Vref/4 threshold voltages, and the ladder lies between ideal references. Both rows are 3-sigma rows on mismatch samples. These figures come from the same CI run of revision 7c3d68f (`runs/ci/subadc.txt`, `runs/ci/subadc_table.md`, `runs/ci/subadc_values.csv`), whose verdict was PASS.
+The comparator and the ladder are drawn, and each is judged alone on its extracted layout by its own configuration (`signoff/subadc.toml`). The comparator is fed ideal +-Vref/4 threshold voltages, and the ladder lies between ideal references. Both rows are 3-sigma rows on mismatch samples. These figures come from the same CI run of revision 0b86c3e (`runs/ci/subadc.txt`, `runs/ci/subadc_table.md`, `runs/ci/subadc_values.csv`), whose verdict was PASS.
 
 | Row | Figure | Limit | tt | ss_cold | Worst | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|---|
