@@ -1,5 +1,10 @@
 * Stage testbench fixture
 
+* Solve with KLU. On the stage it runs about 10 % faster than the default solver with the same
+* figures within 0.0003 mV, and it finds the wake-up testbench's standby operating point at
+* ss_cold where the default solver failed (design notes).
+.option klu
+
 * references through 5 ohm
 vrefp refp_src 0 {vcm + vref/2}
 rrefp refp_src refp 5

@@ -2,8 +2,8 @@
 
 .include hold_network.spice
 
-* Solve with KLU. The default solver fails the operating point at -40 C, and KLU cannot run
-* .noise, so only this testbench takes it.
+* Solve with KLU. The default solver fails the operating point at -40 C. KLU cannot run .noise,
+* so the noise testbench keeps the default solver.
 .option klu
 
 .control

@@ -28,9 +28,10 @@ vsrcn srcn 0 {vcm - sign*0.15}
 .csparam supply={vdd}
 
 .control
-* The operating point comes from a short transient with the clocks still, because the plain
-* one failed at ss_cold for the positive input.
-optran 0 0 0 1n 0.3u 0
+* Each run starts from ngspice's own operating point with pd high, the standby state, since
+* cycles.spice resets the circuit first, which also drops any optran setting. With KLU, gmin
+* stepping finds it for both inputs at ss_cold, where the default solver fell back to a
+* transient for the second run and left the CMFB capacitors elsewhere (design notes).
 
 * The record of each run is written as the start-up testbench writes its own, low for the
 * negative input and high for the positive one, so that the same script counts the cycles.

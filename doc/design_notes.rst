@@ -459,5 +459,11 @@ Standby testbench read an unsaved node
 
 Wake-up operating point at ss_cold
    After the bias passes became TGs, the wake-up testbench's plain operating point with pd high
-   failed at ss_cold for the positive input with "timestep too small". It now takes a short
-   transient operating point with the clocks still, as the standby and step testbenches do.
+   failed at ss_cold for the positive input with "timestep too small". An optran line was added
+   before the runs, but the shared cycle include resets the circuit before each run, which drops
+   it. With the default solver the first run then found the standby state by gmin stepping, and
+   the second fell back to ngspice's own transient after gmin and source stepping failed. That
+   left the output CMFB's capacitor nodes at 0.67 V instead of 0.18 V, and the positive input
+   counted 3 cycles where the mirrored negative input counted 6. With KLU, gmin stepping finds
+   the standby state in both runs, both count 6 cycles (scratch run of the wake-up testbench at
+   ss_cold on 7e8be2c with KLU in the fixture), and the optran line is gone.
