@@ -80,13 +80,16 @@ ARRAY_FIGURES := trim_step_pct trim_down_pct trim_up_pct gain_window_low_pct gai
 mc-array: netlists lvs
 	@echo "make mc-array: the array testbench at ss_cold and ff_hot on $(SEEDS) draws, about 35 s a run"
 	{ echo "make mc SEEDS=$(SEEDS): the array bench at ss_cold and ff_hot on $(SEEDS) mismatch draws, extracted array, comparator and ladder, schematic cells"; \
+	  missed=0; \
 	  signoff sim benches/records.toml array --corner ss_cold --samples $(SEEDS) -j $(JOBS) \
-	  --at loop_gain=$(LOOP_GAIN_SS_COLD) --out $(RUNS).mc_array_ss_cold && \
+	  --at loop_gain=$(LOOP_GAIN_SS_COLD) --out $(RUNS).mc_array_ss_cold || missed=1; \
 	  signoff sim benches/records.toml array --corner ff_hot --samples $(SEEDS) -j $(JOBS) \
-	  --at loop_gain=$(LOOP_GAIN_FF_HOT) --out $(RUNS).mc_array_ff_hot && \
+	  --at loop_gain=$(LOOP_GAIN_FF_HOT) --out $(RUNS).mc_array_ff_hot || missed=1; \
 	  for corner in ss_cold ff_hot; do \
 	    $(PYTHON) -m auris.records $(RUNS).mc_array_$$corner/spec/array $(ARRAY_FIGURES) || exit 1; \
-	  done; } | tee runs/mc_array.txt
+	  done; \
+	  [ $$missed -eq 0 ] || { echo "make mc-array: a row was missed or a run failed, see above"; exit 1; }; } \
+	  | tee runs/mc_array.txt
 
 trim: netlists lvs
 	$(SIM) trim --corner $(CORNER) --samples 2 --seed $(SEED) --out $(RUNS).trim.$(CORNER)

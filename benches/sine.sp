@@ -28,13 +28,13 @@ vvddl vddl 0 {vdd}
 .param first={(warm - 2)*tsample}
 .param second={(warm + 32 + gap - 2)*tsample}
 .param change={(warm + 31.5)*tsample + 20n}
-.param slow={6.283185307179586*7*fclk/32}
-.param fast={6.283185307179586*15*fclk/32}
+.param omega7={6.283185307179586*7*fclk/32}
+.param omega15={6.283185307179586*15*fclk/32}
 vchoice choice 0 pwl(0 1 {change} 1 {change + 1n} 0)
-bsrcp srcp 0 v={vcm} + {vref/2}*(v(choice)*sin({slow}*(time - {first}))
-+ + (1 - v(choice))*sin({fast}*(time - {second})))
-bsrcn srcn 0 v={vcm} - {vref/2}*(v(choice)*sin({slow}*(time - {first}))
-+ + (1 - v(choice))*sin({fast}*(time - {second})))
+bsrcp srcp 0 v={vcm} + {vref/2}*(v(choice)*sin({omega7}*(time - {first}))
++ + (1 - v(choice))*sin({omega15}*(time - {second})))
+bsrcn srcn 0 v={vcm} - {vref/2}*(v(choice)*sin({omega7}*(time - {first}))
++ + (1 - v(choice))*sin({omega15}*(time - {second})))
 
 * The post reads the input between time points about 2 ns before the sampling instant. A 1 ns
 * TMAX keeps that linear interpolation within 0.03 mV of the sine at the output.

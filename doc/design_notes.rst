@@ -425,7 +425,11 @@ Phase margin lost to the power-down pull-ups
    ff_hot (69.17 deg without them, 68.77 deg with 0.15u by 0.13u devices), through their leakage
    rather than their capacitance, since 0.5u by 0.5u devices lost less. The v1 pull-ups are now
    0.15u by 1u and the control pull-ups 0.5u by 0.5u, which leaves 69.03 deg against 69.21 deg
-   before the modes.
+   before the modes. With the extracted comparator and ladder the margin was 69.16 deg before
+   the modes and 68.98 deg after them, and every pull-up removed gave 69.20 deg. Stacking the
+   v1 pull-ups gained nothing, so their cost is not leakage. A second 0.5u by 0.5u PMOS in
+   series with each control pull-up gives 69.09 deg, with the standby current at ff_hot and
+   the wake-up count at ss_cold unchanged, so the control pull-ups are now stacked pairs.
 
 Lone pass devices on bias lines at ss_cold
    With the gate of the output-stage copy's cascode taken from vbcp through one PMOS, the fast
@@ -456,6 +460,14 @@ Output stage left at its normal current in fast mode
 Standby testbench read an unsaved node
    The fixture saves only the vectors of the pins, so the check of pd inside the stage found no
    vector and voided the run. The standby testbench saves the top-level pd itself.
+
+Sine testbench drove the fast pin
+   The sine testbench named the angular frequency of its 15-period sine ``fast``, the name the
+   fixture gives the fast mode's level, so once the fixture held the fast pin at vdd times that
+   parameter, the pin stood at 17.7 MV and the 4 us transient operating point failed with NaN
+   at tt and ss_cold. The testbench makes a record outside CI and had not run since the modes.
+   The two rates are now ``omega7`` and ``omega15``, and a test holds every mode parameter
+   that a stage testbench sets to 0 or 1.
 
 Wake-up operating point at ss_cold
    After the bias passes became TGs, the wake-up testbench's plain operating point with pd high
