@@ -430,6 +430,8 @@ Phase margin lost to the power-down pull-ups
    v1 pull-ups gained nothing, so their cost is not leakage. A second 0.5u by 0.5u PMOS in
    series with each control pull-up gives 69.09 deg, with the standby current at ff_hot and
    the wake-up count at ss_cold unchanged, so the control pull-ups are now stacked pairs.
+   These figures come from scratch runs of the loop, standby and wake-up testbenches on
+   27fa131, 7e8be2c and copies of 7e8be2c, which are not kept under ``runs/``.
 
 Lone pass devices on bias lines at ss_cold
    With the gate of the output-stage copy's cascode taken from vbcp through one PMOS, the fast
