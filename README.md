@@ -270,6 +270,19 @@ PMOS at the same time, so vcmi keeps its level. With fast low the copy is off an
 switched onto vbref, so every device carries the current it carried before. No switch sits in
 the OTA's signal path.
 
+With fast low, the devices of the modes still load a few nodes. The power-down pull-ups cost
+0.21 deg of differential margin at ff_hot. Stacking the control pull-ups won back 0.11 deg,
+and stacking the v1 pull-ups won nothing, so their remaining cost is their capacitance rather
+than their leakage. On the same drawn blocks the margin at ff_hot was 69.16 deg before the
+modes and is 69.09 deg with them, and the power at tt rose by 0.3 uW. The settling figures
+moved by less than the step testbench resolves, since two more warm-up cycles alone move the
+5 MS/s figure by 0.008 to 0.014 mV, and the modes moved it by +0.0022 mV at ss_cold and
+-0.0011 mV at ss_hot. Most of the change since the last CI run before the repairs (0.0132 to
+0.0197 mV at ss_cold, 0.017 to 0.039 mV at 10 MS/s and tt) came with the comparator clock
+taken from s1e. These figures come from scratch runs of the step, loop, standby, wake-up and
+stage testbenches on the commits before and after each change, which are not kept under
+`runs/`.
+
 With pd high, a series PMOS opens the path from the ibias pin to the mirror and a second PMOS
 holds the pin at vdd, where the bench's 10 uA source can circulate without a voltage to climb
 to. Every bias line is held at its off rail, both CMFB control nodes and the first-stage
@@ -280,9 +293,7 @@ the comparator clock stays low. The clocks may keep running. The logic also make
 full-swing complement of pd, for the ladder's own power-down switch.
 
 The mode rows are project rows of `signoff/auris.toml`, beside the specification's, and CI
-judges them at every corner. The figures below come from the CI run named under Results.
-
-The mode rows are in the table of project rows under Results.
+judges them at every corner. Their figures are in the table of project rows under Results.
 
 The standby current is the sum of the average currents that vdd, refp, refn and vcm deliver
 over the third and fourth clock cycles with pd high and the clocks running. A source that takes
