@@ -343,8 +343,9 @@ Comparator threshold against input common mode
    (``runs/comparator_common_mode_ss_cold.txt``).
 
 Low threshold at ff, 1.08 V and 85 C
-   ``make crossings`` gives threshold_low 80.6 mV at 3 sigma of its two samples there, which
-   misses 60 mV. On 20 samples the same corner gives -48.6 to +44.7 mV for the low threshold
+   ``make crossings`` gave threshold_low 80.6 mV at 3 sigma of its two samples there, which
+   misses 60 mV. Its two samples now fall on other draws of the same comparator and ladder,
+   and give -36.3 mV. On 20 samples the same corner gives -48.6 to +44.7 mV for the low threshold
    and -27.0 to +17.2 mV for the high one (``runs/comparator_crossing_ff_hot_low.txt``), both
    inside 60 mV, against about +-30 mV at tt and ss_cold. The low comparator spreads about twice
    as wide as the high one at that corner; why was not found. The specification judges the

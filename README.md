@@ -202,33 +202,32 @@ row). Both runs were made outside CI.
 
 ### Runs recorded outside CI
 
-Each file under `runs/` names the command that made it on its first lines. The trim, mismatch,
-sine, 10 MS/s and model records were made before the comparator clock was taken from s1e and
-before the modes, on the extracted array and schematic cells, and have not been made again on
-this circuit. The crossing, curve and fast-mode power records and the 20-sample comparator run
-at ff, 1.08 V and 85 C were made on this circuit with the extracted array, comparator and
-ladder, at d4d3fb7, before `layout/reduce.py` dropped the array's dummy units and joined the
-ladder's switch fingers; the circuit is the same. The records of the clock order and the 200
-ohm input were made on this circuit's cells before the stage took the extracted ladder. The
-model records use the parameters that `make model` took from the block runs at tt.
+Each file under `runs/` names the command that made it on its first lines. The model, trim,
+mismatch, crossing, curve, fast-mode power and 10 MS/s records were made at 3cd3eaa, on this
+circuit with the extracted array, comparator and ladder, and the sine record after the CI run
+named under Results, on the same circuit. The records of the clock order and the 200 ohm input
+were made on the cells of the comparator clock repair, before the modes and before the stage
+took the extracted ladder, and the 20-sample comparator run at ff, 1.08 V and 85 C at
+d4d3fb7, on the same comparator and ladder. The model records use the parameters that `make
+model` took from the block runs at tt.
 
 | run | result | file |
 |---|---|---|
-| `make model` at tt | 0.043 mV from the transistors on the 32-sample ramp, A0 76.0 dB, beta 0.376, time constant 6.0 ns | `runs/model_tt.txt`, `runs/model_parameters_tt.txt` |
-| `make model-trim` | code 15 on the model (-0.009 % after trim, +0.040 % at code 16), code 15 on the transistors | `runs/model_trim_tt.txt` |
-| `make linearity`, 65536 samples | DNL -0.004 to +0.028 LSB, INL -0.020 to +0.015 LSB of 9 bits, no missing code | `runs/linearity_tt.txt` |
-| `make spectrum`, 4096 samples | SNDR 55.9 dB and SFDR 75.3 dB at 1.00 and 2.40 MHz | `runs/spectrum_tt.txt` |
+| `make model` at tt | 0.019 mV from the transistors on the 32-sample ramp, A0 76.0 dB, beta 0.376, time constant 6.2 ns | `runs/model_tt.txt`, `runs/model_parameters_tt.txt` |
+| `make model-trim` | code 15 on the model (-0.008 % after trim, +0.041 % at code 16), code 15 on the transistors | `runs/model_trim_tt.txt` |
+| `make linearity`, 65536 samples | DNL -0.003 to +0.028 LSB, INL -0.020 to +0.024 LSB of 9 bits, no missing code | `runs/linearity_tt.txt` |
+| `make spectrum`, 4096 samples | SNDR 55.9 dB and SFDR 75.6 dB at 1.00 and 2.40 MHz | `runs/spectrum_tt.txt` |
 | array under the trim-wiring fault at tt | steps of 0.049 % at code 20 and 0.147 % at code 21 in the mean r(code) | `runs/fault_trim_unit_tt.txt` |
 | `make curves` at tt | the datasheet's curves | `runs/curves_tt/` |
-| production trim at tt, nominal | code 15 (-0.023 % at 15, +0.024 % at 16) | `runs/trim_tt_nominal.log` |
-| `make mc-trim`, eight draws at tt | trimmed -0.023 to +0.024 %, codes 15 and 16 | `runs/mc_trim_tt.txt` |
-| stage on draw 1 at tt | residue 0.31 mV, offset -3.76 mV | `runs/stage_seed_1_tt.txt` |
-| `make mc-step`, eight draws at tt and ss_hot | settling at most 0.041 mV | `runs/mc_step.txt` |
-| `make mc-array`, eight draws at ss_cold and ff_hot | largest step 0.0994 %, reach at least 1.511 %, correctable gain error at least -0.70 to +0.71 % | `runs/mc_array.txt` |
-| `make crossings` | at ff -40 C, ff 1.08 V 85 C, ss with bcs and ff with wcs every row met except threshold_low at ff 1.08 V 85 C on its two samples (80.6 mV at 3 sigma); phase margins at least 69.0 and 80.6 deg (71.7 and 90.5 with fast high), start-up at most 7 cycles, booster stress at most 74.8 mV, and 60.9 mV at ff 1.32 V -40 C, which runs the stage with a 1 ns TMAX | `runs/crossings.txt` |
+| production trim at tt, nominal | code 15 (-0.018 % at 15, +0.031 % at 16) | `runs/trim_tt_nominal.log` |
+| `make mc-trim`, eight draws at tt | trimmed -0.023 to +0.024 %, codes 14 to 16 | `runs/mc_trim_tt.txt` |
+| stage on draw 1 at tt | residue 0.29 mV, offset -3.79 mV | `runs/stage_seed_1_tt.txt` |
+| `make mc-step`, eight draws at tt and ss_hot | settling at most 0.053 mV | `runs/mc_step.txt` |
+| `make mc-array`, eight draws at ss_cold and ff_hot | largest step 0.0992 %, reach at least 1.49995 % (draw 3 at ff_hot misses 1.5 %, listed in `signoff/pending`), correctable gain error at least -0.70 to +0.71 % | `runs/mc_array.txt` |
+| `make crossings` | at ff -40 C, ff 1.08 V 85 C, ss with bcs and ff with wcs every row met, thresholds on two samples at most 36.3 mV at 3 sigma; phase margins at least 69.1 and 80.6 deg (71.8 and 90.5 with fast high), start-up at most 7 cycles, booster stress at most 74.8 mV, and 61.1 mV at ff 1.32 V -40 C, which runs the stage with a 1 ns TMAX | `runs/crossings.txt` |
 | comparator at ff 1.08 V 85 C, 20 samples | high threshold -27.0 to +17.2 mV and low -48.6 to +44.7 mV at 3 sigma, against 60 mV | `runs/comparator_crossing_ff_hot_low.txt` |
 | `make sine` at tt and ss_cold | 0.39 and 0.72 mV against the 1.95 mV residue budget, after a fitted delay of 0.76 and 1.98 ns | `runs/sine.txt` |
-| step at 10 MS/s from two starts | 0.017 and 0.012 mV | `runs/step_10msps_tt.txt` |
+| step at 10 MS/s from two starts | 0.039 and 0.020 mV, and 0.033 mV after twelve warm-up cycles | `runs/step_10msps_tt.txt` |
 | switch resistances and booster stress | gate-source and gate-drain at most 1.394 V on a 1.32 V supply at ff_hot | `runs/switch_corners.txt` |
 | bridge-node wiring of four layouts | 11.6 to 14.7 fF against 3 fF | `runs/bridge_wiring.txt` |
 | stage at tt with 200 ohm per side at the input, comparator clock from ph1e and from s1e | worst residue 0.346 mV from ph1e and 0.287 mV from s1e, and from s1e 200 ohm and 50 ohm agree within 0.001 mV | `runs/source_200_ohm_tt.txt` |
