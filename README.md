@@ -203,7 +203,7 @@ row). Both runs were made outside CI.
 ### Runs recorded outside CI
 
 Each file under `runs/` names the command that made it on its first lines. The model, trim,
-mismatch, crossing, curve, fast-mode power and 10 MS/s records were made at 3cd3eaa, on this
+mismatch, crossing, curve, fast-mode power and 10 MS/s records were made at d3342d0, on this
 circuit with the extracted array, comparator and ladder, and the sine record after the CI run
 named under Results, on the same circuit. The records of the clock order and the 200 ohm input
 were made on the cells of the comparator clock repair, before the modes and before the stage
