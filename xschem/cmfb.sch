@@ -122,12 +122,6 @@ T {power-down} 0 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Mpd_ctl l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l1009 lab=pdb}
 C {lab_pin.sym} 20 570 0 0 {name=l1010 lab=vdd}
-C {lab_pin.sym} 20 630 0 0 {name=l1011 lab=pull_ctl}
+C {lab_pin.sym} 20 630 0 0 {name=l1011 lab=ctl}
 C {lab_pin.sym} 20 600 0 0 {name=l1012 lab=vdd}
 T {control to vdd turns its PMOS loads off, 0.5u by 0.5u so that the output loads are off within a cycle} 40 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=Mpd_ctl_low l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 600 0 0 {name=l1013 lab=pdb}
-C {lab_pin.sym} 420 570 0 0 {name=l1014 lab=pull_ctl}
-C {lab_pin.sym} 420 630 0 0 {name=l1015 lab=ctl}
-C {lab_pin.sym} 420 600 0 0 {name=l1016 lab=vdd}
-T {stacked with Mpd_ctl to cut the off leakage into ctl, which cost 0.1 deg of differential margin at ff_hot} 440 690 0 0 0.2 0.2 {}
