@@ -343,9 +343,8 @@ Comparator threshold against input common mode
    (``runs/comparator_common_mode_ss_cold.txt``).
 
 Low threshold at ff, 1.08 V and 85 C
-   ``make crossings`` gave threshold_low 80.6 mV at 3 sigma of its two samples there, which
-   misses 60 mV. Its two samples now fall on other draws of the same comparator and ladder,
-   and give -36.3 mV. On 20 samples the same corner gives -48.6 to +44.7 mV for the low threshold
+   ``make crossings`` gives threshold_low 80.6 mV at 3 sigma of its two samples there, which
+   misses 60 mV. On 20 samples the same corner gives -48.6 to +44.7 mV for the low threshold
    and -27.0 to +17.2 mV for the high one (``runs/comparator_crossing_ff_hot_low.txt``), both
    inside 60 mV, against about +-30 mV at tt and ss_cold. The low comparator spreads about twice
    as wide as the high one at that corner; why was not found. The specification judges the
@@ -428,11 +427,19 @@ Phase margin lost to the power-down pull-ups
    0.15u by 1u and the control pull-ups 0.5u by 0.5u, which leaves 69.03 deg against 69.21 deg
    before the modes. With the extracted comparator and ladder the margin was 69.16 deg before
    the modes and 68.98 deg after them, and every pull-up removed gave 69.20 deg. Stacking the
-   v1 pull-ups gained nothing, so their cost is not leakage. A second 0.5u by 0.5u PMOS in
-   series with each control pull-up gives 69.09 deg, with the standby current at ff_hot and
-   the wake-up count at ss_cold unchanged, so the control pull-ups are now stacked pairs.
-   These figures come from scratch runs of the loop, standby and wake-up testbenches on
-   27fa131, 7e8be2c and copies of 7e8be2c, which are not kept under ``runs/``.
+   v1 pull-ups gained nothing, so their cost is not leakage. These figures come from scratch
+   runs of the loop, standby and wake-up testbenches on 27fa131, 7e8be2c and copies of 7e8be2c,
+   which are not kept under ``runs/``.
+
+Stacked control pull-ups broke the noise testbench
+   A second 0.5u by 0.5u PMOS in series with each CMFB control pull-up gave 69.09 deg at ff_hot,
+   with the standby current at ff_hot and ss_hot and the wake-up count at ss_cold unchanged.
+   In the clean-clone CI run of 123cda8 the noise testbench then found no sample-phase
+   operating point at tt. Gmin and source stepping failed and the transient fallback left a
+   negative summing-node capacitance, and with a nodeset of the node between the two devices at
+   the supply the fallback stopped with "timestep too small". That node sits between two
+   devices that are off with pd low. The control pull-ups are single 0.5u by 0.5u devices
+   again, and the margin is 68.98 deg.
 
 Lone pass devices on bias lines at ss_cold
    With the gate of the output-stage copy's cascode taken from vbcp through one PMOS, the fast

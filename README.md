@@ -202,14 +202,16 @@ row). Both runs were made outside CI.
 
 ### Runs recorded outside CI
 
-Each file under `runs/` names the command that made it on its first lines. The model, trim,
-mismatch, crossing, curve, fast-mode power and 10 MS/s records were made at d3342d0, on this
-circuit with the extracted array, comparator and ladder, and the sine record after the CI run
-named under Results, on the same circuit. The records of the clock order and the 200 ohm input
-were made on the cells of the comparator clock repair, before the modes and before the stage
-took the extracted ladder, and the 20-sample comparator run at ff, 1.08 V and 85 C at
-d4d3fb7, on the same comparator and ladder. The model records use the parameters that `make
-model` took from the block runs at tt.
+Each file under `runs/` names the command that made it on its first lines. The model, trim
+and mismatch records were made at 170184e and the 10 MS/s record at 0d20c0d, on this circuit
+with the extracted array, comparator and ladder and the stage testbenches on KLU. The crossing,
+curve and fast-mode power records and the 20-sample comparator run at ff, 1.08 V and 85 C were
+made at d4d3fb7 on the same circuit, before `layout/reduce.py` dropped the array's dummy units
+and joined the ladder's switch fingers, and with the default solver. The records of the clock
+order and the 200 ohm input were made on the cells of the comparator clock repair, before the
+modes and before the stage took the extracted ladder. The sine record was made before the
+modes and has not been made again on this circuit.
+The model records use the parameters that `make model` took from the block runs at tt.
 
 | run | result | file |
 |---|---|---|
@@ -220,11 +222,11 @@ model` took from the block runs at tt.
 | array under the trim-wiring fault at tt | steps of 0.049 % at code 20 and 0.147 % at code 21 in the mean r(code) | `runs/fault_trim_unit_tt.txt` |
 | `make curves` at tt | the datasheet's curves | `runs/curves_tt/` |
 | production trim at tt, nominal | code 15 (-0.018 % at 15, +0.031 % at 16) | `runs/trim_tt_nominal.log` |
-| `make mc-trim`, eight draws at tt | trimmed -0.023 to +0.024 %, codes 14 to 16 | `runs/mc_trim_tt.txt` |
-| stage on draw 1 at tt | residue 0.29 mV, offset -3.79 mV | `runs/stage_seed_1_tt.txt` |
-| `make mc-step`, eight draws at tt and ss_hot | settling at most 0.053 mV | `runs/mc_step.txt` |
+| `make mc-trim`, eight draws at tt | trimmed -0.024 to +0.018 %, codes 14 to 16 | `runs/mc_trim_tt.txt` |
+| stage on draw 1 at tt | residue 0.45 mV, offset -3.72 mV | `runs/stage_seed_1_tt.txt` |
+| `make mc-step`, eight draws at tt and ss_hot | settling at most 0.064 mV | `runs/mc_step.txt` |
 | `make mc-array`, eight draws at ss_cold and ff_hot | largest step 0.0992 %, reach at least 1.49995 % (draw 3 at ff_hot misses 1.5 %, listed in `signoff/pending`), correctable gain error at least -0.70 to +0.71 % | `runs/mc_array.txt` |
-| `make crossings` | at ff -40 C, ff 1.08 V 85 C, ss with bcs and ff with wcs every row met, thresholds on two samples at most 36.3 mV at 3 sigma; phase margins at least 69.1 and 80.6 deg (71.8 and 90.5 with fast high), start-up at most 7 cycles, booster stress at most 74.8 mV, and 61.1 mV at ff 1.32 V -40 C, which runs the stage with a 1 ns TMAX | `runs/crossings.txt` |
+| `make crossings` | at ff -40 C, ff 1.08 V 85 C, ss with bcs and ff with wcs every row met except threshold_low at ff 1.08 V 85 C on its two samples (80.6 mV at 3 sigma); phase margins at least 69.0 and 80.6 deg (71.7 and 90.5 with fast high), start-up at most 7 cycles, booster stress at most 74.8 mV, and 60.9 mV at ff 1.32 V -40 C, which runs the stage with a 1 ns TMAX | `runs/crossings.txt` |
 | comparator at ff 1.08 V 85 C, 20 samples | high threshold -27.0 to +17.2 mV and low -48.6 to +44.7 mV at 3 sigma, against 60 mV | `runs/comparator_crossing_ff_hot_low.txt` |
 | `make sine` at tt and ss_cold | 0.39 and 0.72 mV against the 1.95 mV residue budget, after a fitted delay of 0.76 and 1.98 ns | `runs/sine.txt` |
 | step at 10 MS/s from two starts | 0.039 and 0.020 mV, and 0.033 mV after twelve warm-up cycles | `runs/step_10msps_tt.txt` |
@@ -270,10 +272,11 @@ switched onto vbref, so every device carries the current it carried before. No s
 the OTA's signal path.
 
 With fast low, the devices of the modes still load a few nodes. The power-down pull-ups cost
-0.21 deg of differential margin at ff_hot. Stacking the control pull-ups won back 0.11 deg,
-and stacking the v1 pull-ups won nothing, so their remaining cost is their capacitance rather
-than their leakage. On the same drawn blocks the margin at ff_hot was 69.16 deg before the
-modes and is 69.09 deg with them, and the power at tt rose by 0.3 uW. The settling figures
+0.21 deg of differential margin at ff_hot, so on the same drawn blocks the margin there was
+69.16 deg before the modes and is 68.98 deg with them, and the power at tt rose by 0.3 uW.
+Stacking the v1 pull-ups won nothing back, so their cost is their capacitance rather than
+their leakage. Stacking the control pull-ups won back 0.11 deg but left the noise testbench
+with no operating point at tt (design notes), so they stay single devices. The settling figures
 moved by less than the step testbench resolves, since two more warm-up cycles alone move the
 5 MS/s figure by 0.008 to 0.014 mV, and the modes moved it by +0.0022 mV at ss_cold and
 -0.0011 mV at ss_hot. Most of the change since the last CI run before the repairs (0.0132 to

@@ -197,15 +197,15 @@ These runs are too long for CI or lie outside its corners. Each file under `runs
 | run | result | source | record |
 |---|---|---|---|
 | production trim at tt, nominal devices | code 15, gain error -0.0175 % after trim and +0.0305 % at code 16 | schematic cells, extracted array, comparator and ladder | `runs/trim_tt_nominal.log` |
-| production trim at tt, mismatch draws | gain error -0.02348 to 0.02367 % after trim and 0.00349 to 0.08025 % at code 16, codes 14 to 16 | schematic cells, extracted array, comparator and ladder | `runs/mc_trim_tt.txt` |
-| stage at tt on mismatch draw 1 | residue error 0.2897 mV, offset -3.794 mV, 0 code errors, 0.5252 mW | schematic cells, extracted array, comparator and ladder | `runs/stage_seed_1_tt.txt` |
-| settling on mismatch draws at tt and ss_hot | 0.0007336 to 0.008416 mV at tt and 0.003137 to 0.05293 mV at ss_hot, against 0.9 mV | schematic cells, extracted array, comparator and ladder | `runs/mc_step.txt` |
-| settling at 10 MS/s and ss_hot, nominal devices | 4.088 mV against 0.9 mV (the stretch row is judged at tt only) | schematic cells, extracted array, comparator and ladder | `runs/mc_step.txt` |
+| production trim at tt, mismatch draws | gain error -0.02384 to 0.01825 % after trim and 0.007518 to 0.07292 % at code 16, codes 14 to 16 | schematic cells, extracted array, comparator and ladder | `runs/mc_trim_tt.txt` |
+| stage at tt on mismatch draw 1 | residue error 0.4538 mV, offset -3.722 mV, 0 code errors, 0.5032 mW | schematic cells, extracted array, comparator and ladder | `runs/stage_seed_1_tt.txt` |
+| settling on mismatch draws at tt and ss_hot | 0.0001456 to 0.009104 mV at tt and 0.005861 to 0.06378 mV at ss_hot, against 0.9 mV | schematic cells, extracted array, comparator and ladder | `runs/mc_step.txt` |
+| settling at 10 MS/s and ss_hot, nominal devices | 4.093 mV against 0.9 mV (the stretch row is judged at tt only) | schematic cells, extracted array, comparator and ladder | `runs/mc_step.txt` |
 | trim array on mismatch draws at ss_cold and ff_hot | largest step 0.09916 %, reach at least 1.5 %, gain error correctable from at least -0.7 to +0.708 %, 18 runs with the nominal ones | schematic cells, extracted array, comparator and ladder | `runs/mc_array.txt` |
 | full-scale sines at tt | residue error 0.3343 mV at 7 periods and 0.3857 mV at 15 periods in 32 samples, after a fitted delay of 0.755 ns, code errors 0 and 0 | schematic cells, extracted array | `runs/sine.txt` |
 | full-scale sines at ss_cold | residue error 0.3698 mV at 7 periods and 0.7185 mV at 15 periods in 32 samples, after a fitted delay of 1.98 ns, code errors 0 and 0 | schematic cells, extracted array | `runs/sine.txt` |
 | comparator thresholds at ff, 1.08 V and 85 C, 20 mismatch samples | high -27.03 to 17.16 mV at 3 sigma, met (at least -60, at most 60); low -48.6 to 44.71 mV at 3 sigma, met (at least -60, at most 60) | extracted comparator and ladder | `runs/comparator_crossing_ff_hot_low.txt` |
-| settling at 10 MS/s and tt from two starts | 0.03878 mV from the operating point, 0.01975 mV from 0 V | schematic cells, extracted array, comparator and ladder | `runs/step_10msps_tt.txt` |
+| settling at 10 MS/s and tt from two starts | 0.03889 mV from the operating point, 0.01987 mV from 0 V | schematic cells, extracted array, comparator and ladder | `runs/step_10msps_tt.txt` |
 | trim search on the model at tt | code 15 on the model against 15 on the transistors, gain error -0.0079 % after trim | model against transistors | `runs/model_trim_tt.txt` |
 | full linearity on the model at tt | DNL -0.003446 to 0.02794 LSB, INL -0.01989 to 0.02397 LSB, 0 missing codes in 65536 samples | model | `runs/linearity_tt.txt` |
 | spectra of full-scale sines on the model at tt | SNDR 55.94 dB and SFDR 75.61 dB at 0.9998 MHz, SNDR 55.94 dB and SFDR 75.61 dB at 2.401 MHz | model | `runs/spectrum_tt.txt` |
@@ -216,22 +216,22 @@ Each block's shortest testbench was run once at the crossings of the ranges (`ru
 
 | row | result | worst | at | range |
 |---|---|---|---|---|
-| `residue_tt` | met (at most 1.95) | 0.4396 mV | ff_hot_low | 0.2236 to 0.4395 |
+| `residue_tt` | met (at most 1.95) | 0.4392 mV | ff_hot_low | 0.2236 to 0.4392 |
 | `function` | met (at most 0) | 0 samples | ff_cold | 0 to 0 |
-| `offset` | measured (no limit) | -0.0001476 mV | ff_cold | -0.007191 to -0.0001476 |
+| `offset` | measured (no limit) | -0.000142 mV | ff_cold | -0.007215 to -0.0001421 |
 | `trim_step` | met (at most 0.1) | 0.09821 % | ss_cold_bcs | 0.09805 to 0.09821 |
 | `trim_down` | met (at least 1.5) | 1.517 % | ff_hot_wcs | 1.517 to 1.519 |
 | `trim_up` | met (at least 1.5) | 1.516 % | ff_hot_wcs | 1.516 to 1.519 |
-| `pm_diff` | met (at least 60) | 69.13 deg | ff_hot_low | 69.13 to 77.83 |
+| `pm_diff` | met (at least 60) | 69.02 deg | ff_hot_low | 69.02 to 77.83 |
 | `pm_cmfb` | met (at least 50) | 80.56 deg | ss_cold_bcs | 80.56 to 108 |
 | `startup` | met (at most 10) | 7 cycles | ff_cold | 6 to 7 |
 | `power` | met (at most 1) | 0.6221 mW | ff_cold | 0.464 to 0.6221 |
-| `pm_diff_fast` | met (at least 60) | 71.83 deg | ff_hot_low fast=1 | 71.83 to 83.11 |
+| `pm_diff_fast` | met (at least 60) | 71.73 deg | ff_hot_low fast=1 | 71.73 to 83.11 |
 | `pm_cmfb_fast` | met (at least 50) | 90.46 deg | ss_cold_bcs fast=1 | 90.47 to 115.9 |
 | `boost_overstress` | met (at most 100) | 74.79 mV | ss_cold_bcs | 49.35 to 74.79 |
-| `comparator_clock_order` | met (at least 0) | 0.03818 ns | ff_cold | 0.03818 to 0.0945 |
-| `threshold_high` | met (at least -60, at most 60) | -26.93 mV | ff_hot_low, 3sigma of 2 samples | -26.93 to -4.002 |
-| `threshold_low` | met (at least -60, at most 60) | -36.25 mV | ff_hot_low, 3sigma of 2 samples | -36.26 to 14.29 |
+| `comparator_clock_order` | met (at least 0) | 0.03818 ns | ff_cold | 0.03818 to 0.09448 |
+| `threshold_high` | met (at least -60, at most 60) | -9.705 mV | ss_cold_bcs, 3sigma of 2 samples | -9.706 to 9.512 |
+| `threshold_low` | missed (at least -60, at most 60) | 80.56 mV | ff_hot_low, 3sigma of 2 samples | -50.37 to 80.56 |
 
 ## Curves
 
@@ -243,7 +243,7 @@ The residue of the 32 samples of the stage testbench, offset removed in the lowe
 
 ![Settling of a full-scale step at tt](step_tt.png)
 
-The output during the hold phase of the measured full-scale step, and its error against the value settled with phases ten times longer (`runs/curves_tt/step.txt`). The error at the read is 0.004668 mV in this run.
+The output during the hold phase of the measured full-scale step, and its error against the value settled with phases ten times longer (`runs/curves_tt/step.txt`). The error at the read is 0.004647 mV in this run.
 
 ![Loop gain at tt](loop_tt.png)
 
@@ -280,4 +280,4 @@ These items stand in `signoff/pending`:
 | `comparator_common_mode` | benches/comparator.sp at ss_cold with the input common mode moved by 20 mV from the ladder's: the high threshold moves by -12.6 mV (vcm + 20 mV) and +18.5 mV (vcm - 20 mV) against 5 mV; the best attempt (a tail for each pair, 0.5u/0.13u, pairs 8u/1u) gives -6.3 and +1.5 mV (-3.3 and +4.5 mV from its nominal threshold) but 51.0 mV at 3 sigma at ss_cold against 25.4 mV today, so it was not adopted; three attempts recorded in runs/comparator_common_mode_ss_cold.txt |
 | `bridge_wiring` | layout/report.py: non-MIM capacitance of each bridge node 12.7 fF (tn) against 3 fF, almost all of it the edge fringe of the unit top plates and their TopMetal2 strips, which Magic takes to the substrate through the gaps between units; the best of four layouts gave 11.6 fF (runs/bridge_wiring.txt), and the capacitance row holds at every corner (steps 0.0981 to 0.0983 %) |
 | `ladder_body_nets` | tool: signoff extract writes the body of each of the ladder's ten rppd segments as a net that only capacitors reach (net_0_7 to net_27_7 in build/extracted/ladder.spice, each tied to ground by 1e15 ohm), and with that netlist in the stage the noise testbench's sample-phase operating point failed at ff_hot (and at tt with t0 and t8 pinned); the stage takes build/extracted/ladder_stage.spice instead, the same network with those nets removed by star-mesh, its shorted dummies dropped and the fingers of each switch joined into one device by layout/reduce.py, and signoff/subadc.toml judges Magic's own netlist |
-| `trim_down_mismatch` | make mc-array: code 0 lowers the sampling capacitor by 1.49995 % of Cf below the part's own centre on mismatch draw 3 at ff_hot against at least 1.5 % (1.50003 % at ss_cold, eight draws 1.4999 to 1.5202 %, nominal 1.518 %, runs/mc_array.txt); the draws fell on other units once layout/reduce.py dropped the array's dummies, and the earlier eight reached at least 1.511 %; no attempt yet, since 31 steps of at most 0.1 % leave a nominal reach of at most 1.55 % and a larger unit would take the largest step under mismatch (0.0992 %) past 0.1 % |
+| `trim_down_mismatch` | make mc-array: code 0 lowers the sampling capacitor by 1.49995 % of Cf below the part's own centre on mismatch draw 3 at ff_hot against at least 1.5 % (1.50003 % at ss_cold, eight draws 1.4999 to 1.5202 %, nominal 1.518 %, runs/mc_array.txt); the earlier eight draws, on Magic's netlist of the array with its dummy units, reached at least 1.511 %; no attempt yet: a unit about 0.7 % larger would lift this draw to about 1.51 % and the largest step under mismatch from 0.0992 to about 0.0998 %, close to the 0.1 % step limit, and needs the array redrawn |
