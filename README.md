@@ -54,8 +54,8 @@ because a static decoder would only add devices to every time step.
 ## Results
 
 Every figure in the first four tables comes from one run of `.ci/run` on a clean clone, with an
-empty HOME, on 8 cores, of revision 0b86c3e, whose tables are kept in `runs/ci/` (`make
-ci-tables`). The commit after it changes only the documents and those tables. ngspice
+empty HOME, on 8 cores, of revision b093002, whose tables are kept in `runs/ci/` (`make
+ci-tables`). The commits after it change only the documents and those tables. ngspice
 simulated the schematic netlists of every cell except `cap_array`, `comparator` and `ladder`,
 which are the drawn blocks extracted by Magic (`make lvs`) and taken into the stage through the
 `extracted` keys of `signoff/auris.toml`, the array and the ladder reduced by `layout/reduce.py`
@@ -87,8 +87,8 @@ The project's own rows, judged in the same run at every corner:
 | phase margin, differential loop, fast high (deg) | 60 | 80.0 | 92.9 | 78.9 | 71.6 |
 | phase margin, worse CMFB loop, fast high (deg) | 50 | 108.6 | 96.5 | 100.8 | 110.6 |
 | standby current from vdd, refp, refn and vcm, pd high (uA) | 5 | 0.044 | 0.029 | 0.27 | 1.15 |
-| wake-up from the fall of pd (cycles) | 10 | 5 | 6 | 6 | 4 |
-| booster gate-source or gate-drain voltage above the supply (mV) | 100 | 62.6 | 76.2 | 63.8 | 55.9 |
+| wake-up from the fall of pd (cycles) | 10 | 3 | 6 | 5 | 3 |
+| booster gate-source or gate-drain voltage above the supply (mV) | 100 | 62.6 | 76.6 | 63.8 | 55.9 |
 | comparator clock after the fall of s1e (ns) | 0 | 0.058 | 0.094 | 0.094 | 0.041 |
 
 The stage testbench holds -Vref for two warm-up cycles, steps to +Vref and back to -Vref, and
@@ -121,7 +121,7 @@ to 0.389. The stretch row, settling at 10 MS/s at tt with fast low, is 0.039 mV.
 The eight mismatch draws are not those of the earlier runs: in the CI run of d4d3fb7, whose
 netlists still held the array's dummy units and the ladder's single fingers, the same seeds gave
 -0.021 to +0.023 % after trim and -0.045 to +0.108 % at code 16. The two runs differ only by
-that reduction, which changes the set of devices that take the seeded draws.
+that reduction, which changes the set of devices that take the seeded draws, and by the solver.
 
 Every planted fault is caught in that run. A Miller capacitor taken to the wrong output gives a
 differential phase margin of -27.2 deg at ff_hot. Trim unit 19 of side p on the decoder lines of
@@ -242,20 +242,23 @@ The 10 MS/s stretch row is judged at tt only. `make mc-step` also runs the nomin
 
 ### CI time
 
-That CI run took 1898 s of wall time on 8 cores, past the 30 minutes aimed at. The rows of the
-stage took 1610 s and its four planted faults 228 s, the array's and the sub-ADC's
-configurations about half a minute together, and the tests 26 s. The run before it, of
-7c3d68f, simulated the same netlists (`layout/reduce.py` wrote them byte for byte the same in
-both) and took 1762 s, with 1481 s for the rows and 223 s for the faults, so two runs of one
-circuit differed by 136 s on this machine. The run of d4d3fb7 took 2002 s (1700 s for the
-rows): it simulated Magic's netlists of the array and the
-ladder, with the array's 152 dummy MIM units and each switch finger as a device of its own, in
-the stage and in its load stage. `layout/reduce.py` drops and joins those. Joining the fingers alone made
-the step testbench at tt about 9 % faster, within 0.0002 mV of the same figures (two scratch
-runs of `signoff sim signoff/auris.toml step --corner tt -j 1`, 364 s against 400 s, not kept
-under `runs/`). signoff starts the runs row by row, the specification's rows first, so the project's
-rows in `signoff/auris.toml` stand with the longest runs first, the wake-up testbench (two
-records of up to twelve cycles at each corner) leading.
+That CI run took 1860 s of wall time on 8 cores, past the 30 minutes aimed at. The rows of the
+stage took 1592 s and its four planted faults 204 s, the array's and the sub-ADC's
+configurations about half a minute together, and the tests 28 s. Its largest items, as the sum
+of each bench's run times over its corners and samples, were the stage testbench (2689 s), the
+trim (1834 s), the wake-up (1649 s), the start-up (1279 s), the step (1275 s) and the ramp
+(858 s) testbenches, about 11900 s in all, or 1490 s on 8 cores. signoff starts the runs row by
+row, the specification's rows first, so the wake-up runs, which lead the project's rows, only
+started 1030 to 1090 s into the rows, and the last of them (ss_hot, 509 s) ended the rows.
+The stage testbenches now solve with KLU (`benches/fixture.spice`), which ran them about 10 %
+faster in scratch runs of the stage at tt and of the step, ramp, start-up and standby
+testbenches at ss_cold. The wake-up testbench now also finds the standby state of its positive
+input by gmin stepping (design notes), so that run counts as many cycles as the negative one
+(6 at ss_cold where it counted 3) and the wake-up runs take longer. The rows took 1610 s in the
+run of 0b86c3e before KLU and 1481 s in the run of 7c3d68f, on the same netlists, so two runs
+of one circuit have differed by up to 136 s on this machine. Splitting each wake-up run into one
+run for each input sign would let the two halves run side by side and shorten the end of the
+rows, and is not done yet.
 
 ## Modes
 

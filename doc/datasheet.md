@@ -76,7 +76,7 @@ In the testbenches the input comes from 50 ohm per side with 1 ns edges, the clo
 
 ## Specification
 
-Every value in this table comes from one CI run, `bash .ci/run` on a clean clone of revision 0b86c3e, which took 1898 s of wall time (`runs/ci/auris_table.md` and `runs/ci/auris_values.csv`). The limits are the specification's. The margin is the distance of the worst value from its limit in the row's unit, positive when the limit is met. A row with mismatch samples shows the range over its samples at each corner, and a 3-sigma row shows the mean minus and plus three sigma. A blank cell is a corner at which the row is not judged.
+Every value in this table comes from one CI run, `bash .ci/run` on a clean clone of revision b093002, which took 1860 s of wall time (`runs/ci/auris_table.md` and `runs/ci/auris_values.csv`). The limits are the specification's. The margin is the distance of the worst value from its limit in the row's unit, positive when the limit is met. A row with mismatch samples shows the range over its samples at each corner, and a 3-sigma row shows the mean minus and plus three sigma. A blank cell is a corner at which the row is not judged.
 
 The source says what was simulated. "Schematic cells, extracted array" means the xschem netlists of every cell with the drawn capacitor array as Magic extracted it, and every drawn cell named after "extracted" is taken from its extraction in the same way. The model row compares the behavioural model with the transistors, the logic rows run in Icarus and the flow rows come from the OpenROAD flow.
 
@@ -84,12 +84,12 @@ The source says what was simulated. "Schematic cells, extracted array" means the
 |---|---|---|---|---|---|---|---|---|---|---|
 | `residue_tt` | worst residue error against 2*Vin - D*Vref, offset removed, over the full-scale ramp and step at 5 MS/s (mV) | at most 1.95 | 0.2873 |  |  |  | 0.2873 | +1.66 | met | schematic cells, extracted array, comparator and ladder |
 | `function` | samples whose decision lies outside the redundancy or is undefined, or whose residue, offset removed, leaves +-(Vref + 1.95 mV) (samples) | at most 0 | 0 | 0 | 0 | 0 | 0 | +0 | met | schematic cells, extracted array, comparator and ladder |
-| `offset` | untrimmed output offset, reported and left to the redundancy (mV) | no limit | -0.0002243 | -0.0006227 | -3.28e-05 | -0.007284 |  |  | reported (stretch) | schematic cells, extracted array, comparator and ladder |
-| `settling` | differential settling error at the end of hold on a full-scale step, against the fully settled value (mV) | at most 0.9 | 0.004656 | 0.01969 | 0.02404 | 0.00304 | 0.02404 | +0.876 | met | schematic cells, extracted array, comparator and ladder |
-| `settling_10msps` | the same settling error at 10 MS/s (mV), at fclk = 10000000 | at most 0.9 | 0.03882 |  |  |  | 0.03882 | +0.861 | met (stretch) | schematic cells, extracted array, comparator and ladder |
+| `offset` | untrimmed output offset, reported and left to the redundancy (mV) | no limit | -0.0002293 | -0.0006079 | -2.635e-05 | -0.007284 |  |  | reported (stretch) | schematic cells, extracted array, comparator and ladder |
+| `settling` | differential settling error at the end of hold on a full-scale step, against the fully settled value (mV) | at most 0.9 | 0.004669 | 0.01972 | 0.02378 | 0.003029 | 0.02378 | +0.876 | met | schematic cells, extracted array, comparator and ladder |
+| `settling_10msps` | the same settling error at 10 MS/s (mV), at fclk = 10000000 | at most 0.9 | 0.03889 |  |  |  | 0.03889 | +0.861 | met (stretch) | schematic cells, extracted array, comparator and ladder |
 | `static` | worst static residue error over the full ramp with the typical trim code held, offset removed (mV) | at most 1 | 0.2866 | 0.2353 | 0.3862 | 0.3553 | 0.3862 | +0.614 | met | schematic cells, extracted array, comparator and ladder |
 | `gain_trimmed` | gain error after the production trim, on each mismatch seed (%) | at least -0.1, at most 0.1 | -0.02384 to 0.01825 |  |  |  | -0.02384 | +0.0762 | met | schematic cells, extracted array, comparator and ladder |
-| `gain_untrimmed` | gain error at the middle trim code, before the trim (%) | no limit | 0.00752 to 0.07292 |  |  |  |  |  | reported (stretch) | schematic cells, extracted array, comparator and ladder |
+| `gain_untrimmed` | gain error at the middle trim code, before the trim (%) | no limit | 0.007518 to 0.07292 |  |  |  |  |  | reported (stretch) | schematic cells, extracted array, comparator and ladder |
 | `trim_step` | largest change of the sampling capacitor between adjacent trim codes (%) | at most 0.1 | 0.09813 | 0.09808 | 0.09807 | 0.09817 | 0.09817 | +0.00183 | met | schematic cells, extracted array |
 | `trim_down` | how far code 0 lowers the sampling capacitor below the centre of the code range, in percent of Cf (%) | at least 1.5 | 1.518 | 1.517 | 1.518 | 1.518 | 1.517 | +0.0174 | met | schematic cells, extracted array |
 | `trim_up` | how far code 31 raises the sampling capacitor above the centre of the code range, in percent of Cf (%) | at least 1.5 | 1.518 | 1.517 | 1.517 | 1.518 | 1.517 | +0.0172 | met | schematic cells, extracted array |
@@ -100,7 +100,7 @@ The source says what was simulated. "Schematic cells, extracted array" means the
 | `threshold_low` | error of the -Vref/4 threshold, comparator and ladder, at 3 sigma (mV) | at least -60, at most 60 | -29.78 to 20.72 | -27.93 to 21.8 |  |  | -29.78 | +30.2 | met | schematic cells, extracted comparator and ladder |
 | `noise` | input-referred noise at 85 C, an estimate from .noise plus kT/C (uV rms), at temp = 85 | at most 250 | 215.6 | 211.7 | 211.7 | 225.2 | 225.2 | +24.8 | met | schematic cells, extracted array, comparator and ladder |
 | `power` | power at 5 MS/s from every supply and reference, ladder and bias included (mW) | at most 1 | 0.5262 |  |  |  | 0.5262 | +0.474 | met | schematic cells, extracted array, comparator and ladder |
-| `model` | worst residue difference between the model and the transistors on a 32-sample ramp (mV) | at most 0.5 | 0.01948 |  |  |  | 0.01948 | +0.481 | met | model against transistors |
+| `model` | worst residue difference between the model and the transistors on a 32-sample ramp (mV) | at most 0.5 | 0.01947 |  |  |  | 0.01947 | +0.481 | met | model against transistors |
 | `logic_bench` | failed checks of the self-checking bench around the model (checks) | at most 0 | 0 |  |  |  | 0 | +0 | met | Icarus |
 | `logic_reset` | outputs still unknown after reset (outputs) | at most 0 | 0 |  |  |  | 0 | +0 | met | Icarus |
 | `flow_routed` | violations left by the kit's stock flow after detailed routing (violations) | at most 0 | 0 |  |  |  | 0 | +0 | met | OpenROAD |
@@ -135,17 +135,17 @@ These rows are the project's own, set beside the specification's limits in `sign
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `wakeup_cycles` | clock cycles from the fall of pd until the output common mode and the residue are right (cycles) | at most 10 | 5 | 6 | 6 | 4 | 6 | +4 | met | schematic cells, extracted array, comparator and ladder |
-| `settling_fast` | settling error on a full-scale step at 10 MS/s with fast high (mV), at fclk = 10000000, fast = 1 | at most 0.9 | 0.008874 | 0.07785 | 0.3169 | 0.06361 | 0.3169 | +0.583 | met | schematic cells, extracted array, comparator and ladder |
+| `wakeup_cycles` | clock cycles from the fall of pd until the output common mode and the residue are right (cycles) | at most 10 | 3 | 6 | 5 | 3 | 6 | +4 | met | schematic cells, extracted array, comparator and ladder |
+| `settling_fast` | settling error on a full-scale step at 10 MS/s with fast high (mV), at fclk = 10000000, fast = 1 | at most 0.9 | 0.008924 | 0.07786 | 0.3169 | 0.06361 | 0.3169 | +0.583 | met | schematic cells, extracted array, comparator and ladder |
 | `standby_ua` | current drawn from vdd, refp, refn and vcm with pd high and the clocks running (uA) | at most 5 | 0.04423 | 0.02903 | 0.2705 | 1.151 | 1.151 | +3.85 | met | schematic cells, extracted array, comparator and ladder |
 | `pm_diff_fast` | phase margin of the differential loop with fast high (deg), at fast = 1 | at least 60 | 80.03 | 92.93 | 78.85 | 71.65 | 71.65 | +11.6 | met | schematic cells, extracted array, comparator and ladder |
 | `pm_cmfb_fast` | phase margin of the worse common-mode loop with fast high (deg), at fast = 1 | at least 50 | 108.6 | 96.51 | 100.8 | 110.6 | 96.51 | +46.5 | met | schematic cells, extracted array, comparator and ladder |
-| `boost_overstress` | largest gate-source or gate-drain voltage of any boosted device over the stage run, less the supply (mV) | at most 100 | 62.55 | 76.22 | 63.75 | 55.87 | 76.22 | +23.8 | met | schematic cells, extracted array, comparator and ladder |
+| `boost_overstress` | largest gate-source or gate-drain voltage of any boosted device over the stage run, less the supply (mV) | at most 100 | 62.55 | 76.6 | 63.75 | 55.87 | 76.6 | +23.4 | met | schematic cells, extracted array, comparator and ladder |
 | `comparator_clock_order` | least time from the fall of s1e, which opens the summing nodes, to the rise of the comparator clock (ns) | at least 0 | 0.05832 | 0.09438 | 0.09398 | 0.04088 | 0.04088 | +0.0409 | met | schematic cells, extracted array, comparator and ladder |
 
 ## Capacitor array
 
-The capacitor array is the drawn core. Its own configuration (`signoff/cap_array.toml`) judges DRC, LVS and the trim step of the extracted array alone, with every other terminal held. These figures come from the same CI run of revision 0b86c3e (`runs/ci/cap_array.txt`, `runs/ci/cap_array_table.md`, `runs/ci/cap_array_values.csv`), whose verdict was PASS.
+The capacitor array is the drawn core. Its own configuration (`signoff/cap_array.toml`) judges DRC, LVS and the trim step of the extracted array alone, with every other terminal held. These figures come from the same CI run of revision b093002 (`runs/ci/cap_array.txt`, `runs/ci/cap_array_table.md`, `runs/ci/cap_array_values.csv`), whose verdict was PASS.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -171,7 +171,7 @@ The bridge-node figure is an open item: layout/report.py: non-MIM capacitance of
 
 ## Sub-ADC
 
-The comparator and the ladder are drawn, and each is judged alone on its extracted layout by its own configuration (`signoff/subadc.toml`). The comparator is fed ideal +-Vref/4 threshold voltages, and the ladder lies between ideal references. Both rows are 3-sigma rows on mismatch samples. These figures come from the same CI run of revision 0b86c3e (`runs/ci/subadc.txt`, `runs/ci/subadc_table.md`, `runs/ci/subadc_values.csv`), whose verdict was PASS.
+The comparator and the ladder are drawn, and each is judged alone on its extracted layout by its own configuration (`signoff/subadc.toml`). The comparator is fed ideal +-Vref/4 threshold voltages, and the ladder lies between ideal references. Both rows are 3-sigma rows on mismatch samples. These figures come from the same CI run of revision b093002 (`runs/ci/subadc.txt`, `runs/ci/subadc_table.md`, `runs/ci/subadc_values.csv`), whose verdict was PASS.
 
 | Row | Figure | Limit | tt | ss_cold | Worst | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|---|
