@@ -255,8 +255,8 @@ faster in scratch runs of the stage at tt and of the step, ramp, start-up and st
 testbenches at ss_cold. The wake-up testbench now also finds the standby state of its positive
 input by gmin stepping (design notes), so that run counts as many cycles as the negative one
 (6 at ss_cold where it counted 3) and the wake-up runs take longer. The rows took 1610 s in the
-run of 0b86c3e before KLU and 1481 s in the run of 7c3d68f, on the same netlists, so two runs
-of one circuit have differed by up to 136 s on this machine. Splitting each wake-up run into one
+run of 0b86c3e before KLU and 1481 s in the run of 7c3d68f on the same netlists, so two runs of
+one circuit have differed by 129 s in the rows on this machine. Splitting each wake-up run into one
 run for each input sign would let the two halves run side by side and shorten the end of the
 rows, and is not done yet.
 
@@ -274,9 +274,9 @@ PMOS at the same time, so vcmi keeps its level. With fast low the copy is off an
 switched onto vbref, so every device carries the current it carried before. No switch sits in
 the OTA's signal path.
 
-With fast low, the devices of the modes still load a few nodes. The power-down pull-ups cost
-0.21 deg of differential margin at ff_hot, so on the same drawn blocks the margin there was
-69.16 deg before the modes and is 68.98 deg with them, and the power at tt rose by 0.3 uW.
+With fast low, the devices of the modes still load a few nodes. On the same drawn blocks the
+differential margin at ff_hot was 69.16 deg before the modes and is 68.98 deg with them, and
+taking every power-down pull-up out gave 69.20 deg. The power at tt rose by 0.3 uW.
 Stacking the v1 pull-ups won nothing back, so their cost is their capacitance rather than
 their leakage. Stacking the control pull-ups won back 0.11 deg but left the noise testbench
 with no operating point at tt (design notes), so they stay single devices. The settling figures
