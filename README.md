@@ -209,8 +209,8 @@ curve and fast-mode power records and the 20-sample comparator run at ff, 1.08 V
 made at d4d3fb7 on the same circuit, before `layout/reduce.py` dropped the array's dummy units
 and joined the ladder's switch fingers, and with the default solver. The records of the clock
 order and the 200 ohm input were made on the cells of the comparator clock repair, before the
-modes and before the stage took the extracted ladder. The sine record was made before the
-modes and has not been made again on this circuit.
+modes and before the stage took the extracted ladder. The sine record was made at f320e86,
+after that CI run, on the same circuit.
 The model records use the parameters that `make model` took from the block runs at tt.
 
 | run | result | file |
@@ -228,7 +228,7 @@ The model records use the parameters that `make model` took from the block runs 
 | `make mc-array`, eight draws at ss_cold and ff_hot | largest step 0.0992 %, reach at least 1.49995 % (draw 3 at ff_hot misses 1.5 %, listed in `signoff/pending`), correctable gain error at least -0.70 to +0.71 % | `runs/mc_array.txt` |
 | `make crossings` | at ff -40 C, ff 1.08 V 85 C, ss with bcs and ff with wcs every row met except threshold_low at ff 1.08 V 85 C on its two samples (80.6 mV at 3 sigma); phase margins at least 69.0 and 80.6 deg (71.7 and 90.5 with fast high), start-up at most 7 cycles, booster stress at most 74.8 mV, and 60.9 mV at ff 1.32 V -40 C, which runs the stage with a 1 ns TMAX | `runs/crossings.txt` |
 | comparator at ff 1.08 V 85 C, 20 samples | high threshold -27.0 to +17.2 mV and low -48.6 to +44.7 mV at 3 sigma, against 60 mV | `runs/comparator_crossing_ff_hot_low.txt` |
-| `make sine` at tt and ss_cold | 0.39 and 0.72 mV against the 1.95 mV residue budget, after a fitted delay of 0.76 and 1.98 ns | `runs/sine.txt` |
+| `make sine` at tt and ss_cold | 0.36 and 0.77 mV against the 1.95 mV residue budget, after a fitted delay of 0.68 and 1.98 ns | `runs/sine.txt` |
 | step at 10 MS/s from two starts | 0.039 and 0.020 mV, and 0.033 mV after twelve warm-up cycles | `runs/step_10msps_tt.txt` |
 | switch resistances and booster stress | gate-source and gate-drain at most 1.394 V on a 1.32 V supply at ff_hot | `runs/switch_corners.txt` |
 | bridge-node wiring of four layouts | 11.6 to 14.7 fF against 3 fF | `runs/bridge_wiring.txt` |

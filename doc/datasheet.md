@@ -202,8 +202,8 @@ These runs are too long for CI or lie outside its corners. Each file under `runs
 | settling on mismatch draws at tt and ss_hot | 0.0001456 to 0.009104 mV at tt and 0.005861 to 0.06378 mV at ss_hot, against 0.9 mV | schematic cells, extracted array, comparator and ladder | `runs/mc_step.txt` |
 | settling at 10 MS/s and ss_hot, nominal devices | 4.093 mV against 0.9 mV (the stretch row is judged at tt only) | schematic cells, extracted array, comparator and ladder | `runs/mc_step.txt` |
 | trim array on mismatch draws at ss_cold and ff_hot | largest step 0.09916 %, reach at least 1.5 %, gain error correctable from at least -0.7 to +0.708 %, 18 runs with the nominal ones | schematic cells, extracted array, comparator and ladder | `runs/mc_array.txt` |
-| full-scale sines at tt | residue error 0.3343 mV at 7 periods and 0.3857 mV at 15 periods in 32 samples, after a fitted delay of 0.755 ns, code errors 0 and 0 | schematic cells, extracted array | `runs/sine.txt` |
-| full-scale sines at ss_cold | residue error 0.3698 mV at 7 periods and 0.7185 mV at 15 periods in 32 samples, after a fitted delay of 1.98 ns, code errors 0 and 0 | schematic cells, extracted array | `runs/sine.txt` |
+| full-scale sines at tt | residue error 0.2967 mV at 7 periods and 0.3574 mV at 15 periods in 32 samples, after a fitted delay of 0.682 ns, code errors 0 and 0 | schematic cells, extracted array, comparator and ladder | `runs/sine.txt` |
+| full-scale sines at ss_cold | residue error 0.3802 mV at 7 periods and 0.7722 mV at 15 periods in 32 samples, after a fitted delay of 1.98 ns, code errors 0 and 0 | schematic cells, extracted array, comparator and ladder | `runs/sine.txt` |
 | comparator thresholds at ff, 1.08 V and 85 C, 20 mismatch samples | high -27.03 to 17.16 mV at 3 sigma, met (at least -60, at most 60); low -48.6 to 44.71 mV at 3 sigma, met (at least -60, at most 60) | extracted comparator and ladder | `runs/comparator_crossing_ff_hot_low.txt` |
 | settling at 10 MS/s and tt from two starts | 0.03889 mV from the operating point, 0.01987 mV from 0 V | schematic cells, extracted array, comparator and ladder | `runs/step_10msps_tt.txt` |
 | trim search on the model at tt | code 15 on the model against 15 on the transistors, gain error -0.0079 % after trim | model against transistors | `runs/model_trim_tt.txt` |
